@@ -1,0 +1,77 @@
+# ==============================================================================
+# Makefile  --  papwin build, benches and checks
+# ==============================================================================
+
+PYTHON   ?= python3
+BUILD    := build
+COSIM    := $(BUILD)/cosim
+CONFIGS  := $(wildcard signoff/*.toml)
+RTL      := rtl/papwin_ctrl.sv
+NGSPICE_VLNGGEN := ngspice -- vlnggen
+
+.PHONY: all setup gmid cosim logic sim-typ corners layout model datasheet test check clean
+
+all: setup gmid cosim
+
+# ------------------------------------------------------------------------------
+# Python packages
+# ------------------------------------------------------------------------------
+setup: $(BUILD)/setup.stamp
+
+$(BUILD)/setup.stamp: requirements.txt
+	@mkdir -p $(BUILD)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ------------------------------------------------------------------------------
+# gm/ID tables
+# ------------------------------------------------------------------------------
+gmid: $(BUILD)/gmid/stamp
+
+$(BUILD)/gmid/stamp: papwin/gmid.py papwin/spice.py
+	$(PYTHON) -m papwin.gmid --out $(BUILD)/gmid
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Control logic for d_cosim
+# ------------------------------------------------------------------------------
+# vlnggen names its library after a .v source, so the .sv build is renamed.
+cosim: $(COSIM)/papwin_ctrl_cosim.so
+
+$(COSIM)/papwin_ctrl_cosim.so: rtl/papwin_ctrl_cosim.sv $(RTL)
+	rm -rf $(COSIM) && mkdir -p $(COSIM)
+	cd $(COSIM) && $(NGSPICE_VLNGGEN) --top-module papwin_ctrl_cosim $(abspath $^) > vlnggen.log 2>&1
+	test -f $(COSIM)/.so || { tail -20 $(COSIM)/vlnggen.log; exit 1; }
+	mv $(COSIM)/.so $@
+
+# ------------------------------------------------------------------------------
+# Logic bench in Icarus
+# ------------------------------------------------------------------------------
+logic: $(RTL) tests/logic/papwin_ctrl_tb.sv
+	@mkdir -p $(BUILD)/logic
+	@iverilog -g2012 -o $(BUILD)/logic/papwin_ctrl_tb.vvp tests/logic/papwin_ctrl_tb.sv $(RTL)
+	@vvp -n $(BUILD)/logic/papwin_ctrl_tb.vvp | tee $(BUILD)/logic/run.log | grep -E '^(failures|unknown_outputs) = [0-9]+$$'
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+sim-typ: all
+	signoff sim signoff/papwin.toml convert --corner tt --schematic
+
+corners layout model datasheet:
+	@echo "make $@: not built yet, see signoff/pending"; exit 1
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+test: setup cosim
+	$(PYTHON) -m pytest -q tests
+
+check: all test
+	@for config in $(CONFIGS); do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf $(BUILD)

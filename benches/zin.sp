@@ -1,0 +1,93 @@
+papwin integrator1 input impedance at 500 kHz
+* ==============================================================================
+* zin.sp  --  first-integrator input impedance from the bridge
+* ==============================================================================
+.include spice/bridge.sp
+.include spice/integrator1.sp
+
+.param vdd=1.2 tchip=27 tbridge=27
+.param ckhigh=1
+.option method=gear reltol=1e-4
+
+* ------------------------------------------------------------------------------
+* Supply, bias and clocks
+* ------------------------------------------------------------------------------
+Vdd      vdd      0        {vdd}
+Vcmi     vcmi     0        0.25
+Iib      ib       0        5u
+Vck      ck       0        {ckhigh * vdd}
+Vckb     ckb      0        {(1 - ckhigh) * vdd}
+Vrst     rst      0        0
+
+* ------------------------------------------------------------------------------
+* Bridge, drive ends held, trim code 1
+* ------------------------------------------------------------------------------
+Vdrvp    drvp_src 0        {vdd / 2} ac 1
+Vdrvn    drvn_src 0        {vdd / 2} ac 1 180
+Rdrvp    drvp_src drvp     200
+Rdrvn    drvn_src drvn     200
+Vtrim0   trim0    0        {vdd}
+Vtrim1   trim1    0        0
+xbridge  drvp     drvn     bridgep  bridgen  trim0    trim1    0        bridge
+
+* input current sense
+Vsensep  bridgep  inp      0
+Vsensen  bridgen  inn      0
+
+* ------------------------------------------------------------------------------
+* Integrator
+* ------------------------------------------------------------------------------
+xint1    inp inn outp outn outp outn ck ckb rst ib vcmi vdd 0 integrator1
+
+* DC path for the input island, open at 500 kHz
+* 1 Mohm holds the island within a few mV against the nA that leaks from the
+* bridge trim switches at ff_hot, and still sits 500 times above zin.
+Rholdp   inp      vcmi     1meg
+Rholdn   inn      vcmi     1meg
+
+.save v(inp) v(inn) v(outp) v(outn) v(vcmi) i(Vsensep) i(Vsensen)
+
+.control
+set zworst = 0
+set failed = 0
+
+foreach state 1 0
+  alterparam ckhigh = $state
+  reset
+
+  * operating point guard
+  op
+  let cmerror = abs((v(inp) + v(inn)) / 2 - v(vcmi))
+  let offset = abs(v(outp) - v(outn))
+  if cmerror > 0.01
+    echo "no figure: input common mode off vcmi by $&cmerror V with ck at $state"
+    set failed = 1
+  end
+  if offset > 0.01
+    echo "no figure: differential output off zero by $&offset V with ck at $state"
+    set failed = 1
+  end
+
+  * differential voltage over differential current
+  ac lin 1 500k 500k
+  let idiff = (i(Vsensep) - i(Vsensen)) / 2
+  let vdiff = v(inp) - v(inn)
+  let zin = mag(vdiff / idiff)
+  let drive = mag(idiff)
+  if drive < 1u
+    echo "no figure: bridge delivers only $&drive A with ck at $state"
+    set failed = 1
+  end
+  let zkohm = zin / 1000
+  echo "input impedance with ck at $state: $&zkohm kohm"
+  if zkohm > $zworst
+    set zworst = "$&zkohm"
+  end
+end
+
+if $failed eq 0
+  echo "zin_kohm = $zworst"
+end
+.endc
+
+.end

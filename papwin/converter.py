@@ -1,0 +1,399 @@
+# ==============================================================================
+# converter.py  --  whole-converter benches: trim, conversion, wake-up
+# ==============================================================================
+"""Command benches run by signoff once for each corner. Each writes its own
+decks in $SIGNOFF_DIR around $SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs
+ngspice on one thread for each deck, and prints its figures as name = value."""
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from papwin import measure, netlist
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+COSIM = ROOT / "build/cosim/papwin_ctrl_cosim.so"
+
+BRIDGE_TEMPERATURES = (-40, 27, 85)
+PERIODS = 32
+ENABLE_S = 100e-9
+CLOCK_S = 125e-9
+RELEASE_S = 12e-6
+WAKE_LIMIT_S = 20e-6
+WAKE_TOLERANCE_V = 0.02
+VCMI_NOMINAL = 0.25
+
+# Switches, triode devices and start-up devices, left out of the saturation
+# margin by the nets on their gate, or on their drain or source
+MARGIN_BLOCKS = ("bias", "integrator1", "integrator2")
+EXCLUDED_GATES = {
+    "bias": {"en", "enb", "kick"},
+    "integrator1": {"ck", "ckb", "rst", "cmtp", "cmtn", "cmtr"},
+    "integrator2": {"rst", "rstb"},
+}
+# The spare mirror output ib3 is tied low at the top level and carries no current.
+EXCLUDED_CHANNELS = {
+    "bias": {"kick", "kickgnd", "ib3"},
+    "integrator1": set(),
+    "integrator2": set(),
+}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Corner and files
+# ------------------------------------------------------------------------------
+
+class Corner:
+    def __init__(self):
+        try:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.tchip = float(os.environ["SIGNOFF_TCHIP"])
+        except KeyError as missing:
+            raise BenchError(f"{missing} is not set; signoff runs this bench") from None
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path} is missing")
+        if not COSIM.is_file():
+            raise BenchError(f"{COSIM} is missing; run make cosim")
+        self.name = os.environ.get("SIGNOFF_CORNER", "corner")
+
+
+def preamble(corner, title):
+    return "\n".join([
+        f"* {title}",
+        f'.include "{corner.header}"',
+        f'.include "{corner.netlist}"',
+        f'.include "{ROOT / "spice/papwin.sp"}"',
+        f'.include "{STDCELLS}"',
+        ".option method=gear reltol=1e-4",
+    ])
+
+
+def run_deck(path, minutes=60):
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True,
+                          timeout=minutes * 60)
+    text = done.stdout + done.stderr
+    path.with_suffix(".log").write_text(text)
+    bad = [line.strip() for line in text.splitlines()
+           if re.match(r"\s*(error|fatal)\b", line, re.I) or "Timestep too small" in line
+           or "simulation(s) aborted" in line]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"{path}: {bad[0] if bad else f'exit code {done.returncode}'}")
+    return text
+
+
+# ------------------------------------------------------------------------------
+# Trim from the bridge phase
+# ------------------------------------------------------------------------------
+
+def trim_deck(corner):
+    return preamble(corner, "bridge phase at 500 kHz for each trim code, bridge at 27 C") + f"""
+.param tbridge=27
+vdp  drv_p 0 dc 0.6 ac 1 0
+vdn  drv_n 0 dc 0.6 ac 1 180
+vop  out_p 0 dc {VCMI_NOMINAL}
+von  out_n 0 dc {VCMI_NOMINAL}
+vt0  t0 0 dc 0
+vt1  t1 0 dc 0
+xbridge drv_p drv_n out_p out_n t0 t1 0 bridge
+.control
+set units=degrees
+let code = 0
+while code lt 4
+  if code = 0
+    alter vt0 dc = 0
+    alter vt1 dc = 0
+  end
+  if code = 1
+    alter vt0 dc = {corner.vdd}
+    alter vt1 dc = 0
+  end
+  if code = 2
+    alter vt0 dc = 0
+    alter vt1 dc = {corner.vdd}
+  end
+  if code = 3
+    alter vt0 dc = {corner.vdd}
+    alter vt1 dc = {corner.vdd}
+  end
+  ac lin 1 500k 500k
+  let current = i(vop) - i(von)
+  let angle = cph(current)
+  let size = mag(current)
+  echo "bridge_phase $&code $&angle $&size"
+  let code = code + 1
+end
+.endc
+.end
+"""
+
+
+def parse_trim(text):
+    rows = [line.split()[1:] for line in text.splitlines() if line.startswith("bridge_phase ")]
+    phases = {}
+    for row in rows:
+        if len(row) != 3:
+            raise BenchError(f"unreadable bridge phase line: {row}")
+        phases[int(float(row[0]))] = float(row[1])
+    if sorted(phases) != [0, 1, 2, 3]:
+        raise BenchError(f"bridge phases for codes {sorted(phases)}, expected 0 to 3")
+    return [phases[code] for code in range(4)]
+
+
+# ------------------------------------------------------------------------------
+# Whole converter in transient
+# ------------------------------------------------------------------------------
+
+def converter_deck(corner, title, tbridge, code, stop_s, saves, after=""):
+    vdd = corner.vdd
+    trim0, trim1 = (vdd if code & 1 else 0), (vdd if code & 2 else 0)
+    return preamble(corner, title) + f"""
+.param tbridge={tbridge}
+
+* supply, measured
+vsup    vdd 0 dc {vdd}
+
+* clock and enable through their source impedance
+vclk    clk_src 0 pulse(0 {vdd} {CLOCK_S / 2} 1n 1n {CLOCK_S / 2 - 1e-9} {CLOCK_S})
+rclk    clk_src clk 50
+cclk    clk 0 10f
+ven     en_src 0 pwl(0 0 {ENABLE_S} 0 {ENABLE_S + 1e-9} {vdd})
+ren     en_src en 1k
+cen     en 0 10f
+
+* control logic, co-simulated
+aadc    [bit en clk] [d_bit d_en d_clk] adc_logic
+alogic  [d_bit d_en d_clk] [d_bias d_rst d_trig d_dem d_drvn d_drvp] control
+adac    [d_bias d_rst d_trig d_dem d_drvn d_drvp] [l_bias l_rst l_trig l_dem l_drvn l_drvp] dac_logic
+.model adc_logic adc_bridge(in_low={0.3 * vdd} in_high={0.7 * vdd} rise_delay=10p fall_delay=10p)
+.model dac_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=200p t_fall=200p)
+.model control d_cosim simulation="{COSIM}"
+rbias   l_bias p_bias 200
+rrst    l_rst  p_rst  200
+rtrig   l_trig p_trig 200
+rdem    l_dem  p_dem  200
+rdrvn   l_drvn p_drvn 200
+rdrvp   l_drvp p_drvp 200
+
+* trim code
+vtrim0  trim0_src 0 dc {trim0}
+vtrim1  trim1_src 0 dc {trim1}
+rtrim0  trim0_src p_trim0 1k
+rtrim1  trim1_src p_trim1 1k
+
+xdut    p_bias p_drvp p_drvn p_dem p_trig p_rst p_trim0 p_trim1 bit vdd 0 papwin
+cbit    bit 0 10f
+.control
+save {" ".join(saves)}
+tran 5n {stop_s}
+{after}
+.endc
+.end
+"""
+
+
+def margin_devices(corner):
+    """Devices meant to be saturated: the bias and integrators, less switches and triode devices."""
+    text = corner.netlist.read_text() + (ROOT / "spice/papwin.sp").read_text()
+    devices = []
+    for device in netlist.mos_devices(text, "papwin", "xdut"):
+        block, (drain, gate, source, _bulk) = device[3], device[2]
+        if block in MARGIN_BLOCKS and gate not in EXCLUDED_GATES[block] \
+                and not {drain, source} & EXCLUDED_CHANNELS[block]:
+            devices.append(device)
+    if not devices:
+        raise BenchError("no device of the bias or the integrators was found for the margin")
+    return devices
+
+
+def margin_script(corner, devices):
+    """ngspice lines that print the least vds - vdss of each device after the release."""
+    lines = [f"meas tran t_release when v(p_rst)={corner.vdd / 2} fall=1",
+             "let late = time gt t_release"]
+    for index, (path, _model, _gate, _block) in enumerate(devices):
+        lines += [f"let room = {path}[vds] - {path}[vdss] + 10 * (1 - late)",
+                  "let least = vecmin(room)",
+                  f'echo "margin {index} $&least"']
+    return "\n".join(lines)
+
+
+def parse_margins(text, devices):
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("margin "):
+            words = line.split()
+            if len(words) != 3:
+                raise BenchError(f"unreadable margin line: {line}")
+            found[int(words[1])] = float(words[2])
+    if sorted(found) != list(range(len(devices))):
+        raise BenchError(f"margins for {len(found)} of {len(devices)} devices")
+    return found
+
+
+def read_table(path, columns):
+    """wrdata output: time and value pairs, one pair for each vector."""
+    try:
+        raw = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    if raw.shape[1] != 2 * len(columns) or len(raw) < 10:
+        raise BenchError(f"{path}: {raw.shape[1]} columns, expected {2 * len(columns)}")
+    table = {"time": raw[:, 0]}
+    table.update({name: raw[:, 2 * index + 1] for index, name in enumerate(columns)})
+    return table
+
+
+# ------------------------------------------------------------------------------
+# convert
+# ------------------------------------------------------------------------------
+
+CONVERT_COLUMNS = ("bit", "p_rst", "supply")
+
+
+def conversion(corner, tbridge, code, devices):
+    folder = corner.folder / f"bridge_{tbridge:+d}"
+    folder.mkdir(parents=True, exist_ok=True)
+    stop_s = RELEASE_S + ENABLE_S + 4 * CLOCK_S + (PERIODS + 0.5) * measure.PERIOD_S
+    saves = ["v(bit)", "v(p_rst)", "i(vsup)"] + [f"{path}[{name}]" for path, *_ in devices for name in ("vds", "vdss")]
+    after = "\n".join(["let supply = 0 - i(vsup)", "wrdata waves.txt v(bit) v(p_rst) supply",
+                       margin_script(corner, devices)])
+    deck = folder / "convert.sp"
+    deck.write_text(converter_deck(corner, f"papwin conversion, bridge at {tbridge} C", tbridge, code, stop_s, saves, after))
+    text = run_deck(deck)
+    margins = parse_margins(text, devices)
+    waves = read_table(folder / "waves.txt", CONVERT_COLUMNS)
+    release = measure.falling_edge(waves["time"], waves["p_rst"], corner.vdd / 2)
+    bits = measure.bitstream(waves["time"], waves["bit"], release, PERIODS, corner.vdd)
+    supply = measure.window_average(waves["time"], waves["supply"], release, release + PERIODS * measure.PERIOD_S)
+    return {"bits": bits, "mean": measure.sinc2_mean(bits), "idd_ua": supply * 1e6, "margins": margins,
+            "release_us": release * 1e6}
+
+
+def convert(corner):
+    trim_folder = corner.folder / "trim"
+    trim_folder.mkdir(parents=True, exist_ok=True)
+    deck = trim_folder / "trim.sp"
+    deck.write_text(trim_deck(corner))
+    phases = parse_trim(run_deck(deck))
+    code, means = measure.trim_code(phases)
+    devices = margin_devices(corner)
+    with ThreadPoolExecutor(len(BRIDGE_TEMPERATURES)) as pool:
+        runs = dict(zip(BRIDGE_TEMPERATURES, pool.map(lambda t: conversion(corner, t, code, devices), BRIDGE_TEMPERATURES)))
+    means_by_t = [runs[t]["mean"] for t in BRIDGE_TEMPERATURES]
+    margins = [value for t in BRIDGE_TEMPERATURES for value in runs[t]["margins"].values()]
+    report = corner.folder / "convert_report.txt"
+    with report.open("w") as out:
+        out.write(f"corner {corner.name}\n")
+        out.write("trim phases " + " ".join(f"{p:.3f}" for p in phases) + "\n")
+        out.write("trim means " + " ".join(f"{m:.4f}" for m in means) + f"\ntrim code {code}\n")
+        for t in BRIDGE_TEMPERATURES:
+            out.write(f"bridge {t:+d} C mean {runs[t]['mean']:.4f} idd {runs[t]['idd_ua']:.2f} uA "
+                      f"release {runs[t]['release_us']:.3f} us bits {''.join(map(str, runs[t]['bits']))}\n")
+        for index, device in enumerate(devices):
+            out.write(f"margin {min(runs[t]['margins'][index] for t in BRIDGE_TEMPERATURES) * 1e3:8.1f} mV {device[0]}\n")
+    return summary(means_by_t, runs[27]["idd_ua"], code, margins)
+
+
+def summary(means, idd_ua, code, margins_v):
+    """Figures of a conversion: means in rising bridge temperature, margins in volts."""
+    if len(means) < 2 or not margins_v:
+        raise BenchError("a summary needs two means and a margin")
+    return {
+        "mean_min": min(means),
+        "mean_max": max(means),
+        "rise_min": min(later - earlier for earlier, later in zip(means, means[1:])),
+        "idd_ua": idd_ua,
+        "trim_code": code,
+        "margin_mv": min(margins_v) * 1e3,
+    }
+
+
+# ------------------------------------------------------------------------------
+# wakeup
+# ------------------------------------------------------------------------------
+
+def reference_deck(corner):
+    """The enabled operating point with both integrators held in reset: the wake-up targets."""
+    vdd = corner.vdd
+    return preamble(corner, "enabled operating point, integrators in reset") + f"""
+.param tbridge={corner.tchip}
+vsup    vdd 0 dc {vdd}
+xdut    vdd vdd 0 vdd 0 vdd vdd 0 bit vdd 0 papwin
+cbit    bit 0 10f
+.control
+op
+let in_cm = (v(xdut.in_p) + v(xdut.in_n)) / 2
+let out1_cm = (v(xdut.o1_p) + v(xdut.o1_n)) / 2
+let out2_cm = (v(xdut.o2_p) + v(xdut.o2_n)) / 2
+echo "target $&in_cm $&out1_cm $&out2_cm"
+.endc
+.end
+"""
+
+
+WAKE_COLUMNS = ("in_cm", "out1_cm", "out2_cm")
+
+
+def wakeup(corner):
+    folder = corner.folder / "wakeup"
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "reference.sp"
+    deck.write_text(reference_deck(corner))
+    lines = [line.split()[1:] for line in run_deck(deck).splitlines() if line.startswith("target ")]
+    if len(lines) != 1 or len(lines[0]) != 3:
+        raise BenchError("the reference run gave no targets")
+    targets = [float(value) for value in lines[0]]
+    stop_s = ENABLE_S + 2 * WAKE_LIMIT_S
+    saves = ["v(xdut.in_p)", "v(xdut.in_n)", "v(xdut.o1_p)", "v(xdut.o1_n)", "v(xdut.o2_p)", "v(xdut.o2_n)"]
+    after = ("wrdata waves.txt (v(xdut.in_p)+v(xdut.in_n))/2 (v(xdut.o1_p)+v(xdut.o1_n))/2 "
+             "(v(xdut.o2_p)+v(xdut.o2_n))/2")
+    deck = folder / "wakeup.sp"
+    deck.write_text(converter_deck(corner, "papwin wake-up from enable, bias at zero", corner.tchip, 1, stop_s, saves, after))
+    run_deck(deck)
+    waves = read_table(folder / "waves.txt", WAKE_COLUMNS)
+    times = []
+    for name, target in zip(WAKE_COLUMNS, targets):
+        settled = measure.settling_time(waves["time"], waves[name], target, WAKE_TOLERANCE_V, ENABLE_S)
+        (folder / "wakeup_report.txt").open("a").write(f"{name} target {target:.4f} V settled {settled}\n")
+        if settled is None:
+            return {}
+        times.append(settled)
+    return {"wake_us": max(times) * 1e6}
+
+
+# ------------------------------------------------------------------------------
+# Entry
+# ------------------------------------------------------------------------------
+
+BENCHES = {"convert": convert, "wakeup": wakeup}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    args = parser.parse_args(argv)
+    try:
+        figures = BENCHES[args.bench](Corner())
+    except (BenchError, measure.MeasureError, subprocess.TimeoutExpired) as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,44 @@
+# ==============================================================================
+# spice.py  --  ngspice runs for the project's own scripts
+# ==============================================================================
+import os
+import re
+import subprocess
+from pathlib import Path
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
+OSDI = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def write_spiceinit(folder):
+    """ngspice reads .spiceinit from the deck's folder; one thread for each run."""
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi '{path}'" for path in sorted(OSDI.glob("*.osdi"))]
+    Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def corner_libs(process="tt", res="typ", cap="typ"):
+    return "\n".join([
+        f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
+        f".lib {MODELS}/cornerRES.lib res_{res}",
+        f".lib {MODELS}/cornerCAP.lib cap_{cap}",
+    ])
+
+
+def run(deck_path, minutes=30):
+    """Run one deck in batch mode in its own folder. Any error line fails the run."""
+    deck_path = Path(deck_path)
+    done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, capture_output=True,
+                          text=True, timeout=minutes * 60)
+    text = done.stdout + done.stderr
+    deck_path.with_suffix(".log").write_text(text)
+    bad = [line for line in text.splitlines()
+           if re.match(r"\s*(error|fatal)\b", line, re.I) or "Timestep too small" in line]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"{deck_path}: {bad[0] if bad else f'exit code {done.returncode}'}")
+    return text

@@ -1,0 +1,113 @@
+# papwin
+
+papwin is a resistor-based temperature-to-digital converter IP for IHP SG13G2
+at 1.2 V. A differential Wien bridge of rsil resistors and cap_cmim capacitors
+(50 kohm and 6.4 pF per arm) is driven at 500 kHz by complementary square
+waves. A continuous-time second-order phase-domain delta-sigma modulator with a
+merged chopper turns the bridge's temperature-dependent phase shift into a
+bitstream, whose sinc2-weighted mean rises with temperature. A timing chip
+wakes papwin for each 5 ms conversion and powers it down in between.
+
+The design carries the architecture of "A Resistor-Based Temperature Sensor
+With a 0.13 pJ·K² Resolution FoM" (IEEE JSSC, 2018, Section III) from 0.18 um
+and 1.8 V to a 1.2 V process. Every analog block is a hand-written SPICE
+subcircuit on the kit's sg13_lv devices. The control logic is SystemVerilog,
+co-simulated in ngspice through d_cosim and Verilator.
+
+## 1 Block diagram
+
+```
+                                   trim0, trim1
+                                        |
+ drvp, drvn   +---------+  bridge_p  +--v-------+  in_p  +--------------+  o1_p  +-------------+  o2_p  +------------+
+ ------------>| driver  |----------->| bridge   |------->| integrator1  |------->| integrator2 |------->| comparator |--> bit
+              | 2 chains|----------->| Wien, R C|------->| gm, choppers,|------->| gm-C, Rff   |------->| StrongARM  |
+              +---------+  bridge_n  +----------+  in_n  | followers, C1|  o1_n  | C2          |  o2_n  | SR latch   |
+                                                         +--^-----^-----+        +------^------+        +-----^------+
+ dem -------> [ chopclk ] --- ck, ckb ----------------------+     |                     |                     |
+ rst ---------------------------------------------------------+---+---------------------+                     |
+ trig -------------------------------------------------------------------------------------------------------+
+ en ---------> [ bias: constant gm, start-up ] --- ib1, ib2, vcmi
+
+ clk 8 MHz, en, bit --> [ papwin_ctrl: divide by 16, phases, bit select, enable sequence ] --> drvp drvn dem trig rst en
+```
+
+The logic drives every analog input through a kit standard-cell buffer
+(`sg13g2_buf_1`, `sg13g2_buf_2`) placed in the top level `spice/papwin.sp`.
+
+## 2 Results
+
+The table gives every row of the specification with the figure of the last
+run that made it. Figures from the schematic come from
+`signoff sim signoff/papwin.toml BENCH --corner CORNER --schematic`. A row with
+no figure at a corner has not been run or not been built there, and stands in
+`signoff/pending`.
+
+| Row | Limit | Figure | Corner | Source |
+|---|---|---|---|---|
+| Sinc2 mean over 32 periods, lowest | at least 0.1 | 0.3125 | tt | schematic, `convert` |
+| Sinc2 mean over 32 periods, highest | at most 0.9 | 0.6875 | tt | schematic, `convert` |
+| Smallest rise of the mean | at least 0.01 | 0.154 | tt | schematic, `convert` |
+| Supply current while converting | at most 200 uA | 74.5 uA | tt | schematic, `convert` |
+| Trim code chosen from the bridge phase | | 1 | tt | schematic, `convert` |
+| Least saturation margin | at least 50 mV | not met | ss_cold | schematic, `convert` |
+| First-integrator input impedance | at most 5 kohm | 1.64 kohm | tt | schematic, `zin` |
+| Opamp phase margin | at least 55 deg | 104 deg | tt | schematic, `loop` |
+| integrator1 CMFB phase margin | at least 55 deg | 102 deg | tt | schematic, `loop` |
+| integrator2 CMFB phase margin | at least 55 deg | 71.4 deg | tt | schematic, `loop` |
+| Bias start-up | at most 10 us | see `signoff/pending` | every | schematic, `startup` |
+| Wake-up | at most 20 us | not met | tt | schematic, `wakeup` |
+| Input island drift in 5 ms | at most 10 mV | not met | ff_hot | schematic, `drift` |
+| Logic bench failures | 0 | 0 | | Icarus, `logic` |
+| Logic outputs unknown after reset | 0 | 0 | | Icarus, `logic` |
+| Resolution, 5 ms at 27 C | at most 1.5 mK | not built | tt | model |
+| Inaccuracy after two-point trim | within ±0.2 C | not built | | model |
+| Model against transistors | at most 0.03 | not built | tt | model |
+| Routed logic slack and violations | no negative slack, none | not built | | OpenROAD flow |
+
+The supply current is that of the transistors (analog blocks and the logic
+boundary buffers) averaged over the 32 periods with the bridge at 27 C. The
+logic runs in the co-simulator and draws nothing in ngspice. Its share comes
+from the flow's power report, which is not built yet.
+
+## 3 Set-up and use
+
+Two commands do all the set-up on a fresh machine of this kind:
+
+```
+make sim-typ    # whole converter on transistors, 27 C, 1.2 V, bridge at -40, 27 and 85 C
+make check      # pytest cases, then signoff run on every configuration in signoff/
+```
+
+Both install the Python packages of `requirements.txt` first. `.ci/run` runs
+`make check`. Other targets:
+
+| Target | What it does |
+|---|---|
+| `make gmid` | gm/ID, ft and current-density tables of sg13_lv_nmos and sg13_lv_pmos in `build/gmid/` |
+| `make cosim` | the control logic built by Verilator for ngspice's d_cosim |
+| `make logic` | the self-checking Icarus bench of the control logic |
+| `make corners`, `make layout`, `make model`, `make datasheet` | not built yet; each stops with an error |
+
+## 4 Sign-off
+
+The project needs `signoff`, the sign-off command installed on this machine
+(`signoff help`). `make check` runs `signoff run signoff/papwin.toml`, which
+simulates every bench at the corners of the locked limits file
+`signoff/papwin.limits.toml` and holds each figure to the specification. Its
+last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is listed in `signoff/pending`, which holds every
+row not met yet and every part of the specification not built yet, each with
+its reason.
+
+## 5 Files
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one subcircuit a block, and the top level `papwin.sp` |
+| `rtl/` | control logic and its d_cosim wrapper |
+| `benches/` | ngspice decks of the block rows |
+| `papwin/` | gm/ID sweeps, the whole-converter benches and the measurement code |
+| `tests/` | pytest cases, the Icarus bench, planted faults, and test inputs in `tests/cases/` |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `doc/` | design review and design notes |
