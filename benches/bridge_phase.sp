@@ -19,6 +19,8 @@ Vtrim1   trim1    0        {bit1 * vdd}
 
 xbridge  drvp     drvn     outp     outn     trim0    trim1    0        bridge
 
+.save i(voutp) i(voutn)
+
 .control
 * differential current into the virtual grounds, in uA per volt on each side
 foreach high 0 1

@@ -75,3 +75,117 @@ sensing pairs are 0.5/8 um.
 A NAND input loads its StrongARM node differently for each stored bit, which
 gave more than 2 mV of hysteresis and wrong decisions at ±2 mV. Inverters now
 buffer the latch nodes.
+
+1.10 Bias current against drain voltage
+---------------------------------------
+
+The current of sg13_lv_nmos changes about 20% between 0.3 V and 0.75 V of
+drain voltage at L = 2 um (12% at L = 8 um). The first core ran at 1.55 uA
+with a 46.7 kohm resistor, and the ib1 copy came out 16% high. The rsil
+resistor was raised to 70 kohm and the output sinks were narrowed by 16%.
+
+1.11 vcmi follower offset
+-------------------------
+
+The level-shift device ran at another current density than the follower, and
+its current flowed into the divider tap, which left vcmi 15 to 17 mV off. The
+densities were matched, a device returns that current to vss, and the divider
+ratio was adjusted.
+
+1.12 Narrow-width effect in the bias mirrors
+--------------------------------------------
+
+A single 7 um device gave 7.1 uA where 5.4 uA was meant, against a 2 um unit.
+The mirrors use unit devices with m.
+
+1.13 vcmi ripple and impedance
+------------------------------
+
+The first vcmi follower could sink only about 2.3 uA, which gave 54 mV of
+ripple with a ±3 uA square current, and its impedance peaked at 5.8 kohm near
+10 MHz. The sink was raised to 4.7 uA, and 2 kohm in series with the
+decoupling capacitor brings the peak to about 2.5 kohm.
+
+1.14 Floating trim plates
+-------------------------
+
+The bridge has no vdd pin, so it cannot make inverted trim bits. An off Cs
+trim plate reached 1.48 V at ff_hot and an off Cp plate -0.23 V. PMOS keepers
+gated by the same bit now short each off capacitor, and every plate stays
+between -0.057 V and 1.28 V.
+
+1.15 Chopper clock gap
+----------------------
+
+The first non-overlap circuit left a 3.25 ns gap at ss_cold. A NAND pair with
+one delay inverter and a retuned RC in the feedback path gives 1.2 to 2.7 ns
+over the five corners, and the falling edges follow dem within two gate
+delays.
+
+1.16 Comparator sense
+---------------------
+
+In the first whole-converter run the bit stuck at 0 after the release and the
+outputs of both integrators ran apart, because the loop's feedback was
+positive. The comparator's inputs were swapped in the top level, so bit = 1
+when o2_n is above o2_p, and the loop now settles on the balance mean.
+
+1.17 vcmi during wake-up
+------------------------
+
+In the whole-converter run at tt, vcmi rose from 0.25 V to 0.56 V within
+1 us of enable and was still at 0.42 V at the release. As the follower
+outputs of integrator1 rise from zero at wake-up, C1 pushes about 160 pC
+through the reset switches into vcmi, whose buffer could sink only its 4.7 uA
+bias current. The input island was then released 0.17 V high, and integrator1
+ran with its input common mode near 0.33 V, so the wake-up bench found no
+settled common mode.
+
+2 Simulation cost
+=================
+
+One ``convert`` transient of the whole converter (77 us: 0.1 us before
+enable, 12.3 us of wake-up and 32.5 drive periods, with the co-simulated
+logic and 193 transistors) took 220 to 240 s of CPU at tt, about 3 s for
+each simulated microsecond (run of ``python3 -m papwin.converter convert``
+at tt, schematic). The three bridge temperatures run side by side on one
+thread each, so the bench takes about 4 minutes of wall time at a corner, and
+the AC trim run under a second. ``minutes`` of the bench is set to 60 to
+leave room for the slow corners and a loaded machine.
+
+3 Choices where the plan is silent
+==================================
+
+3.1 Spare bias output
+---------------------
+
+The bias block keeps three mirror outputs as planned. integrator1 takes ib1
+(5 uA) and integrator2 ib2 (2 uA). ib3 is kept for a later voltage-readout
+bridge and is tied to vss in the top level, so it carries no current. It is
+left out of the saturation margin by its drain net.
+
+3.2 Output common mode of integrator2
+-------------------------------------
+
+integrator2 sets its output common mode at 2/3 of vdd from a stack of three
+PMOS diodes, 0.80 V at 1.2 V, 0.72 V at 1.08 V and 0.88 V at 1.32 V, where
+the plan named 0.75 V. A fixed 0.75 V would need a reference input that the
+block does not have. The comparator resolves 1 mV over 0.6 to 0.9 V of input
+common mode.
+
+3.3 Hold resistors of the AC benches
+------------------------------------
+
+``zin`` and ``loop`` hold the input island of integrator1 with 1 Mohm to
+vcmi, where the plan named 100 Mohm. With the bridge's leakage at ff_hot,
+100 Mohm lifts the island 78 mV and the operating-point guard refuses the run.
+1 Mohm is still about 500 times the measured input impedance, so it does not
+set the answer, and the 10 mV guard is unchanged.
+
+3.4 Logic port names
+--------------------
+
+``bit`` is a keyword of SystemVerilog, so the control logic names that input
+``bit_in``. Its enable output ``bias_en`` follows ``en`` without a register,
+and every other output is gated by ``en``, so every output is defined from
+power-up, before any clock edge.

@@ -78,7 +78,7 @@ def preamble(corner, title):
         f'.include "{corner.netlist}"',
         f'.include "{ROOT / "spice/papwin.sp"}"',
         f'.include "{STDCELLS}"',
-        ".option method=gear reltol=1e-4",
+        ".option method=gear reltol=1e-4 itl1=2000 itl6=2000",
     ])
 
 
@@ -89,7 +89,7 @@ def run_deck(path, minutes=60):
     path.with_suffix(".log").write_text(text)
     bad = [line.strip() for line in text.splitlines()
            if re.match(r"\s*(error|fatal)\b", line, re.I) or "Timestep too small" in line
-           or "simulation(s) aborted" in line]
+           or "simulation(s) aborted" in line or "Transient op started" in line]
     if done.returncode != 0 or bad:
         raise BenchError(f"{path}: {bad[0] if bad else f'exit code {done.returncode}'}")
     return text
@@ -326,18 +326,21 @@ def summary(means, idd_ua, code, margins_v):
 # ------------------------------------------------------------------------------
 
 def reference_deck(corner):
-    """The enabled operating point with both integrators held in reset: the wake-up targets."""
+    """The enabled operating point with both integrators held in reset: the wake-up targets.
+    The blocks that set the common modes are wired as in the top level; the bridge is left
+    out, since it carries no DC current into the input island."""
     vdd = corner.vdd
     return preamble(corner, "enabled operating point, integrators in reset") + f"""
 .param tbridge={corner.tchip}
 vsup    vdd 0 dc {vdd}
-xdut    vdd vdd 0 vdd 0 vdd vdd 0 bit vdd 0 papwin
-cbit    bit 0 10f
+xbias   vdd ib1 ib2 0 vcmi vdd 0 bias
+xint1   in_p in_n o1_p o1_n o1_p o1_n vdd 0 vdd ib1 vcmi vdd 0 integrator1
+xint2   o1_p o1_n o2_p o2_n vdd ib2 vdd 0 integrator2
 .control
 op
-let in_cm = (v(xdut.in_p) + v(xdut.in_n)) / 2
-let out1_cm = (v(xdut.o1_p) + v(xdut.o1_n)) / 2
-let out2_cm = (v(xdut.o2_p) + v(xdut.o2_n)) / 2
+let in_cm = (v(in_p) + v(in_n)) / 2
+let out1_cm = (v(o1_p) + v(o1_n)) / 2
+let out2_cm = (v(o2_p) + v(o2_n)) / 2
 echo "target $&in_cm $&out1_cm $&out2_cm"
 .endc
 .end
