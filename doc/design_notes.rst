@@ -141,6 +141,79 @@ bias current. The input island was then released 0.17 V high, and integrator1
 ran with its input common mode near 0.33 V, so the wake-up bench found no
 settled common mode.
 
+The vcmi buffer is now a flipped voltage follower whose NMOS shunt device can
+sink about 0.3 mA, with a small comparator and a 1:20 PMOS mirror that source
+up to about 20 uA when vcmi is pulled low. In the whole converter vcmi is back
+within 10 mV of its target about 3 us after enable, and the wake-up bench
+settles within 4.8 to 8.2 us at four corners and 15.1 us at ff_cold.
+
+1.18 vcmi runaway with a sink-only buffer
+-----------------------------------------
+
+The first buffer that could sink large currents could not source, and in the
+whole converter at tt vcmi fell to 0.04 V at 6 us. After the outputs of
+integrator1 overshoot they fall and pull charge back out through C1. A low
+vcmi also lowers the CMFB reference of integrator1, which pulls the outputs
+lower still. The source assist described above ends the runaway.
+
+1.19 Ringing of the vcmi source assist
+--------------------------------------
+
+A 1:40 mirror of 1/0.5 um devices left 0 to 10 degrees of phase margin with
+10 pF on vcmi while sourcing. A 1:20 mirror at L = 0.2 um and a smaller pair
+give 42 to 86 degrees with 10 pF to 250 pF on vcmi.
+
+1.20 Power-down operating point
+-------------------------------
+
+With the source assist, the power-down operating point of the bias failed,
+because two nodes were held only by leakage. Clamps on enb now hold them.
+
+1.21 Bridge leakage into the input island
+-----------------------------------------
+
+At ff_hot an off Cp trim switch leaked about 1.3 nA from X to vss through its
+PMOS keeper, and at ff_cold the gate current of the on switches put up to
+260 pA into X. X reaches the input island through 50 kohm, so the island
+drifted 101 mV in 5 ms at ff_hot. Longer channels do not help on this kit:
+the off current per um of sg13_lv_nmos is lowest at L = 0.13 um (0.26 nA/um
+against 2.7 nA/um at L = 1 um, tt, 85 C). Each Cp switch is now a stack of
+three devices with floating middle nodes, and the Cs switches were narrowed.
+Parking a stack's middle node from the arm node was tried first; it passed the
+DC drift bench but leaked 270 pA averaged over the drive cycle, because the
+arm swings to 1.25 V while X dips to zero. ``drift_mv`` is now at most 6.0 mV
+at the five corners.
+
+1.22 Operating point of the powered-down converter
+--------------------------------------------------
+
+With every block powered down, the operating point of the whole converter
+failed at ss_cold and ff_cold and fell back to ngspice's transient operating
+point, and at ff_cold the co-simulated logic then stopped the run with too
+many analog and event-driven alternations. The converter benches now ramp the
+supply from zero in 1 us with every node at zero (``uic``) and enable the
+converter 1 us later, and they refuse any run whose log shows a transient
+operating point.
+
+1.23 Wake-up targets
+--------------------
+
+The wake-up targets first came from an operating point of the whole top level
+with enable high and both integrators in reset. It did not converge at
+ss_cold, and the transient fallback left a target input common mode of
+0.42 V. The targets now come from an operating point of the blocks that set
+the common modes (bias, integrator1 and integrator2, wired as in the top
+level), which converges at every corner. The bridge carries no DC current
+into the input island, so it is left out.
+
+1.24 Wake-up bench at the fast cold corner
+------------------------------------------
+
+The wake-up bench first ran every corner at trim code 1. At ff_cold with the
+bridge at -40 C the modulator then overloaded, integrator2 ran to its rail and
+its output common mode never came back within 20 mV. The bench now sets the
+trim code from the bridge phase as ``convert`` does.
+
 2 Simulation cost
 =================
 
@@ -150,8 +223,9 @@ logic and 193 transistors) took 220 to 240 s of CPU at tt, about 3 s for
 each simulated microsecond (run of ``python3 -m papwin.converter convert``
 at tt, schematic). The three bridge temperatures run side by side on one
 thread each, so the bench takes about 4 minutes of wall time at a corner, and
-the AC trim run under a second. ``minutes`` of the bench is set to 60 to
-leave room for the slow corners and a loaded machine.
+the AC trim run under a second. ``minutes`` of the bench is set to 30, about
+seven times the measured run, which leaves room for a machine of two cores
+that runs two corners, six transients, at once.
 
 3 Choices where the plan is silent
 ==================================

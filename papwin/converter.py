@@ -1,9 +1,6 @@
 # ==============================================================================
 # converter.py  --  whole-converter benches: trim, conversion, wake-up
 # ==============================================================================
-"""Command benches run by signoff once for each corner. Each writes its own
-decks in $SIGNOFF_DIR around $SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs
-ngspice on one thread for each deck, and prints its figures as name = value."""
 import argparse
 import os
 import re
@@ -22,7 +19,8 @@ COSIM = ROOT / "build/cosim/papwin_ctrl_cosim.so"
 
 BRIDGE_TEMPERATURES = (-40, 27, 85)
 PERIODS = 32
-ENABLE_S = 100e-9
+SUPPLY_RAMP_S = 1e-6
+ENABLE_S = 2e-6
 CLOCK_S = 125e-9
 RELEASE_S = 12e-6
 WAKE_LIMIT_S = 20e-6
@@ -78,7 +76,7 @@ def preamble(corner, title):
         f'.include "{corner.netlist}"',
         f'.include "{ROOT / "spice/papwin.sp"}"',
         f'.include "{STDCELLS}"',
-        ".option method=gear reltol=1e-4 itl1=2000 itl6=2000",
+        ".option method=gear reltol=1e-4",
     ])
 
 
@@ -163,8 +161,8 @@ def converter_deck(corner, title, tbridge, code, stop_s, saves, after=""):
     return preamble(corner, title) + f"""
 .param tbridge={tbridge}
 
-* supply, measured
-vsup    vdd 0 dc {vdd}
+* supply, ramped from zero, measured
+vsup    vdd 0 pwl(0 0 {SUPPLY_RAMP_S} {vdd})
 
 * clock and enable through their source impedance
 vclk    clk_src 0 pulse(0 {vdd} {CLOCK_S / 2} 1n 1n {CLOCK_S / 2 - 1e-9} {CLOCK_S})
@@ -198,7 +196,7 @@ xdut    p_bias p_drvp p_drvn p_dem p_trig p_rst p_trim0 p_trim1 bit vdd 0 papwin
 cbit    bit 0 10f
 .control
 save {" ".join(saves)}
-tran 5n {stop_s}
+tran 5n {stop_s} uic
 {after}
 .endc
 .end
@@ -282,13 +280,19 @@ def conversion(corner, tbridge, code, devices):
             "release_us": release * 1e6}
 
 
-def convert(corner):
-    trim_folder = corner.folder / "trim"
-    trim_folder.mkdir(parents=True, exist_ok=True)
-    deck = trim_folder / "trim.sp"
+def trim(corner):
+    """The trim code from the bridge phase at 27 C, as production sets it."""
+    folder = corner.folder / "trim"
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "trim.sp"
     deck.write_text(trim_deck(corner))
     phases = parse_trim(run_deck(deck))
     code, means = measure.trim_code(phases)
+    return code, phases, means
+
+
+def convert(corner):
+    code, phases, means = trim(corner)
     devices = margin_devices(corner)
     with ThreadPoolExecutor(len(BRIDGE_TEMPERATURES)) as pool:
         runs = dict(zip(BRIDGE_TEMPERATURES, pool.map(lambda t: conversion(corner, t, code, devices), BRIDGE_TEMPERATURES)))
@@ -364,7 +368,8 @@ def wakeup(corner):
     after = ("wrdata waves.txt (v(xdut.in_p)+v(xdut.in_n))/2 (v(xdut.o1_p)+v(xdut.o1_n))/2 "
              "(v(xdut.o2_p)+v(xdut.o2_n))/2")
     deck = folder / "wakeup.sp"
-    deck.write_text(converter_deck(corner, "papwin wake-up from enable, bias at zero", corner.tchip, 1, stop_s, saves, after))
+    code, _phases, _means = trim(corner)
+    deck.write_text(converter_deck(corner, "papwin wake-up from enable, bias at zero", corner.tchip, code, stop_s, saves, after))
     run_deck(deck)
     waves = read_table(folder / "waves.txt", WAKE_COLUMNS)
     times = []
@@ -385,7 +390,7 @@ BENCHES = {"convert": convert, "wakeup": wakeup}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="papwin whole-converter bench")
     parser.add_argument("bench", choices=sorted(BENCHES))
     args = parser.parse_args(argv)
     try:

@@ -1,8 +1,6 @@
 # ==============================================================================
 # gmid.py  --  gm/ID tables of sg13_lv devices
 # ==============================================================================
-"""Sweeps sg13_lv_nmos and sg13_lv_pmos at the typical corner and writes one
-table for each device, length and temperature: vgs, id/w, gm/id, ft, gds/id, vdsat."""
 import argparse
 import math
 import sys
@@ -61,7 +59,7 @@ def sweep(device, length_um, temp_c, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="gm/ID tables of sg13_lv devices")
     parser.add_argument("--out", default="build/gmid")
     args = parser.parse_args(argv)
     out = Path(args.out)

@@ -60,9 +60,10 @@ XMib3    ib3      ngate    vss      vss      sg13_lv_nmos w=1.68u l=2u    m=2
 * lifts the tap by one vgs so that the follower's own vgs cancels.
 *
 * The follower's shunt device is an NMOS to vss, so vcmi can sink the charge
-* that C1 pushes into it while the integrator outputs rise at wake-up. The
-* tail current is all that it sources. XMlevel lifts fdrain one vgs above the
-* shunt gate, which keeps XMfollow saturated at the slow corner.
+* that C1 pushes into it while the integrator outputs rise at wake-up. XMlevel
+* lifts fdrain one vgs above the shunt gate, which keeps XMfollow saturated at
+* the slow corner. When the outputs fall again, C1 pulls charge out of vcmi,
+* and the source assist below takes over from the tail current.
 
 * divider, 1.9 Mohm over 0.44 Mohm, 0.5 uA
 XMdiv    divtop   enb      vdd      vdd      sg13_lv_pmos w=1u    l=0.13u
@@ -85,6 +86,27 @@ XMlsink  sgate    ngate    vss      vss      sg13_lv_nmos w=1u    l=2u
 XMshunt  vcmi     sgate    vss      vss      sg13_lv_nmos w=10u   l=0.5u
 XMdoff   fdrain   en       vdd      vdd      sg13_lv_pmos w=0.5u  l=0.13u
 XMvoff   vcmi     enb      vss      vss      sg13_lv_nmos w=0.5u  l=0.13u
+
+* source assist
+* fref copies the resting fdrain at an eighth of the current density, about
+* 0.15 V lower. fdrain falls that far only once vcmi is pulled a few mV low.
+* The pair then steers its tail into XMpd, and XMpush sources up to 20 uA. At
+* rest XMpush carries about 0.1 uA.
+XMrtop   fref     pgate    vdd      vdd      sg13_lv_pmos w=0.5u  l=2u
+XMrlevel fref     fref     rmid     vss      sg13_lv_nmos w=1.2u  l=4u
+XMrshunt rmid     rmid     vss      vss      sg13_lv_nmos w=10u   l=0.5u
+* 1 uA pair, small so that fdrain stays fast
+XMcmpa   vdd      fdrain   ctail    vss      sg13_lv_nmos w=0.5u  l=0.5u
+XMcmpb   pd       fref     ctail    vss      sg13_lv_nmos w=0.5u  l=0.5u
+XMctail  ctail    ngate    vss      vss      sg13_lv_nmos w=2u    l=2u
+* 1 to 20 mirror, short for a fast pd node, more gain would ring with 10 pF
+XMpd     pd       pd       vdd      vdd      sg13_lv_pmos w=0.5u  l=0.2u
+XMpush   vcmi     pd       vdd      vdd      sg13_lv_pmos w=0.5u  l=0.2u  m=20
+
+* power-down clamps, without them the converter's operating point fails
+XMpoff   pd       en       vdd      vdd      sg13_lv_pmos w=0.5u  l=0.13u
+XMroff   fref     enb      vss      vss      sg13_lv_nmos w=0.3u  l=0.13u
+XMtoff   ctail    enb      vss      vss      sg13_lv_nmos w=0.3u  l=0.13u
 
 * decoupling, 10 pF, behind 2 kohm to damp the follower loop
 XR4      vcmi     decap    vss      rppd         w=1u    l=7.5u

@@ -37,38 +37,41 @@ The logic drives every analog input through a kit standard-cell buffer
 
 ## 2 Results
 
-The table gives every row of the specification with the figure of the last
-run that made it. Figures from the schematic come from
-`signoff sim signoff/papwin.toml BENCH --corner CORNER --schematic`. A row with
-no figure at a corner has not been run or not been built there, and stands in
-`signoff/pending`.
+The table gives every row of the specification with the worst figure over the
+corners where the row is judged (tt; ss and ff at 1.08 and 1.32 V, each at
+-40 and 85 C). Every figure comes from one run of `signoff run
+signoff/papwin.toml` on the schematic of every block, with estimated wire and
+bottom-plate loads. No layout has been drawn yet, so the rows meant for the
+extracted core are met on the schematic only. Rows that are not met or not
+built stand in `signoff/pending`.
 
-| Row | Limit | Figure | Corner | Source |
+| Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| Sinc2 mean over 32 periods, lowest | at least 0.1 | 0.3125 | tt | schematic, `convert` |
-| Sinc2 mean over 32 periods, highest | at most 0.9 | 0.6875 | tt | schematic, `convert` |
-| Smallest rise of the mean | at least 0.01 | 0.154 | tt | schematic, `convert` |
-| Supply current while converting | at most 200 uA | 74.5 uA | tt | schematic, `convert` |
-| Trim code chosen from the bridge phase | | 1 | tt | schematic, `convert` |
-| Least saturation margin | at least 50 mV | not met | ss_cold | schematic, `convert` |
-| First-integrator input impedance | at most 5 kohm | 1.64 kohm | tt | schematic, `zin` |
-| Opamp phase margin | at least 55 deg | 104 deg | tt | schematic, `loop` |
-| integrator1 CMFB phase margin | at least 55 deg | 102 deg | tt | schematic, `loop` |
-| integrator2 CMFB phase margin | at least 55 deg | 71.4 deg | tt | schematic, `loop` |
-| Bias start-up | at most 10 us | see `signoff/pending` | every | schematic, `startup` |
-| Wake-up | at most 20 us | not met | tt | schematic, `wakeup` |
-| Input island drift in 5 ms | at most 10 mV | not met | ff_hot | schematic, `drift` |
+| Sinc2 mean over 32 periods, lowest | at least 0.1 | 0.313 (tt), 0.268 | ff_cold | schematic, `convert` |
+| Sinc2 mean over 32 periods, highest | at most 0.9 | 0.691 (tt), 0.787 | ss_hot | schematic, `convert` |
+| Smallest rise of the mean | at least 0.01 | 0.154 (tt), 0.151 | ss_hot | schematic, `convert` |
+| Supply current while converting | at most 200 uA | 73.6 uA | tt | schematic, `convert` |
+| First-integrator input impedance at 500 kHz | at most 5 kohm | 2.87 kohm | ss_hot | schematic, `zin` |
+| Opamp phase margin in the integrator loop | at least 55 deg | 95.8 deg | ff_hot | schematic, `loop` |
+| integrator1 common-mode loop phase margin | at least 55 deg | 96.0 deg | ff_hot | schematic, `loop` |
+| integrator2 common-mode loop phase margin | at least 55 deg | 66.4 deg | ff_cold | schematic, `loop` |
+| Bias start-up, within 5% of final | at most 10 us | 0.16 us | ss_hot | schematic, `startup` |
+| Wake-up, common modes within 20 mV | at most 20 us | 15.1 us | ff_cold | schematic, `wakeup` |
+| Saturation margin over the conversion | at least 50 mV | 33.9 mV, not met | ss_cold | schematic, `convert` |
+| Input island drift in 5 ms | at most 10 mV | 6.0 mV | ff_hot | schematic, `drift` |
 | Logic bench failures | 0 | 0 | | Icarus, `logic` |
 | Logic outputs unknown after reset | 0 | 0 | | Icarus, `logic` |
-| Resolution, 5 ms at 27 C | at most 1.5 mK | not built | tt | model |
-| Inaccuracy after two-point trim | within ±0.2 C | not built | | model |
+| Resolution in 5 ms at 27 C | at most 1.5 mK | not built | tt | model |
+| Inaccuracy after a two-point trim | within ±0.2 C | not built | | model |
 | Model against transistors | at most 0.03 | not built | tt | model |
-| Routed logic slack and violations | no negative slack, none | not built | | OpenROAD flow |
+| Routed logic: slack and violations | no negative slack, none | not built | | OpenROAD flow |
 
-The supply current is that of the transistors (analog blocks and the logic
-boundary buffers) averaged over the 32 periods with the bridge at 27 C. The
-logic runs in the co-simulator and draws nothing in ngspice. Its share comes
-from the flow's power report, which is not built yet.
+At the typical corner the trim code is 1 and the three means are 0.313,
+0.537 and 0.691 with the bridge at -40, 27 and 85 C. The supply current is
+that of the transistors (analog blocks and the logic boundary buffers)
+averaged over the 32 periods with the bridge at 27 C. The logic runs in the
+co-simulator and draws nothing in ngspice. Its share will come from the
+flow's power report, which is not built yet.
 
 ## 3 Set-up and use
 
