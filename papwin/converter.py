@@ -313,9 +313,10 @@ def convert(corner):
 
 def summary(means, idd_ua, code, margins_v):
     """Figures of a conversion: means in rising bridge temperature, margins in volts."""
-    if len(means) < 2 or not margins_v:
+    if len(means) != len(BRIDGE_TEMPERATURES) or not margins_v:
         raise BenchError("a summary needs two means and a margin")
-    return {
+    figures = {f"mean_{'m' if t < 0 else ''}{abs(t)}c": mean for t, mean in zip(BRIDGE_TEMPERATURES, means)}
+    return figures | {
         "mean_min": min(means),
         "mean_max": max(means),
         "rise_min": min(later - earlier for earlier, later in zip(means, means[1:])),

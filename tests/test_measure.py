@@ -189,6 +189,12 @@ def test_summary_picks_the_worst_rise_and_both_ends(means):
     assert figures["mean_min"] == 0.25 and figures["mean_max"] == 0.66
     assert figures["rise_min"] == pytest.approx(min(means[1] - means[0], means[2] - means[1]))
     assert figures["margin_mv"] == pytest.approx(61.0)
+    assert [figures["mean_m40c"], figures["mean_27c"], figures["mean_85c"]] == means
+
+
+def test_summary_refuses_a_missing_temperature():
+    with pytest.raises(converter.BenchError):
+        converter.summary([0.3, 0.5], 80.0, 1, [0.1])
 
 
 def test_summary_reports_a_falling_mean_as_a_negative_rise():
