@@ -20,7 +20,7 @@ setup: $(BUILD)/setup.stamp
 
 $(BUILD)/setup.stamp: requirements.txt
 	@mkdir -p $(BUILD)
-	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 	touch $@
 
 # ------------------------------------------------------------------------------

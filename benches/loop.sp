@@ -43,10 +43,8 @@ Iproben  0        fbn      dc 0 ac {iinj * sign}
 xint1    inp inn outp outn fbp fbn ck ckb rst ib vcmi vdd 0 integrator1
 
 * DC path for the input island, open at the loop frequencies
-* 1 Mohm holds the island within a few mV against the nA that leaks from the
-* bridge trim switches at ff_hot.
-Rholdp   inp      vcmi     1meg
-Rholdn   inn      vcmi     1meg
+Rholdp   inp      vcmi     100meg
+Rholdn   inn      vcmi     100meg
 
 * ------------------------------------------------------------------------------
 * integrator2 and its common-mode probe

@@ -40,10 +40,8 @@ Vsensen  bridgen  inn      0
 xint1    inp inn outp outn outp outn ck ckb rst ib vcmi vdd 0 integrator1
 
 * DC path for the input island, open at 500 kHz
-* 1 Mohm holds the island within a few mV against the nA that leaks from the
-* bridge trim switches at ff_hot, and still sits 500 times above zin.
-Rholdp   inp      vcmi     1meg
-Rholdn   inn      vcmi     1meg
+Rholdp   inp      vcmi     100meg
+Rholdn   inn      vcmi     100meg
 
 .save v(inp) v(inn) v(outp) v(outn) v(vcmi) i(Vsensep) i(Vsensen)
 

@@ -206,7 +206,16 @@ the common modes (bias, integrator1 and integrator2, wired as in the top
 level), which converges at every corner. The bridge carries no DC current
 into the input island, so it is left out.
 
-1.24 Wake-up bench at the fast cold corner
+1.24 Hold resistors of the AC benches
+------------------------------------
+
+While the bridge still leaked about 1.3 nA at ff_hot, 100 Mohm from each
+input of integrator1 to vcmi lifted the island 78 mV in ``zin`` and ``loop``,
+and the operating-point guard refused the run, so 1 Mohm was used for a time.
+With the bridge fixed, the benches hold the island with 100 Mohm again, and
+the guards pass at tt, ff_cold and ff_hot.
+
+1.25 Wake-up bench at the fast cold corner
 ------------------------------------------
 
 The wake-up bench first ran every corner at trim code 1. At ff_cold with the
@@ -217,15 +226,18 @@ trim code from the bridge phase as ``convert`` does.
 2 Simulation cost
 =================
 
-One ``convert`` transient of the whole converter (77 us: 0.1 us before
-enable, 12.3 us of wake-up and 32.5 drive periods, with the co-simulated
-logic and 193 transistors) took 220 to 240 s of CPU at tt, about 3 s for
-each simulated microsecond (run of ``python3 -m papwin.converter convert``
-at tt, schematic). The three bridge temperatures run side by side on one
-thread each, so the bench takes about 4 minutes of wall time at a corner, and
-the AC trim run under a second. ``minutes`` of the bench is set to 30, about
-seven times the measured run, which leaves room for a machine of two cores
-that runs two corners, six transients, at once.
+One ``convert`` transient of the whole converter (79 us: a 1 us supply ramp,
+1 us before enable, 12.3 us of wake-up and 32.5 drive periods, with the
+co-simulated logic and 193 transistors) took 220 to 240 s of CPU at tt, about
+3 s for each simulated microsecond (``python3 -m papwin.converter convert`` at
+tt, schematic). The three bridge temperatures run side by side on one thread
+each, so the bench takes about 4 minutes of wall time at a corner, and the AC
+trim run under a second. ``minutes`` of the bench is set to 30, about seven
+times the measured run, which leaves room for a machine of two cores that runs
+two corners, six transients, at once.
+
+A whole ``signoff run signoff/papwin.toml`` took 8 min 39 s of wall time and
+68 min of CPU on eight cores. On two cores it should take about 35 minutes.
 
 3 Choices where the plan is silent
 ==================================
@@ -247,19 +259,22 @@ the plan named 0.75 V. A fixed 0.75 V would need a reference input that the
 block does not have. The comparator resolves 1 mV over 0.6 to 0.9 V of input
 common mode.
 
-3.3 Hold resistors of the AC benches
-------------------------------------
-
-``zin`` and ``loop`` hold the input island of integrator1 with 1 Mohm to
-vcmi, where the plan named 100 Mohm. With the bridge's leakage at ff_hot,
-100 Mohm lifts the island 78 mV and the operating-point guard refuses the run.
-1 Mohm is still about 500 times the measured input impedance, so it does not
-set the answer, and the 10 mV guard is unchanged.
-
-3.4 Logic port names
+3.3 Logic port names
 --------------------
 
 ``bit`` is a keyword of SystemVerilog, so the control logic names that input
 ``bit_in``. Its enable output ``bias_en`` follows ``en`` without a register,
 and every other output is gated by ``en``, so every output is defined from
 power-up, before any clock edge.
+
+4 Open points
+=============
+
+integrator2 has a DC gain of only 22 to 29, set by the intrinsic gain of its
+NMOS pair at 1 uA, so it leaks with a pole near 2 kHz. A rough discrete-time
+estimate gives about twice the ideal sinc2 quantization error at a gain of 20.
+A cascode has no headroom at 1.08 V with a 0.80 V input. The effect will be
+measured with the model.
+
+The proportional path of integrator2 lags 14 to 17 degrees at 500 kHz, from an
+output pole near 1.8 MHz.

@@ -52,8 +52,9 @@ is named, and the item stands in ``signoff/pending``.
      - blocks the mean rows
      - A 2-bit capacitor trim, 5.6 pF plus 0.8 pF a step, nominal code 1,
        set from a 27 C reading of the bridge phase.
-     - ``convert`` prints ``trim_code`` and the three means; the other
-       corners come with the corner step.
+     - ``convert`` prints ``trim_code`` and the three means at the five
+       corners. At ss the lowest code leaves the 27 C mean at 0.60 to 0.63,
+       inside the rows.
    * - DR4
      - zin, loop and any operating point of integrator1 outside reset have no
        DC path at the inputs. Gate current lifts them and starves the tail.
@@ -70,8 +71,8 @@ is named, and the item stands in ``signoff/pending``.
      - Targets known before the run, runs of twice the limit, no figure when
        the end value misses. Release at 12 us (96 clocks).
      - ``startup`` and ``wakeup``; a pytest case of the settling measure that
-       returns nothing when the end misses. The planted start-up fault comes
-       with the corner step.
+       returns nothing when the end misses; the planted fault
+       ``startup_kick_on_ngate``, which must fail ``bias_startup``.
    * - DR6
      - Slow and fast corners at one temperature each never reach the lowest
        and highest bias current.
@@ -104,8 +105,8 @@ is named, and the item stands in ``signoff/pending``.
      - C1 about 100 pF a side, Rff C2 at least three periods, followers in
        weak inversion, integrator2 output at 0.75 V. Headroom is the least
        vds - vdsat over the conversion.
-     - ``convert`` prints ``margin_mv``; the ss_cold run comes with the
-       corner step.
+     - ``convert`` prints ``margin_mv``. At ss_cold the cascodes of
+       integrator1 keep 33.9 mV, so the row stands in ``signoff/pending``.
    * - DR11
      - The logic runs in the co-simulator and draws no current in ngspice, so
        ``idd_ua`` leaves it out.
@@ -119,5 +120,4 @@ is named, and the item stands in ``signoff/pending``.
        to 1.3 V.
      - degrades margin
      - The top takes drvp and drvn. Each series arm runs drive, R, C, X.
-     - ``convert`` with the bridge at -40 C; ff_cold comes with the corner
-       step.
+     - ``convert`` with the bridge at -40 C at the five corners.

@@ -82,8 +82,12 @@ make sim-typ    # whole converter on transistors, 27 C, 1.2 V, bridge at -40, 27
 make check      # pytest cases, then signoff run on every configuration in signoff/
 ```
 
-Both install the Python packages of `requirements.txt` first. `.ci/run` runs
-`make check`. Other targets:
+Both install the Python packages of `requirements.txt` first. `make sim-typ`
+prints the means at -40, 27 and 85 C (`mean_m40c`, `mean_27c`, `mean_85c`),
+the rows' figures, the trim code and the supply current, and leaves each run's
+decks and logs in `build/signoff/papwin/spec/convert/tt/`. It takes about
+4 minutes. `.ci/run` runs `make check`, which takes about 10 minutes on eight
+cores. Other targets:
 
 | Target | What it does |
 |---|---|
