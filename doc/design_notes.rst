@@ -223,6 +223,18 @@ bridge at -40 C the modulator then overloaded, integrator2 ran to its rail and
 its output common mode never came back within 20 mV. The bench now sets the
 trim code from the bridge phase as ``convert`` does.
 
+1.26 gm-stage outputs floating in the chopper gap
+-------------------------------------------------
+
+While ck and ckb are both low, for 1 to 3 ns at each dem edge, the output
+chopper leaves the gm-stage outputs of integrator1 with only their 20 fF of
+wiring. The gm stage then ran them apart by up to 0.15 V within the gap, and
+the NMOS cascodes kept only 15 mV of vds - vdsat at tt and 34 mV at ss_cold
+over the conversion. 1 pF of MIM on each gm-stage output holds them through
+the gap. The least margin of the cascodes in a 30 us run at tt went from
+52 mV to 110 mV, and the phase margin of the signal loop stays above 91
+degrees at the five corners.
+
 2 Simulation cost
 =================
 
@@ -278,3 +290,11 @@ measured with the model.
 
 The proportional path of integrator2 lags 14 to 17 degrees at 500 kHz, from an
 output pole near 1.8 MHz.
+
+At tt the replica diode XMrshunt of the vcmi buffer keeps only 37.8 mV of
+vds - vdsat by the kit model's vdsat, in weak inversion (the row sets 50 mV
+at ss_cold, where it keeps more than 130 mV). A longer channel, 10/1 um in
+place of 10/0.5 um, was tried at tt and gave 29.3 mV, so the 10/0.5 um device
+was kept. ``make sim-typ`` judges the row at tt as well and so ends with an
+error.
+

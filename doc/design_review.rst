@@ -105,8 +105,8 @@ is named, and the item stands in ``signoff/pending``.
      - C1 about 100 pF a side, Rff C2 at least three periods, followers in
        weak inversion, integrator2 output at 0.75 V. Headroom is the least
        vds - vdsat over the conversion.
-     - ``convert`` prints ``margin_mv``. At ss_cold the cascodes of
-       integrator1 keep 33.9 mV, so the row stands in ``signoff/pending``.
+     - ``convert`` prints ``margin_mv``, the least vds - vdsat over the
+       conversion, judged at ss_cold.
    * - DR11
      - The logic runs in the co-simulator and draws no current in ngspice, so
        ``idd_ua`` leaves it out.

@@ -314,7 +314,7 @@ def convert(corner):
 def summary(means, idd_ua, code, margins_v):
     """Figures of a conversion: means in rising bridge temperature, margins in volts."""
     if len(means) != len(BRIDGE_TEMPERATURES) or not margins_v:
-        raise BenchError("a summary needs two means and a margin")
+        raise BenchError("a summary needs a mean at each bridge temperature and a margin")
     figures = {f"mean_{'m' if t < 0 else ''}{abs(t)}c": mean for t, mean in zip(BRIDGE_TEMPERATURES, means)}
     return figures | {
         "mean_min": min(means),
@@ -373,13 +373,14 @@ def wakeup(corner):
     deck.write_text(converter_deck(corner, "papwin wake-up from enable, bias at zero", corner.tchip, code, stop_s, saves, after))
     run_deck(deck)
     waves = read_table(folder / "waves.txt", WAKE_COLUMNS)
-    times = []
-    for name, target in zip(WAKE_COLUMNS, targets):
-        settled = measure.settling_time(waves["time"], waves[name], target, WAKE_TOLERANCE_V, ENABLE_S)
-        (folder / "wakeup_report.txt").open("a").write(f"{name} target {target:.4f} V settled {settled}\n")
-        if settled is None:
-            return {}
-        times.append(settled)
+    times = [measure.settling_time(waves["time"], waves[name], target, WAKE_TOLERANCE_V, ENABLE_S)
+             for name, target in zip(WAKE_COLUMNS, targets)]
+    with (folder / "wakeup_report.txt").open("w") as out:
+        for name, target, settled in zip(WAKE_COLUMNS, targets, times):
+            out.write(f"{name} target {target:.4f} V settled {settled}\n")
+    # A common mode that misses its target at the end gives no figure at all.
+    if None in times:
+        return {}
     return {"wake_us": max(times) * 1e6}
 
 

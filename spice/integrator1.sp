@@ -58,6 +58,11 @@ XKON1  o1n   ck    gn    vss   sg13_lv_nmos w=2u   l=0.13u
 XKOP2  o1p   ckb   gn    vss   sg13_lv_nmos w=2u   l=0.13u
 XKON2  o1n   ckb   gp    vss   sg13_lv_nmos w=2u   l=0.13u
 
+* The gm-stage outputs float while ck and ckb are both low, 1 to 3 ns at each
+* dem edge. 1 pF a side holds them within about 20 mV of the cascodes' room.
+XCHP   o1p   vss   cap_cmim           w=26u  l=26u
+XCHN   o1n   vss   cap_cmim           w=26u  l=26u
+
 * ------------------------------------------------------------------------------
 * Compensation
 * ------------------------------------------------------------------------------
