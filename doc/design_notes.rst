@@ -235,6 +235,17 @@ the gap. The least margin of the cascodes in a 30 us run at tt went from
 52 mV to 110 mV, and the phase margin of the signal loop stays above 91
 degrees at the five corners.
 
+1.27 Replica diode of the vcmi source assist
+--------------------------------------------
+
+At tt the replica diode XMrshunt, 10/0.5 um in deep weak inversion, kept only
+37.8 mV of vds - vdsat by the kit model's vdsat (the row sets 50 mV at
+ss_cold, where it kept more than 130 mV). A longer channel, 10/1 um, gave
+29.3 mV at tt. Half the width, 5/0.5 um, gives 74 mV in the conversion at
+tt, 201 mV at ss_cold (operating point), and moves fref 40 mV closer to the
+resting fdrain, which raises the resting current of XMpush from 0.13 uA to
+0.38 uA. Wake-up and start-up were run again at the five corners.
+
 2 Simulation cost
 =================
 
@@ -290,11 +301,3 @@ measured with the model.
 
 The proportional path of integrator2 lags 14 to 17 degrees at 500 kHz, from an
 output pole near 1.8 MHz.
-
-At tt the replica diode XMrshunt of the vcmi buffer keeps only 37.8 mV of
-vds - vdsat by the kit model's vdsat, in weak inversion (the row sets 50 mV
-at ss_cold, where it keeps more than 130 mV). A longer channel, 10/1 um in
-place of 10/0.5 um, was tried at tt and gave 29.3 mV, so the 10/0.5 um device
-was kept. ``make sim-typ`` judges the row at tt as well and so ends with an
-error.
-

@@ -3,7 +3,6 @@
 # ==============================================================================
 import argparse
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -11,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from papwin import measure, netlist
+from papwin import measure, netlist, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -78,19 +77,6 @@ def preamble(corner, title):
         f'.include "{STDCELLS}"',
         ".option method=gear reltol=1e-4",
     ])
-
-
-def run_deck(path, minutes=60):
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True,
-                          timeout=minutes * 60)
-    text = done.stdout + done.stderr
-    path.with_suffix(".log").write_text(text)
-    bad = [line.strip() for line in text.splitlines()
-           if re.match(r"\s*(error|fatal)\b", line, re.I) or "Timestep too small" in line
-           or "simulation(s) aborted" in line or "Transient op started" in line]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"{path}: {bad[0] if bad else f'exit code {done.returncode}'}")
-    return text
 
 
 # ------------------------------------------------------------------------------
@@ -270,7 +256,7 @@ def conversion(corner, tbridge, code, devices):
                        margin_script(corner, devices)])
     deck = folder / "convert.sp"
     deck.write_text(converter_deck(corner, f"papwin conversion, bridge at {tbridge} C", tbridge, code, stop_s, saves, after))
-    text = run_deck(deck)
+    text = spice.run(deck)
     margins = parse_margins(text, devices)
     waves = read_table(folder / "waves.txt", CONVERT_COLUMNS)
     release = measure.falling_edge(waves["time"], waves["p_rst"], corner.vdd / 2)
@@ -286,7 +272,7 @@ def trim(corner):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "trim.sp"
     deck.write_text(trim_deck(corner))
-    phases = parse_trim(run_deck(deck))
+    phases = parse_trim(spice.run(deck))
     code, means = measure.trim_code(phases)
     return code, phases, means
 
@@ -360,7 +346,7 @@ def wakeup(corner):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "reference.sp"
     deck.write_text(reference_deck(corner))
-    lines = [line.split()[1:] for line in run_deck(deck).splitlines() if line.startswith("target ")]
+    lines = [line.split()[1:] for line in spice.run(deck).splitlines() if line.startswith("target ")]
     if len(lines) != 1 or len(lines[0]) != 3:
         raise BenchError("the reference run gave no targets")
     targets = [float(value) for value in lines[0]]
@@ -371,7 +357,7 @@ def wakeup(corner):
     deck = folder / "wakeup.sp"
     code, _phases, _means = trim(corner)
     deck.write_text(converter_deck(corner, "papwin wake-up from enable, bias at zero", corner.tchip, code, stop_s, saves, after))
-    run_deck(deck)
+    spice.run(deck)
     waves = read_table(folder / "waves.txt", WAKE_COLUMNS)
     times = [measure.settling_time(waves["time"], waves[name], target, WAKE_TOLERANCE_V, ENABLE_S)
              for name, target in zip(WAKE_COLUMNS, targets)]
@@ -397,7 +383,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         figures = BENCHES[args.bench](Corner())
-    except (BenchError, measure.MeasureError, subprocess.TimeoutExpired) as error:
+    except (BenchError, spice.SimulationError, measure.MeasureError, subprocess.TimeoutExpired) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

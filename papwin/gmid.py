@@ -37,7 +37,7 @@ wrdata sweep.txt {vectors}
 """
 
 
-def table(raw, device):
+def table(raw):
     columns = raw[:, 1::2]
     vgs = np.abs(raw[:, 0])
     ids, gm, gds, cgg, vdss = (np.abs(columns[:, index]) for index in range(len(VARIABLES)))
@@ -55,7 +55,7 @@ def sweep(device, length_um, temp_c, folder):
     raw = np.loadtxt(run_folder / "sweep.txt", ndmin=2)
     if raw.shape[1] != 2 * len(VARIABLES) or len(raw) < 100:
         raise spice.SimulationError(f"{run_folder}: sweep.txt has {raw.shape} values")
-    return table(raw, device)
+    return table(raw)
 
 
 def main(argv=None):

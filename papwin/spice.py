@@ -37,8 +37,11 @@ def run(deck_path, minutes=30):
                           text=True, timeout=minutes * 60)
     text = done.stdout + done.stderr
     deck_path.with_suffix(".log").write_text(text)
-    bad = [line for line in text.splitlines()
-           if re.match(r"\s*(error|fatal)\b", line, re.I) or "Timestep too small" in line]
+    # A failed operating point silently becomes a transient one, which can leave
+    # latches metastable, so that fallback fails the run too.
+    bad = [line.strip() for line in text.splitlines()
+           if re.match(r"\s*(error|fatal)\b", line, re.I) or "Timestep too small" in line
+           or "simulation(s) aborted" in line or "Transient op started" in line]
     if done.returncode != 0 or bad:
         raise SimulationError(f"{deck_path}: {bad[0] if bad else f'exit code {done.returncode}'}")
     return text

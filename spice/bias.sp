@@ -88,13 +88,14 @@ XMdoff   fdrain   en       vdd      vdd      sg13_lv_pmos w=0.5u  l=0.13u
 XMvoff   vcmi     enb      vss      vss      sg13_lv_nmos w=0.5u  l=0.13u
 
 * source assist
-* fref copies the resting fdrain at an eighth of the current density, about
+* fref copies the resting fdrain at a quarter of the current density, about
 * 0.15 V lower. fdrain falls that far only once vcmi is pulled a few mV low.
 * The pair then steers its tail into XMpd, and XMpush sources up to 20 uA. At
-* rest XMpush carries about 0.1 uA.
+* rest XMpush carries about 0.4 uA.
 XMrtop   fref     pgate    vdd      vdd      sg13_lv_pmos w=0.5u  l=2u
 XMrlevel fref     fref     rmid     vss      sg13_lv_nmos w=1.2u  l=4u
-XMrshunt rmid     rmid     vss      vss      sg13_lv_nmos w=10u   l=0.5u
+* half the shunt's width keeps this diode 70 mV into saturation at tt
+XMrshunt rmid     rmid     vss      vss      sg13_lv_nmos w=5u    l=0.5u
 * 1 uA pair, small so that fdrain stays fast
 XMcmpa   vdd      fdrain   ctail    vss      sg13_lv_nmos w=0.5u  l=0.5u
 XMcmpb   pd       fref     ctail    vss      sg13_lv_nmos w=0.5u  l=0.5u

@@ -86,11 +86,9 @@ Both install the Python packages of `requirements.txt` first. `make sim-typ`
 prints the means at -40, 27 and 85 C (`mean_m40c`, `mean_27c`, `mean_85c`),
 the rows' figures, the trim code and the supply current, and leaves each run's
 decks and logs in `build/signoff/papwin/spec/convert/tt/`. It takes about
-4 minutes. It also judges the saturation-margin row at tt, where the
-specification does not set it. There the replica diode XMrshunt of the
-vcmi buffer keeps 37.8 mV against 50 mV, so the command ends with an error
-although the typical rows are met, as `signoff/pending` says.
-`.ci/run` runs `make check`, which takes about 10 minutes on eight
+4 minutes. It judges every row of that bench at tt, the saturation margin
+too, which the specification sets at ss_cold only. `.ci/run` runs
+`make check`, which takes about 10 minutes on eight
 cores. Other targets:
 
 | Target | What it does |
