@@ -145,7 +145,7 @@ The vcmi buffer is now a flipped voltage follower whose NMOS shunt device can
 sink about 0.3 mA, with a small comparator and a 1:20 PMOS mirror that source
 up to about 20 uA when vcmi is pulled low. In the whole converter vcmi is back
 within 10 mV of its target about 3 us after enable, and the wake-up bench
-settles within 4.8 to 8.2 us at four corners and 15.1 us at ff_cold.
+settles within 4.5 to 8.6 us at four corners and 15.1 us at ff_cold.
 
 1.18 vcmi runaway with a sink-only buffer
 -----------------------------------------
@@ -259,8 +259,9 @@ trim run under a second. ``minutes`` of the bench is set to 30, about seven
 times the measured run, which leaves room for a machine of two cores that runs
 two corners, six transients, at once.
 
-A whole ``signoff run signoff/papwin.toml`` took 8 min 39 s of wall time and
-68 min of CPU on eight cores. On two cores it should take about 35 minutes.
+A whole ``.ci/run`` on a clean clone took 13 min of wall time and 100 min of
+CPU on eight cores, nearly all of it in ``signoff run``. On two cores it
+should take about 50 minutes.
 
 3 Choices where the plan is silent
 ==================================

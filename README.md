@@ -40,24 +40,24 @@ The logic drives every analog input through a kit standard-cell buffer
 The table gives every row of the specification with the worst figure over the
 corners where the row is judged (tt; ss and ff at 1.08 and 1.32 V, each at
 -40 and 85 C). Every figure comes from one run of `signoff run
-signoff/papwin.toml` on the schematic of every block, with estimated wire and
-bottom-plate loads. No layout has been drawn yet, so the rows meant for the
+signoff/papwin.toml`, made by `.ci/run` on a clean clone, on the schematic of
+every block with estimated wire and bottom-plate loads. No layout has been drawn yet, so the rows meant for the
 extracted core are met on the schematic only. Rows that are not met or not
 built stand in `signoff/pending`.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| Sinc2 mean over 32 periods, lowest | at least 0.1 | 0.313 (tt), 0.268 | ff_cold | schematic, `convert` |
-| Sinc2 mean over 32 periods, highest | at most 0.9 | 0.691 (tt), 0.787 | ss_hot | schematic, `convert` |
-| Smallest rise of the mean | at least 0.01 | 0.154 (tt), 0.151 | ss_hot | schematic, `convert` |
-| Supply current while converting | at most 200 uA | 73.6 uA | tt | schematic, `convert` |
-| First-integrator input impedance at 500 kHz | at most 5 kohm | 2.87 kohm | ss_hot | schematic, `zin` |
-| Opamp phase margin in the integrator loop | at least 55 deg | 95.8 deg | ff_hot | schematic, `loop` |
-| integrator1 common-mode loop phase margin | at least 55 deg | 96.0 deg | ff_hot | schematic, `loop` |
+| Sinc2 mean over 32 periods, lowest | at least 0.1 | 0.316 (tt), 0.265 | ff_cold | schematic, `convert` |
+| Sinc2 mean over 32 periods, highest | at most 0.9 | 0.688 (tt), 0.790 | ss_hot | schematic, `convert` |
+| Smallest rise of the mean | at least 0.01 | 0.154 (tt), 0.151 | ss and ff_cold | schematic, `convert` |
+| Supply current while converting | at most 200 uA | 73.8 uA | tt | schematic, `convert` |
+| First-integrator input impedance at 500 kHz | at most 5 kohm | 3.23 kohm | ss_hot | schematic, `zin` |
+| Opamp phase margin in the integrator loop | at least 55 deg | 91.3 deg | ff_hot | schematic, `loop` |
+| integrator1 common-mode loop phase margin | at least 55 deg | 95.6 deg | ff_hot | schematic, `loop` |
 | integrator2 common-mode loop phase margin | at least 55 deg | 66.4 deg | ff_cold | schematic, `loop` |
 | Bias start-up, within 5% of final | at most 10 us | 0.16 us | ss_hot | schematic, `startup` |
 | Wake-up, common modes within 20 mV | at most 20 us | 15.1 us | ff_cold | schematic, `wakeup` |
-| Saturation margin over the conversion | at least 50 mV | 33.9 mV, not met | ss_cold | schematic, `convert` |
+| Saturation margin over the conversion | at least 50 mV | 98.1 mV | ss_cold | schematic, `convert` |
 | Input island drift in 5 ms | at most 10 mV | 6.0 mV | ff_hot | schematic, `drift` |
 | Logic bench failures | 0 | 0 | | Icarus, `logic` |
 | Logic outputs unknown after reset | 0 | 0 | | Icarus, `logic` |
@@ -66,8 +66,8 @@ built stand in `signoff/pending`.
 | Model against transistors | at most 0.03 | not built | tt | model |
 | Routed logic: slack and violations | no negative slack, none | not built | | OpenROAD flow |
 
-At the typical corner the trim code is 1 and the three means are 0.313,
-0.537 and 0.691 with the bridge at -40, 27 and 85 C. The supply current is
+At the typical corner the trim code is 1 and the three means are 0.316,
+0.533 and 0.688 with the bridge at -40, 27 and 85 C. The supply current is
 that of the transistors (analog blocks and the logic boundary buffers)
 averaged over the 32 periods with the bridge at 27 C. The logic runs in the
 co-simulator and draws nothing in ngspice. Its share will come from the
@@ -88,7 +88,7 @@ the rows' figures, the trim code and the supply current, and leaves each run's
 decks and logs in `build/signoff/papwin/spec/convert/tt/`. It takes about
 4 minutes. It judges every row of that bench at tt, the saturation margin
 too, which the specification sets at ss_cold only. `.ci/run` runs
-`make check`, which takes about 10 minutes on eight
+`make check`, which took 13 minutes on eight
 cores. Other targets:
 
 | Target | What it does |
