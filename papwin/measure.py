@@ -176,3 +176,52 @@ def trim_code(phases_deg):
     if not means:
         raise MeasureError("no bridge phases")
     return int(np.argmin(np.abs(np.asarray(means) - 0.5))), means
+
+
+# ------------------------------------------------------------------------------
+# Ringing after a load step
+# ------------------------------------------------------------------------------
+
+def step_ring(time, value, step_s, stop_s, direction, floor):
+    """First peak after a step at step_s, away from the final value in the given direction
+    (+1 or -1), and the ratio of the largest swing past the final value that follows it
+    to that peak. The final value is the average of the last tenth of the window."""
+    time = _finite_array(time, "time")
+    value = _finite_array(value, "value", time.size)
+    if direction not in (1, -1):
+        raise MeasureError("the direction of a step is +1 or -1")
+    if not time[0] <= step_s < stop_s <= time[-1]:
+        raise MeasureError("the step window lies outside the waveform")
+    inside = (time >= step_s) & (time <= stop_s)
+    if np.count_nonzero(inside) < 20:
+        raise MeasureError("too few points after the step")
+    final = window_average(time, value, stop_s - (stop_s - step_s) / 10, stop_s)
+    deviation = direction * (value[inside] - final)
+    moved = float(np.max(np.abs(deviation)))
+    if moved < floor:
+        raise MeasureError(f"the step moved the waveform by only {moved:.3g}")
+    first = int(np.argmax(deviation))
+    peak = float(deviation[first])
+    # A waveform that never passes its final value by the floor does not ring.
+    if peak < floor:
+        return direction * peak, 0.0
+    past = max(0.0, float(np.max(-deviation[first:])))
+    return direction * peak, past / peak
+
+
+def damping_from_ring(ratio):
+    """Damping factor of a second-order loop whose successive opposite peaks have this ratio.
+    A response that never swings past its final value counts as critically damped."""
+    if not 0 <= ratio < 1:
+        raise MeasureError(f"a ring ratio of {ratio} does not decay")
+    if ratio == 0:
+        return 1.0
+    log = math.log(ratio)
+    return min(1.0, -log / math.sqrt(math.pi ** 2 + log * log))
+
+
+def phase_margin_from_damping(zeta):
+    """Phase margin of the two-pole loop with this closed-loop damping factor, in degrees."""
+    if not 0 < zeta <= 1:
+        raise MeasureError(f"a damping factor of {zeta} is outside (0, 1]")
+    return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))

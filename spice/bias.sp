@@ -79,9 +79,11 @@ XMgoff   fgate    enb      vss      vss      sg13_lv_nmos w=0.3u  l=0.13u
 * follower, 2 uA, the density of XMdrop
 XMtail   fdrain   pgate    vdd      vdd      sg13_lv_pmos w=2u    l=2u    m=2
 XMfollow fdrain   fgate    vcmi     vss      sg13_lv_nmos w=1u    l=2u    m=8
-* 0.5 uA, narrow and long for a large vgs
-XMlevel  vdd      fdrain   sgate    vss      sg13_lv_nmos w=0.3u  l=4u
-XMlsink  sgate    ngate    vss      vss      sg13_lv_nmos w=1u    l=2u
+* 1 uA, long for a large vgs
+XMlevel  vdd      fdrain   sgate    vss      sg13_lv_nmos w=0.6u  l=4u
+* twice the first cut's current, which left the sgate pole near the shunt
+* loop's crossing at ff_cold with a light load
+XMlsink  sgate    ngate    vss      vss      sg13_lv_nmos w=1u    l=2u    m=2
 * weak inversion at rest, sinks 0.3 mA with its gate at 0.6 V
 XMshunt  vcmi     sgate    vss      vss      sg13_lv_nmos w=10u   l=0.5u
 XMdoff   fdrain   en       vdd      vdd      sg13_lv_pmos w=0.5u  l=0.13u
