@@ -7,7 +7,7 @@ papwin loop gains and phase margins
 .include spice/integrator2.sp
 
 .param vdd=1.2 tchip=27 tbridge=27
-.param ckhigh=1 vinj=0 iinj=0 sign=-1
+.param ckhigh=1 vinj=0 iinj=0 sign=-1 vin2=0
 .option method=gear reltol=1e-4
 
 * ------------------------------------------------------------------------------
@@ -43,8 +43,20 @@ Iproben  0        fbn      dc 0 ac {iinj * sign}
 xint1    inp inn outp outn fbp fbn ck ckb rst ib vcmi vdd 0 integrator1
 
 * DC path for the input island, open at the loop frequencies
-Rholdp   inp      vcmi     100meg
-Rholdn   inn      vcmi     100meg
+Rholdp   inp      holdp    100meg
+Rholdn   inn      holdn    100meg
+
+* Offset servo
+* With mismatch the open loop at DC carries the opamp's offset times its gain
+* to the outputs. A servo with a time constant of 1e6 s moves the hold
+* voltages against it, so the operating point is that of the closed loop
+* while the servo is gone from every frequency of the sweep. Its sign follows
+* the chopper state, which inverts the path from inp to outp.
+Eerror   error    0        outp     outn     100
+Rservo   error    servo    1meg
+Cservo   servo    0        1
+Eholdp   holdp    vcmi     servo    0        {ckhigh - 0.5}
+Eholdn   holdn    vcmi     servo    0        {0.5 - ckhigh}
 
 * ------------------------------------------------------------------------------
 * integrator2 and its common-mode probe
@@ -53,8 +65,17 @@ Rholdn   inn      vcmi     100meg
 * holds through 1 F while the DC point stays regulated. The return ratio is the
 * source current with the outputs free over the current with the outputs
 * AC-grounded, minus one.
-Vin2p    in2p     0        0.75
-Vin2n    in2n     0        0.75
+Vin2     in2c     0        0.75
+Vac2p    in2p     mid2p    dc 0 ac {vin2}
+Vac2n    in2n     mid2n    dc 0 ac {-vin2}
+Ein2p    mid2p    in2c     servo2   0        -0.5
+Ein2n    mid2n    in2c     servo2   0        0.5
+
+* Offset servo of integrator2, as for integrator1, slower still because the
+* gain is read at 10 mHz
+Eerror2  error2   0        out2p    out2n    100
+Rservo2  error2   servo2   1g
+Cservo2  servo2   0        1000
 Vrst2    rst2     0        0
 Iib2     ib2      0        2u
 xint2    in2p in2n out2p out2n rst2 ib2 vdd 0 integrator2
@@ -68,7 +89,7 @@ Rgnd2p   gnd2p    0        1e12
 Rgnd2n   gnd2n    0        1e12
 
 .save v(inp) v(inn) v(outp) v(outn) v(fbp) v(fbn) v(vcmi) i(Vprobep) i(Vproben)
-+ v(out2p) v(out2n) i(Vinj2) v(vdd)
++ v(out2p) v(out2n) v(in2p) v(in2n) i(Vinj2) v(vdd)
 
 .control
 
@@ -77,6 +98,7 @@ Rgnd2n   gnd2n    0        1e12
 * ------------------------------------------------------------------------------
 set pmworst = 1000
 set pmcmworst = 1000
+set a1worst = 1000
 set opfailed = 0
 set dmfailed = 0
 set cmfailed = 0
@@ -98,6 +120,18 @@ foreach state 1 0
   if offset > 0.01
     echo "no figure: differential output off zero by $&offset V with ck at $state"
     set opfailed = 1
+  end
+
+  * open-loop DC gain, well below the gm-stage pole
+  alterparam sign = -1
+  alterparam vinj = 1
+  alterparam iinj = 0
+  reset
+  ac lin 1 10 10
+  let a1 = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+  echo "integrator1 open-loop gain at 10 Hz with ck at $state: $&a1 dB"
+  if a1 < $a1worst
+    set a1worst = "$&a1"
   end
 
   foreach mode -1 1
@@ -187,10 +221,19 @@ foreach state 1 0
 end
 
 * ------------------------------------------------------------------------------
-* integrator2 common-mode loop
+* integrator2 DC gain and common-mode loop
 * ------------------------------------------------------------------------------
+* C2 and Rff are open at DC, so the differential gain at 10 mHz is the DC
+* gain of the gm stage, two decades below its pole at 54 dB.
 alterparam vinj = 0
 alterparam iinj = 0
+alterparam vin2 = 1
+reset
+ac lin 1 10m 10m
+let a2 = db((v(out2p) - v(out2n)) / (v(in2p) - v(in2n)))
+echo "integrator2 open-loop gain at 10 mHz: $&a2 dB"
+set a2db = "$&a2"
+alterparam vin2 = 0
 reset
 op
 let cm2 = (v(out2p) + v(out2n)) / 2
@@ -233,6 +276,7 @@ end
 if $opfailed eq 0
   if $dmfailed eq 0
     echo "pm_deg = $pmworst"
+    echo "a1_db = $a1worst"
   end
   if $cmfailed eq 0
     echo "pm_cmfb1_deg = $pmcmworst"
@@ -240,6 +284,7 @@ if $opfailed eq 0
 end
 if $cmfb2failed eq 0
   echo "pm_cmfb2_deg = $&pm2"
+  echo "a2_db = $a2db"
 end
 
 .endc

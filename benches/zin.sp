@@ -40,8 +40,18 @@ Vsensen  bridgen  inn      0
 xint1    inp inn outp outn outp outn ck ckb rst ib vcmi vdd 0 integrator1
 
 * DC path for the input island, open at 500 kHz
-Rholdp   inp      vcmi     100meg
-Rholdn   inn      vcmi     100meg
+Rholdp   inp      holdp    100meg
+Rholdn   inn      holdn    100meg
+
+* Offset servo
+* It moves the hold voltages against the opamp's offset with a time constant
+* of 1e6 s, so the operating point is that of the closed loop with mismatch,
+* and nothing of it is left at 500 kHz. Its sign follows the chopper state.
+Eerror   error    0        outp     outn     100
+Rservo   error    servo    1meg
+Cservo   servo    0        1
+Eholdp   holdp    vcmi     servo    0        {ckhigh - 0.5}
+Eholdn   holdn    vcmi     servo    0        {0.5 - ckhigh}
 
 .save v(inp) v(inn) v(outp) v(outn) v(vcmi) i(Vsensep) i(Vsensen)
 
