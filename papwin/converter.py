@@ -13,7 +13,7 @@ import numpy as np
 from papwin import measure, netlist, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+STDCELLS = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 COSIM = ROOT / "build/cosim/papwin_ctrl_cosim.so"
 
 BRIDGE_TEMPERATURES = (-40, 27, 85)
@@ -74,7 +74,7 @@ def preamble(corner, title):
         f'.include "{corner.header}"',
         f'.include "{corner.netlist}"',
         f'.include "{ROOT / "spice/papwin.sp"}"',
-        f'.include "{STDCELLS}"',
+        f'.include "{spice.kit_path(STDCELLS)}"',
         ".option method=gear reltol=1e-4",
     ])
 
@@ -142,44 +142,12 @@ def parse_trim(text):
 # ------------------------------------------------------------------------------
 
 def converter_deck(corner, title, tbridge, code, stop_s, saves, after=""):
-    vdd = corner.vdd
-    trim0, trim1 = (vdd if code & 1 else 0), (vdd if code & 2 else 0)
+    """The testbench of benches/converter.sp at one bridge temperature and trim code."""
     return preamble(corner, title) + f"""
-.param tbridge={tbridge}
-
-* supply, ramped from zero, measured
-vsup    vdd 0 pwl(0 0 {SUPPLY_RAMP_S} {vdd})
-
-* clock and enable through their source impedance
-vclk    clk_src 0 pulse(0 {vdd} {CLOCK_S / 2} 1n 1n {CLOCK_S / 2 - 1e-9} {CLOCK_S})
-rclk    clk_src clk 50
-cclk    clk 0 10f
-ven     en_src 0 pwl(0 0 {ENABLE_S} 0 {ENABLE_S + 1e-9} {vdd})
-ren     en_src en 1k
-cen     en 0 10f
-
-* control logic, co-simulated
-aadc    [bit en clk] [d_bit d_en d_clk] adc_logic
-alogic  [d_bit d_en d_clk] [d_bias d_rst d_trig d_dem d_drvn d_drvp] control
-adac    [d_bias d_rst d_trig d_dem d_drvn d_drvp] [l_bias l_rst l_trig l_dem l_drvn l_drvp] dac_logic
-.model adc_logic adc_bridge(in_low={0.3 * vdd} in_high={0.7 * vdd} rise_delay=10p fall_delay=10p)
-.model dac_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=200p t_fall=200p)
 .model control d_cosim simulation="{COSIM}"
-rbias   l_bias p_bias 200
-rrst    l_rst  p_rst  200
-rtrig   l_trig p_trig 200
-rdem    l_dem  p_dem  200
-rdrvn   l_drvn p_drvn 200
-rdrvp   l_drvp p_drvp 200
-
-* trim code
-vtrim0  trim0_src 0 dc {trim0}
-vtrim1  trim1_src 0 dc {trim1}
-rtrim0  trim0_src p_trim0 1k
-rtrim1  trim1_src p_trim1 1k
-
-xdut    p_bias p_drvp p_drvn p_dem p_trig p_rst p_trim0 p_trim1 bit vdd 0 papwin
-cbit    bit 0 10f
+.param tbridge={tbridge} trim0={code & 1} trim1={(code >> 1) & 1}
+.param ramp={SUPPLY_RAMP_S} enable={ENABLE_S} tclk={CLOCK_S}
+.include "{ROOT / "benches/converter.sp"}"
 .control
 save {" ".join(saves)}
 tran 5n {stop_s} uic
@@ -189,15 +157,29 @@ tran 5n {stop_s} uic
 """
 
 
+def left_out(device):
+    """True for a switch, triode or start-up device, which the margin leaves out."""
+    block, (drain, gate, source, _bulk) = device[3], device[2]
+    return gate in EXCLUDED_GATES[block] or bool({drain, source} & EXCLUDED_CHANNELS[block])
+
+
 def margin_devices(corner):
-    """Devices meant to be saturated: the bias and integrators, less switches and triode devices."""
-    text = corner.netlist.read_text() + (ROOT / "spice/papwin.sp").read_text()
-    devices = []
-    for device in netlist.mos_devices(text, "papwin", "xdut"):
-        block, (drain, gate, source, _bulk) = device[3], device[2]
-        if block in MARGIN_BLOCKS and gate not in EXCLUDED_GATES[block] \
-                and not {drain, source} & EXCLUDED_CHANNELS[block]:
-            devices.append(device)
+    """Devices meant to be saturated: the bias and integrators, less switches and triode devices.
+    The devices left out must have the schematics' total width, or an inner net was renamed;
+    the total stays the same when extraction splits a device into its fingers."""
+    top = (ROOT / "spice/papwin.sp").read_text()
+    simulated = [device for device in netlist.mos_devices(corner.netlist.read_text() + top, "papwin", "xdut")
+                 if device[3] in MARGIN_BLOCKS]
+    drawn = [device for device in netlist.mos_devices(
+        "".join((ROOT / f"spice/{block}.sp").read_text() for block in MARGIN_BLOCKS) + top, "papwin", "xdut")
+        if device[3] in MARGIN_BLOCKS]
+    for block in MARGIN_BLOCKS:
+        widths = [sum(device[4] for device in devices if device[3] == block and left_out(device))
+                  for devices in (simulated, drawn)]
+        if abs(widths[0] - widths[1]) > 0.01 * widths[1]:
+            raise BenchError(f"{block}: devices of {widths[0]:.2f} um left out of the margin in the simulated "
+                             f"netlist, {widths[1]:.2f} um in the schematic")
+    devices = [device for device in simulated if not left_out(device)]
     if not devices:
         raise BenchError("no device of the bias or the integrators was found for the margin")
     return devices
@@ -207,7 +189,7 @@ def margin_script(corner, devices):
     """ngspice lines that print the least vds - vdss of each device after the release."""
     lines = [f"meas tran t_release when v(p_rst)={corner.vdd / 2} fall=1",
              "let late = time gt t_release"]
-    for index, (path, _model, _gate, _block) in enumerate(devices):
+    for index, (path, *_rest) in enumerate(devices):
         lines += [f"let room = {path}[vds] - {path}[vdss] + 10 * (1 - late)",
                   "let least = vecmin(room)",
                   f'echo "margin {index} $&least"']

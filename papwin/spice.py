@@ -6,27 +6,37 @@ import re
 import subprocess
 from pathlib import Path
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
-OSDI = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi"
+KIT = "ihp-sg13g2"
 
 
 class SimulationError(RuntimeError):
     pass
 
 
+def kit_path(relative):
+    """A path inside the kit under PDK_ROOT, which must be set and hold the kit."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set; it must name the folder that holds the kits")
+    path = Path(root, KIT, relative)
+    if not path.exists():
+        raise SimulationError(f"{path} is missing; PDK_ROOT={root} does not hold {KIT}")
+    return path
+
+
 def write_spiceinit(folder):
     """ngspice reads .spiceinit from the deck's folder; one thread for each run."""
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi '{path}'" for path in sorted(OSDI.glob("*.osdi"))]
+    lines += [f"osdi '{path}'" for path in sorted(kit_path("libs.tech/ngspice/osdi").glob("*.osdi"))]
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
 def corner_libs(process="tt", res="typ", cap="typ"):
+    models = kit_path("libs.tech/ngspice/models")
     return "\n".join([
-        f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
-        f".lib {MODELS}/cornerRES.lib res_{res}",
-        f".lib {MODELS}/cornerCAP.lib cap_{cap}",
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{res}",
+        f".lib {models}/cornerCAP.lib cap_{cap}",
     ])
 
 

@@ -225,3 +225,47 @@ def test_bench_without_signoff_environment_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TCHIP"):
         monkeypatch.delenv(name, raising=False)
     assert converter.main(["convert"]) == 1
+
+
+# ------------------------------------------------------------------------------
+# Devices left out of the saturation margin
+# ------------------------------------------------------------------------------
+
+BLOCKS = ("bias", "driver", "bridge", "integrator1", "chopclk", "integrator2", "comparator")
+ROOT = Path(__file__).parent.parent
+
+
+def corner_with(tmp_path, edit=lambda text: text):
+    text = "".join((ROOT / f"spice/{block}.sp").read_text() for block in BLOCKS)
+    path = tmp_path / "netlist.spice"
+    path.write_text(edit(text))
+    return type("Corner", (), {"netlist": path})()
+
+
+def test_margin_leaves_out_switches_and_triode_devices(tmp_path):
+    devices = converter.margin_devices(corner_with(tmp_path))
+    assert devices
+    assert all(not converter.left_out(device) for device in devices)
+    assert not any(device[2][1] in {"ck", "ckb", "rst", "cmtp", "cmtn", "cmtr"} for device in devices)
+
+
+def test_margin_refuses_a_renamed_triode_gate(tmp_path):
+    renamed = corner_with(tmp_path, lambda text: text.replace(" cmtp ", " net12 "))
+    with pytest.raises(converter.BenchError, match="integrator1"):
+        converter.margin_devices(renamed)
+
+
+def test_margin_takes_a_device_split_into_fingers(tmp_path):
+    def split(text):
+        line = next(line for line in text.splitlines() if line.startswith("XKOP1 "))
+        half = line.replace("w=2u", "w=1u")
+        return text.replace(line, half + "\n" + half.replace("XKOP1", "XKOP1B"))
+    assert converter.margin_devices(corner_with(tmp_path, split))
+
+
+def test_netlist_width_reads_units_and_refuses_garbage():
+    from papwin import netlist
+    assert netlist._width_um(["x1", "w=40u", "m=2"]) == pytest.approx(80)
+    assert netlist._width_um(["x1", "w=500n"]) == pytest.approx(0.5)
+    with pytest.raises(ValueError):
+        netlist._width_um(["x1", "w=wide"])
