@@ -58,7 +58,28 @@ logic: $(RTL) tests/logic/papwin_ctrl_tb.sv
 sim-typ: all
 	signoff sim signoff/papwin.toml convert --corner tt --schematic
 
-corners layout model datasheet:
+# ------------------------------------------------------------------------------
+# Crossed corners and longer mismatch runs, outside CI
+# ------------------------------------------------------------------------------
+CROSSINGS        := ss_cold_fastrc,ff_hot_lowvdd,ff_cold_slowrc,sf_cold,sf_hot,fs_cold,fs_hot
+CROSSING_BENCHES := startup vcmi bridge_phase comparator zin loop leak drift
+CORNERS_OUT      := $(BUILD)/corners
+
+# Each run keeps its log, misses too, and make fails at the end if any run failed.
+corners: all
+	@mkdir -p $(CORNERS_OUT)
+	@status=0; \
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+		--out $(CORNERS_OUT)/crossings > $(CORNERS_OUT)/crossings.log 2>&1 || status=1; \
+	signoff sim benches/crossings.toml convert --corner ss_cold_fastrc,ff_cold_slowrc --samples 0 \
+		--out $(CORNERS_OUT)/crossings_convert > $(CORNERS_OUT)/crossings_convert.log 2>&1 || status=1; \
+	signoff sim signoff/papwin.toml convert --corner ss_hot,ff_cold --samples 5 \
+		--out $(CORNERS_OUT)/mismatch_convert > $(CORNERS_OUT)/mismatch_convert.log 2>&1 || status=1; \
+	signoff sim signoff/papwin.toml zin loop --corner ss_cold,ff_hot --samples 30 \
+		--out $(CORNERS_OUT)/mismatch_blocks > $(CORNERS_OUT)/mismatch_blocks.log 2>&1 || status=1; \
+	cat $(CORNERS_OUT)/*.log; exit $$status
+
+layout model datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 # ------------------------------------------------------------------------------

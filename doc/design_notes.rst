@@ -246,6 +246,42 @@ tt, 201 mV at ss_cold (operating point), and moves fref 40 mV closer to the
 resting fdrain, which raises the resting current of XMpush from 0.13 uA to
 0.38 uA. Wake-up and start-up were run again at the five corners.
 
+1.28 Ringing of the vcmi shunt loop
+-----------------------------------
+
+The ``vcmi`` bench steps the load of vcmi both ways, 1 uA at rest with 1 pF
+on vcmi and 10 uA with the input island in reset (100 pF), and turns the
+ringing after each step into the phase margin of the equivalent two-pole
+loop. Its first run found 50 degrees at ff_cold at rest, where the rows ask
+55. The level shifter XMlevel ran at 0.5 uA, and its output pole at sgate,
+which drives the large shunt gate, sat near the loop's crossing. A capacitor
+on fdrain, a bypass capacitor across XMlevel and a shorter or longer damping
+resistor in series with the decoupling capacitor all made it worse. Six times
+the current without a wider XMlevel raised its vgs, pushed fdrain to 1.08 V
+and left the tail and the assist mirror out of saturation at tt (-43 and
+-108 mV in ``convert``). XMlevel and its sink now run at 1 uA, twice the
+first cut, with XMlevel twice as wide, so vcmi and fdrain keep their levels.
+``vcmi_pm_deg`` is 57.7 to 63.7 degrees at the five corners (``signoff sim
+signoff/papwin.toml vcmi --schematic``).
+
+A 10 uA step pushed into vcmi with only 1 pF on it rang at 25 to 35 MHz
+(41% of the first peak at tt, an equivalent 30 degrees). The converter never
+presents that case, because the island hangs on vcmi while large currents
+flow at wake-up, so the bench steps 10 uA only with the island's load.
+
+1.29 Offset of the open loop in the AC benches
+----------------------------------------------
+
+With mismatch samples, the open loop of integrator1 at DC carried the
+opamp's offset times its gain to the outputs, 18 to 20 mV at tt, and the
+operating-point guard of ``loop`` and ``zin`` refused every sample. An
+inductor across C1 would close the loop at DC but would also set the input
+common mode to the output common mode. The benches now move the hold
+voltages of the input island against the differential output through a
+servo with a time constant of 1e6 s, which closes the loop at DC and is
+gone from every frequency of the sweep. integrator2 gets its own servo in
+``loop``, slower still, because its gain is read at 10 mHz.
+
 2 Simulation cost
 =================
 

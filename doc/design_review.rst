@@ -121,3 +121,91 @@ is named, and the item stands in ``signoff/pending``.
      - degrades margin
      - The top takes drvp and drvn. Each series arm runs drive, R, C, X.
      - ``convert`` with the bridge at -40 C at the five corners.
+
+2 Review of the first cut
+=========================
+
+The first cut, every block on schematics at the five corners, was read with
+its netlists, a 50 us waveform of the converter at the typical corner and the
+sign-off table. The changed plan was then checked by hand calculation and
+small discrete models. Each fault below was shown with numbers, and the plan
+was fixed. No limit was eased.
+
+The table gives each fault with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR13
+     - integrator1 had about 32 dB of DC gain (a leak of 1/120 a drive
+       period) and integrator2 22 to 29 dB (1/25 to 1/50). Together the
+       two leaks put the 2500-period sinc2 mean off by 9e-5 to 1.9e-4
+       (30 to 60 mK) without noise. Either leak alone costs at most 6e-6.
+     - costs inaccuracy margin
+     - integrator2 at least 54 dB at every corner. The leak time constant of
+       integrator1 under chopping at least 0.5 ms. The model carries both
+       leaks and books the static error under inaccuracy.
+     - ``loop`` prints ``a1_db`` and ``a2_db``, with the row
+       ``integrator2_gain``. ``leak`` prints ``tau1_us``, with the row
+       ``integrator1_leak``. The model's inaccuracy sweep is not built yet.
+   * - DR14
+     - The 1 pF hold capacitors on the chopped gm-stage outputs of
+       integrator1 load each output like a switched-capacitor resistor of
+       1/(4 f C) = 500 kohm and cap its gain near 40 dB. A static loop bench
+       cannot see it.
+     - blocks any gain raise of integrator1
+     - The hold capacitors leave the chopped nodes.
+     - ``leak``, a transient with both choppers at 500 kHz, at every corner.
+   * - DR15
+     - The input impedance of integrator1 is set by the opamp's loop gain
+       at 500 kHz, 1.2 to 3.2 kohm, not by C1. Extraction adds island
+       capacitance.
+     - costs margin
+     - Judged on the extracted core, with mismatch samples at the lowest and
+       the highest bias current.
+     - ``zin`` at every corner, and the row ``mismatch_input_impedance``
+       with 8 samples at ss_cold and ff_hot.
+   * - DR16
+     - The transistor means sit 0.06 to 0.09 above the ideal square-wave
+       balance, from input-impedance loading and drive-to-chopper delay. A
+       model of ideal R and C misses the 0.03 agreement.
+     - blocks the model's agreement
+     - The model takes the simulated bridge admittance at each odd
+       harmonic, the complex input impedance, the measured delays, both
+       leaks and the comparator delay.
+     - The ``agreement`` bench, not built yet.
+   * - DR17
+     - At ss_cold and ss_hot the trim already picks code 0, the lowest.
+       Slow passives against fast transistors, or mismatch, push further.
+     - costs margin on the highest mean
+     - Crossings of passives against transistors and mismatch samples of
+       ``convert``. The trim range moves down if a case fails.
+     - ``make corners`` (``convert`` at ss_cold_fastrc and ff_cold_slowrc,
+       5 samples at ss_hot and ff_cold), recorded in the design notes. The
+       rows ``mismatch_mean_low``, ``mismatch_mean_high`` and
+       ``mismatch_rise`` with 3 samples at tt in CI.
+   * - DR18
+     - The saturation-margin check leaves triode devices out by their gate
+       nets (cmtp, cmtn, cmtr). If extraction renames those nets, six triode
+       devices enter the check at about -0.25 V.
+     - blocks headroom after extraction
+     - The layout labels those nets on metal in the top cell. ``convert``
+       fails when the number of devices it leaves out differs between the
+       schematic and the extracted netlist.
+     - ``convert`` at ss_cold on the extracted core.
+   * - DR19
+     - The vcmi buffer is a feedback amplifier twice over (the flipped
+       voltage follower and the source assist), and no bench showed its
+       stability at the corners.
+     - verification gap
+     - A bench that steps the load of vcmi both ways, at rest and with the
+       input island in reset, at every corner. Its first run found an
+       equivalent phase margin of 50 degrees at ff_cold, which was mended
+       (design notes, section 1.28).
+     - ``vcmi``, with the row ``vcmi_phase_margin`` (at least 55 degrees).
