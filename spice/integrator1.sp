@@ -58,11 +58,6 @@ XKON1  o1n   ck    gn    vss   sg13_lv_nmos w=2u   l=0.13u
 XKOP2  o1p   ckb   gn    vss   sg13_lv_nmos w=2u   l=0.13u
 XKON2  o1n   ckb   gp    vss   sg13_lv_nmos w=2u   l=0.13u
 
-* The gm-stage outputs float while ck and ckb are both low, 1 to 3 ns at each
-* dem edge. 1 pF a side holds them within about 20 mV of the cascodes' room.
-XCHP   o1p   vss   cap_cmim           w=26u  l=26u
-XCHN   o1n   vss   cap_cmim           w=26u  l=26u
-
 * ------------------------------------------------------------------------------
 * Compensation
 * ------------------------------------------------------------------------------
@@ -131,26 +126,5 @@ XRIP   inp   rst   vcmi  vss   sg13_lv_nmos w=2u   l=0.13u
 XRIN   inn   rst   vcmi  vss   sg13_lv_nmos w=2u   l=0.13u
 XRPL   pa    rst   pb    vss   sg13_lv_nmos w=2u   l=0.13u
 XRGT   gp    rst   gn    vss   sg13_lv_nmos w=4u   l=0.13u
-
-* ------------------------------------------------------------------------------
-* Estimated wire and plate loads
-* ------------------------------------------------------------------------------
-* C1 bottom plates, 0.1 fF/um2 of 66600 um2 a side
-CWFBP  fbp   vss   6.7p
-CWFBN  fbn   vss   6.7p
-
-* top-plate routing across the C1 array
-CWPA   pa    vss   200f
-CWPB   pb    vss   200f
-
-* other nets, 20 to 50 fF of wire
-CWINP  inp   vss   50f
-CWINN  inn   vss   50f
-CWO1P  o1p   vss   20f
-CWO1N  o1n   vss   20f
-CWGP   gp    vss   30f
-CWGN   gn    vss   30f
-CWOUTP outp  vss   50f
-CWOUTN outn  vss   50f
 
 .ends integrator1
