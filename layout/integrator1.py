@@ -104,9 +104,13 @@ WIDE = {"vdd": 3.0, "vss": 3.0}
 PORTS = ["inp", "inn", "outp", "outn", "fbp", "fbn", "ck", "ckb", "rst", "ib",
          "vcmi", "vdd", "vss", "cmtp", "cmtn", "cmtr"]
 
-# C1 array: rows of columns, A and B alternate both ways
-C1_ROWS = 4
-C1_COLUMNS = 6
+# C1 units seen from above, A on pa/fbp and B on pb/fbn
+C1_PATTERN = [
+    "ABABAB",
+    "BABABA",
+    "ABABAB",
+    "BABABA",
+]
 
 # ------------------------------------------------------------------------------
 # Rules and pitches, um
@@ -431,13 +435,14 @@ def build():
     plate = px1 - px0
     pitch_x = plate + C1_GAP_X
     pitch_y = plate + C1_GAP_Y
-    array_top = channel_low - CHANNEL_MARGIN - 4.0
-    array_left = -(C1_COLUMNS * pitch_x - C1_GAP_X) / 2
-    columns_x = [array_left - C1_GAP_X / 2 + k * pitch_x for k in range(C1_COLUMNS + 1)]
+    rows, columns = len(C1_PATTERN), len(C1_PATTERN[0])
+    array_top = channel_low - 2 * CHANNEL_MARGIN - C1_GAP_Y - GUARD_WIDTH
+    array_left = -(columns * pitch_x - C1_GAP_X) / 2
+    columns_x = [array_left - C1_GAP_X / 2 + k * pitch_x for k in range(columns + 1)]
     # column track k carries pa/fbp for even k and pb/fbn for odd k
-    for row in range(C1_ROWS):
-        for column in range(C1_COLUMNS):
-            side_a = (row + column) % 2 == 0
+    for row in range(rows):
+        for column in range(columns):
+            side_a = C1_PATTERN[row][column] == "A"
             x = array_left + column * pitch_x - px0
             y = array_top - (row + 1) * plate - row * C1_GAP_Y - py0
             top.add(gdstk.Reference(c1_cell, (x, y)))
@@ -450,7 +455,31 @@ def build():
             rect(top, "TopMetal1", edge + (0.5 if to_left else -0.5), mim_y0 + 20,
                  track, mim_y0 + 54.5)
             rect(top, "Metal5", plate_edge, mim_y0 + 20, track, mim_y0 + 54.5)
-    array_low = array_top - C1_ROWS * plate - (C1_ROWS - 1) * C1_GAP_Y
+    array_low = array_top - rows * plate - (rows - 1) * C1_GAP_Y
+
+    # guard of plate metal on vss around the array, broken where the column
+    # tracks leave, so the outer units see the same neighbours as the inner ones
+    guard_top = (array_top + C1_GAP_Y, array_top + C1_GAP_Y + GUARD_WIDTH)
+    guard_low = (array_low - C1_GAP_Y - GUARD_WIDTH, array_low - C1_GAP_Y)
+    guard_left = columns_x[0] - C1_GAP_X / 2
+    guard_right = columns_x[-1] + C1_GAP_X / 2
+    for y0, y1 in (guard_top, guard_low):
+        for column in range(columns):
+            x0 = array_left + column * pitch_x
+            for layer in ("Metal5", "TopMetal1"):
+                rect(top, layer, x0, y0, x0 + plate, y1)
+            top.add(gdstk.Reference(vias["m4t1"], (x0 + plate / 2, (y0 + y1) / 2)))
+        rect(top, "Metal4", guard_left - GUARD_WIDTH, y0, guard_right + GUARD_WIDTH, y1)
+    for x0 in (guard_left - GUARD_WIDTH, guard_right):
+        for layer in ("Metal4", "Metal5", "TopMetal1"):
+            rect(top, layer, x0, guard_low[0], x0 + GUARD_WIDTH, guard_top[1])
+        for row in range(rows + 1):
+            y = array_low - C1_GAP_Y / 2 + row * pitch_y
+            top.add(gdstk.Reference(vias["m4t1"], (x0 + GUARD_WIDTH / 2, y)))
+    x = guard_left - GUARD_WIDTH / 2
+    rect(top, "Metal5", x - 1, guard_top[0], x + 1, track_y["vss"] + 0.31)
+    top.add(gdstk.Reference(vias["m4m5"], (x, track_y["vss"])))
+    spans["vss"].append(x)
     for k, x in enumerate(columns_x):
         top_net, bottom_net = ("pa", "fbp") if k % 2 == 0 else ("pb", "fbn")
         rect(top, "TopMetal1", x - 1, array_low, x + 1, track_y[top_net] + 1)
@@ -464,7 +493,7 @@ def build():
     (qx0, qy0), (qx1, qy1) = cc_cell.bounding_box()
     for side, net in ((-1, "ccp"), (1, "ccn")):
         for index in range(2):
-            edge = -array_left + C1_GAP_X + index * (qx1 - qx0 + C1_GAP_X)
+            edge = -guard_left + GUARD_WIDTH + C1_GAP_X + index * (qx1 - qx0 + C1_GAP_X)
             x = side * edge - (qx0 if side > 0 else qx1)
             y = array_top - (qy1 - qy0) - qy0
             top.add(gdstk.Reference(cc_cell, (x, y)))
