@@ -9,7 +9,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 RTL      := rtl/papwin_ctrl.sv
 NGSPICE_VLNGGEN := ngspice -- vlnggen
 
-.PHONY: all setup gmid cosim logic sim-typ corners layout model datasheet test check clean
+.PHONY: all setup gmid cosim logic sim-typ corners layout layout-gds model datasheet test check clean
 
 all: setup gmid cosim
 
@@ -58,8 +58,23 @@ logic: $(RTL) tests/logic/papwin_ctrl_tb.sv
 sim-typ: all
 	signoff sim signoff/papwin.toml convert --corner tt --schematic
 
-corners layout model datasheet:
+corners model datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
+
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+# The PCells run in $$PYTHON_EXE, the Python that has the klayout module.
+layout-gds: setup
+	$(PYTHON) layout/integrator1.py
+
+doc/integrator1_layout.png: layout-gds layout/integrator1_png.py
+	$$PYTHON_EXE layout/integrator1_png.py $(BUILD)/layout/integrator1.gds $@
+
+layout: layout-gds doc/integrator1_layout.png
+	signoff run signoff/integrator1.toml
+	signoff sim signoff/papwin.toml zin --corner tt
+	signoff sim signoff/papwin.toml loop --corner tt
 
 # ------------------------------------------------------------------------------
 # Checks
