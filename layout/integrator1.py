@@ -10,6 +10,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+# The PCell pass runs in KLayout's own Python, which has no gdstk.
+try:
+    import gdstk
+except ImportError:
+    gdstk = None
+
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "layout"
 CELLS = OUT / "cells"
@@ -127,14 +133,14 @@ C1_GAP_X = 6.0         # MIM bottom plates, room for one column track
 C1_GAP_Y = 2.5
 GUARD_WIDTH = 4.0
 
+CORNER_GAP = 0.3       # between the tap pieces of a ring
+
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
-    "pSD": (14, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
-    "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0),
-    "NWell": (31, 0), "Via4": (66, 0), "TopVia1": (125, 0), "TopVia2": (133, 0),
+    "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
+    "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+    "TopMetal1": (126, 0), "NWell": (31, 0), "Metal4.pin": (50, 2),
 }
-PIN = {"Metal4": (50, 2)}
-TEXT = {"Metal4": (50, 25)}
+LABEL = (50, 25)
 
 
 # ------------------------------------------------------------------------------
@@ -164,8 +170,6 @@ def write_pcells(requests):
 
 
 def pcells(requests):
-    import gdstk
-
     missing = [r for r in requests if not Path(r[0]).exists()]
     if missing:
         python = os.environ.get("PYTHON_EXE")
@@ -206,7 +210,7 @@ def device_request(name):
 VIAS = {
     "m1m2": ("Metal1", "Metal2"), "m2m3": ("Metal2", "Metal3"),
     "m3m4": ("Metal3", "Metal4"), "m1m3": ("Metal1", "Metal3"),
-    "m1m4": ("Metal1", "Metal4"), "m4t1": ("Metal4", "TopMetal1"),
+    "m4t1": ("Metal4", "TopMetal1"),
     "m4m5": ("Metal4", "Metal5"),
 }
 
@@ -221,8 +225,7 @@ def via_requests():
 # Geometry helpers
 # ------------------------------------------------------------------------------
 def rect(cell, layer, x0, y0, x1, y1):
-    import gdstk
-    number_, datatype = LAYERS[layer] if isinstance(layer, str) else layer
+    number_, datatype = LAYERS[layer]
     cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
                              layer=number_, datatype=datatype))
 
@@ -237,12 +240,38 @@ def boxes(cell, layer):
     return sorted(found)
 
 
+def ring_thickness(tap):
+    return 1.0 if tap == "ntap" else 0.5
+
+
+def ring_pieces(tap, box):
+    x0, y0, x1, y1 = box
+    t = ring_thickness(tap)
+    kind = "ntap1" if tap == "ntap" else "ptap1"
+    horizontal = request(kind, w=number(round(x1 - x0, 3)), l=number(t))
+    vertical = request(kind, w=number(t), l=number(round(y1 - y0 - 2 * t - 2 * CORNER_GAP, 3)))
+    placements = [(horizontal, (x0, y0)), (horizontal, (x0, y1 - t)),
+                  (vertical, (x0, y0 + t + CORNER_GAP)), (vertical, (x1 - t, y0 + t + CORNER_GAP))]
+    return [horizontal, vertical], placements
+
+
+def draw_ring(cell, tap, box):
+    x0, y0, x1, y1 = box
+    t = ring_thickness(tap)
+    inset = 0.12
+    for a, b, c, d in ((x0, y0, x1, y0 + t), (x0, y1 - t, x1, y1),
+                       (x0, y0, x0 + t, y1), (x1 - t, y0, x1, y1)):
+        rect(cell, "Metal1", a + inset, b + inset, c - inset, d - inset)
+        if tap == "ptap":
+            rect(cell, "pSD", a - 0.03, b - 0.03, c + 0.03, d + 0.03)
+    if tap == "ntap":
+        rect(cell, "NWell", x0 - 0.24, y0 - 0.24, x1 + 0.24, y1 + 0.24)
+
+
 class Unit:
     """One kit device with its gate strap, source and drain straps and exits."""
 
     def __init__(self, name, library, devices, vias):
-        import gdstk
-
         self.name = name
         self.device = name.split(".")[0]
         kind, w, l, ng, nets = DEVICES[self.device]
@@ -252,23 +281,22 @@ class Unit:
         library.add(self.cell)
         pcell = devices[device_request(name)[0]]
         self.cell.add(gdstk.Reference(pcell))
-        self.pins = []       # (net, x, y, direction of the drop)
+        self.pins = []       # net, x, y
         (x0, y0), (x1, y1) = pcell.bounding_box()
 
         if kind == "rppd":
             pads = boxes(pcell, "Metal1")
             low, high = sorted(pads, key=lambda b: b[1])
-            self.strap(vias, nets[0], low, x0 - EXIT, "down")
-            self.strap(vias, nets[1], high, x1 + EXIT, "down")
+            self.strap(vias, nets[0], low, x0 - EXIT)
+            self.strap(vias, nets[1], high, x1 + EXIT)
         elif kind in ("nmos", "pmos"):
             drain, gate, source = nets[:3]
             units = UNITS.get(self.device, 1)
             ng //= units
             width = w / units / ng
-            fingers = [b for b in boxes(pcell, "GatPoly")]
+            fingers = boxes(pcell, "GatPoly")
             stripes = [b for b in boxes(pcell, "Metal1") if b[3] - b[1] > 0.5 * width]
-            side = "up" if gate in CLOCKS else "down"
-            self.gate(vias, gate, fingers, width, side)
+            self.gate(vias, gate, fingers, width, gate in CLOCKS)
             if ng == 1:
                 heights = (width / 2, width / 2)
             else:
@@ -282,24 +310,22 @@ class Unit:
                 rect(self.cell, "Metal2", min(xs + [exit_x]) - 0.145, height - 0.1,
                      max(xs + [exit_x]) + 0.145, height + 0.1)
                 self.cell.add(gdstk.Reference(vias["m2m3"], (exit_x, height)))
-                self.pins.append((net, exit_x, height, "down"))
+                self.pins.append((net, exit_x, height))
         (self.x0, self.y0), (self.x1, self.y1) = self.cell.bounding_box()
 
-    def strap(self, vias, net, pad, exit_x, direction):
-        import gdstk
+    def strap(self, vias, net, pad, exit_x):
         x = (pad[0] + pad[2]) / 2
         y = (pad[1] + pad[3]) / 2
         self.cell.add(gdstk.Reference(vias["m1m2"], (x, y)))
         rect(self.cell, "Metal2", min(x, exit_x) - 0.145, y - 0.1, max(x, exit_x) + 0.145, y + 0.1)
         self.cell.add(gdstk.Reference(vias["m2m3"], (exit_x, y)))
-        self.pins.append((net, exit_x, y, direction))
+        self.pins.append((net, exit_x, y))
 
-    def gate(self, vias, net, fingers, width, side):
-        import gdstk
+    def gate(self, vias, net, fingers, width, above):
         centers = [(b[0] + b[2]) / 2 for b in fingers]
         left = min(fingers[0][0], centers[0] - 0.15)
         right = max(fingers[-1][2], centers[-1] + 0.15)
-        if side == "up":
+        if above:
             bar = (width + 0.18, width + 0.48)
         else:
             bar = (-0.48, -0.18)
@@ -313,17 +339,17 @@ class Unit:
         x = (left + right) / 2
         self.cell.add(gdstk.Reference(vias["m1m3"], (x, middle)))
         rect(self.cell, "Metal2", x - 0.21, middle - 0.21, x + 0.21, middle + 0.21)
-        self.pins.append((net, x, middle, side))
+        self.pins.append((net, x, middle))
 
 
 # ------------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------------
 def build():
-    import gdstk
-
     if not os.environ.get("PDK_ROOT"):
         sys.exit("PDK_ROOT is not set; it must hold ihp-sg13g2")
+    if gdstk is None:
+        sys.exit("gdstk is missing; run make setup")
     CELLS.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library("integrator1", unit=1e-6, precision=1e-9)
     top = gdstk.Cell("integrator1")
@@ -377,11 +403,11 @@ def build():
                 origin = inner + unit.x1
                 top.add(gdstk.Reference(unit.cell, (origin, 0), rotation=math.pi,
                                         x_reflection=True))
-                pins += [(n, origin - x, y, d) for n, x, y, d in unit.pins]
+                pins += [(n, origin - x, y) for n, x, y in unit.pins]
             else:
                 origin = inner - unit.x0
                 top.add(gdstk.Reference(unit.cell, (origin, 0)))
-                pins += [(n, origin + x, y, d) for n, x, y, d in unit.pins]
+                pins += [(n, origin + x, y) for n, x, y in unit.pins]
             inner += unit.x1 - unit.x0 + UNIT_GAP
         low = min(units[m].y0 for m in members) - RING_MARGIN - thickness
         high = max(units[m].y1 for m in members) + RING_MARGIN + thickness
@@ -402,7 +428,7 @@ def build():
         y = box[1] + ring_thickness(tap) / 2
         top.add(gdstk.Reference(vias["m1m3"], (x, y)))
         rect(top, "Metal2", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-        pins.append((net, x, y, "down"))
+        pins.append((net, x, y))
 
     # channels
     ring_low = min(box[1] for _, _, box in rings)
@@ -422,7 +448,7 @@ def build():
 
     # drops from every pin to its track
     spans = {}
-    for net, x, y, direction in pins:
+    for net, x, y in pins:
         target = track_y[net]
         rect(top, "Metal3", x - DROP_WIDTH / 2, min(y, target), x + DROP_WIDTH / 2, max(y, target))
         top.add(gdstk.Reference(vias["m3m4"], (x, target)))
@@ -517,42 +543,11 @@ def build():
     for net in PORTS:
         x = min(spans[net])
         y = track_y[net]
-        rect(top, PIN["Metal4"], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        top.add(gdstk.Label(net, (x, y), layer=TEXT["Metal4"][0], texttype=TEXT["Metal4"][1]))
+        rect(top, "Metal4.pin", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        top.add(gdstk.Label(net, (x, y), layer=LABEL[0], texttype=LABEL[1]))
 
     OUT.mkdir(parents=True, exist_ok=True)
     library.write_gds(OUT / "integrator1.gds")
-
-
-def ring_thickness(tap):
-    return 1.0 if tap == "ntap" else 0.5
-
-
-CORNER_GAP = 0.3
-
-
-def ring_pieces(tap, box):
-    x0, y0, x1, y1 = box
-    t = ring_thickness(tap)
-    kind = "ntap1" if tap == "ntap" else "ptap1"
-    horizontal = request(kind, w=number(round(x1 - x0, 3)), l=number(t))
-    vertical = request(kind, w=number(t), l=number(round(y1 - y0 - 2 * t - 2 * CORNER_GAP, 3)))
-    placements = [(horizontal, (x0, y0)), (horizontal, (x0, y1 - t)),
-                  (vertical, (x0, y0 + t + CORNER_GAP)), (vertical, (x1 - t, y0 + t + CORNER_GAP))]
-    return [horizontal, vertical], placements
-
-
-def draw_ring(cell, tap, box):
-    x0, y0, x1, y1 = box
-    t = ring_thickness(tap)
-    inset = 0.12
-    for a, b, c, d in ((x0, y0, x1, y0 + t), (x0, y1 - t, x1, y1),
-                       (x0, y0, x0 + t, y1), (x1 - t, y0, x1, y1)):
-        rect(cell, "Metal1", a + inset, b + inset, c - inset, d - inset)
-        if tap == "ptap":
-            rect(cell, "pSD", a - 0.03, b - 0.03, c + 0.03, d + 0.03)
-    if tap == "ntap":
-        rect(cell, "NWell", x0 - 0.24, y0 - 0.24, x1 + 0.24, y1 + 0.24)
 
 
 if __name__ == "__main__":
