@@ -82,7 +82,7 @@ layout: layout-gds doc/integrator1_layout.png
 test: setup cosim
 	$(PYTHON) -m pytest -q tests
 
-check: all test
+check: all test layout-gds
 	@for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config || exit 1; \
