@@ -101,9 +101,11 @@ NET_PARTNER = {"outp": "outn"}
 # line crosses the island nets below the row.
 CLOCKS = ["ck", "ckb", "rst"]
 
-# bottom channel, nearest the row first; the last four meet the C1 array
-TRACKS = ["vdd", "ib", "ts", "vcn", "o1p", "o1n", "sp", "sn", "cmtr", "sr",
-          "sr2", "cmtp", "cmtn", "gp", "gn", "ccp", "ccn", "outp", "outn",
+# Bottom channel, nearest the row first. The chopped gm-stage outputs o1p and
+# o1n sit between bias tracks, because a capacitance between them is switched
+# across at every chopper edge and leaks the integrator.
+TRACKS = ["vdd", "o1p", "ib", "o1n", "vcn", "ts", "sp", "cmtr", "sn", "sr",
+          "sr2", "cmtp", "cmtn", "gp", "ccp", "ccn", "gn", "outn", "outp",
           "vcmi", "inp", "inn", "vss", "pb", "pa", "fbn", "fbp"]
 WIDE = {"vdd": 3.0, "vss": 3.0}
 
