@@ -361,8 +361,8 @@ def build():
              for n in DEVICES for i in range(1, UNITS.get(n, 1) + 1)
              if DEVICES[n][0] != "cmim"]
     vias = via_requests()
-    c1 = request("cmim", w=number(74.5), l=number(74.5))
-    cc = request("cmim", w=number(50), l=number(50))
+    c1 = device_request("XC1A01")
+    cc = device_request("XCCP1")
     cells = pcells([device_request(n) for n in names] + list(vias.values()) + [c1, cc])
     for cell in cells.values():
         library.add(cell)
@@ -461,6 +461,7 @@ def build():
     cc_cell = cells[cc[0]]
     (px0, py0), (px1, py1) = c1_cell.bounding_box()
     plate = px1 - px0
+    mim = DEVICES["XC1A01"][1]
     pitch_x = plate + C1_GAP_X
     pitch_y = plate + C1_GAP_Y
     rows, columns = len(C1_PATTERN), len(C1_PATTERN[0])
@@ -477,12 +478,10 @@ def build():
             left_even = column % 2 == 0
             to_left = left_even == side_a
             track = columns_x[column] if to_left else columns_x[column + 1]
-            mim_y0, mim_y1 = y, y + 74.5
-            edge = x + (0 if to_left else 74.5)
-            plate_edge = x + (-0.6 if to_left else 75.1)
-            rect(top, "TopMetal1", edge + (0.5 if to_left else -0.5), mim_y0 + 20,
-                 track, mim_y0 + 54.5)
-            rect(top, "Metal5", plate_edge, mim_y0 + 20, track, mim_y0 + 54.5)
+            stub = (y + mim / 4, y + 3 * mim / 4)
+            edge = x + (0.5 if to_left else mim - 0.5)
+            rect(top, "TopMetal1", edge, stub[0], track, stub[1])
+            rect(top, "Metal5", x + (px0 if to_left else px1), stub[0], track, stub[1])
     array_low = array_top - rows * plate - (rows - 1) * C1_GAP_Y
 
     # guard of plate metal on vss around the array, broken where the column
@@ -519,19 +518,20 @@ def build():
 
     # Cc, two units a side beside the array, bottom plates on vss
     (qx0, qy0), (qx1, qy1) = cc_cell.bounding_box()
-    for side, net in ((-1, "ccp"), (1, "ccn")):
+    mim = DEVICES["XCCP1"][1]
+    for sign, net in ((-1, "ccp"), (1, "ccn")):
         for index in range(2):
             edge = -guard_left + GUARD_WIDTH + C1_GAP_X + index * (qx1 - qx0 + C1_GAP_X)
-            x = side * edge - (qx0 if side > 0 else qx1)
+            x = sign * edge - (qx0 if sign > 0 else qx1)
             y = array_top - (qy1 - qy0) - qy0
             top.add(gdstk.Reference(cc_cell, (x, y)))
-            middle = x + 25
-            rect(top, "TopMetal1", middle - 1, y + 10, middle + 1, track_y[net] + 1)
+            middle = x + mim / 2
+            rect(top, "TopMetal1", middle - 1, y + mim / 5, middle + 1, track_y[net] + 1)
             top.add(gdstk.Reference(vias["m4t1"], (middle, track_y[net])))
             spans[net].append(middle)
-            ground = x + (-3 if side < 0 else 53)
-            rect(top, "Metal5", x + 25, y + 10, ground, y + 12)
-            rect(top, "Metal5", ground - 1, y + 10, ground + 1, track_y["vss"] + 0.31)
+            ground = x + (qx0 - 2.4 if sign < 0 else qx1 + 2.4)
+            rect(top, "Metal5", middle, y + mim / 5, ground, y + mim / 5 + 2)
+            rect(top, "Metal5", ground - 1, y + mim / 5, ground + 1, track_y["vss"] + 0.31)
             top.add(gdstk.Reference(vias["m4m5"], (ground, track_y["vss"])))
             spans["vss"].append(ground)
 
