@@ -102,11 +102,14 @@ NET_PARTNER = {"outp": "outn"}
 CLOCKS = ["ck", "ckb", "rst"]
 
 # Bottom channel, nearest the row first. The chopped gm-stage outputs o1p and
-# o1n sit between bias tracks, because a capacitance between them is switched
-# across at every chopper edge and leaks the integrator.
-TRACKS = ["vdd", "o1p", "ib", "o1n", "vcn", "ts", "sp", "cmtr", "sn", "sr",
-          "sr2", "cmtp", "cmtn", "gp", "ccp", "ccn", "gn", "outn", "outp",
-          "vcmi", "inp", "inn", "vss", "pb", "pa", "fbn", "fbp"]
+# o1n sit between quiet tracks, because a capacitance between them is switched
+# across at every chopper edge and leaks the integrator. An empty slot below
+# o1n gives it the same distance to its outer neighbour as o1p has to the
+# rings. The island nets pa and pb sit between vss and vcmi, so both see the
+# same load.
+TRACKS = ["o1p", "vdd", "o1n", "", "vcn", "ts", "sp", "cmtr", "sn", "sr", "sr2",
+          "cmtp", "cmtn", "gp", "ccp", "ccn", "gn", "outn", "outp", "ib", "inp",
+          "inn", "vss", "pb", "pa", "vcmi", "fbn", "fbp"]
 WIDE = {"vdd": 3.0, "vss": 3.0}
 
 PORTS = ["inp", "inn", "outp", "outn", "fbp", "fbn", "ck", "ckb", "rst", "ib",
@@ -132,6 +135,7 @@ TRACK_WIDTH = 0.4
 DROP_WIDTH = 0.3
 CHANNEL_MARGIN = 2.0
 C1_GAP_X = 6.0         # MIM bottom plates, room for one column track
+C1_SPLIT = 5.0         # extra in the middle gap, which holds two
 C1_GAP_Y = 2.5
 GUARD_WIDTH = 4.0
 
@@ -440,7 +444,8 @@ def build():
     for net in TRACKS:
         width = WIDE.get(net, TRACK_WIDTH)
         y -= width / 2
-        track_y[net] = y
+        if net:
+            track_y[net] = y
         y -= width / 2 + TRACK_PITCH - TRACK_WIDTH
     channel_low = y
     y = ring_high + CHANNEL_MARGIN
@@ -462,22 +467,31 @@ def build():
     (px0, py0), (px1, py1) = c1_cell.bounding_box()
     plate = px1 - px0
     mim = DEVICES["XC1A01"][1]
-    pitch_x = plate + C1_GAP_X
     pitch_y = plate + C1_GAP_Y
     rows, columns = len(C1_PATTERN), len(C1_PATTERN[0])
+    half = columns // 2
     array_top = channel_low - 2 * CHANNEL_MARGIN - C1_GAP_Y - GUARD_WIDTH
-    array_left = -(columns * pitch_x - C1_GAP_X) / 2
-    columns_x = [array_left - C1_GAP_X / 2 + k * pitch_x for k in range(columns + 1)]
-    # column track k carries pa/fbp for even k and pb/fbn for odd k
+    width = columns * plate + (columns - 1) * C1_GAP_X + C1_SPLIT
+    lefts = [-width / 2 + column * (plate + C1_GAP_X) + (C1_SPLIT if column >= half else 0)
+             for column in range(columns)]
+
+    # Column tracks alternate A and B. The middle gap holds one of each, so the
+    # right half of the array is the mirror image of the left with A and B
+    # exchanged, like the row above it.
+    swap = {"A": "B", "B": "A"}
+    sides = [("A", "B") if column % 2 == 0 else ("B", "A") for column in range(half)]
+    sides += [(swap[right], swap[left]) for left, right in reversed(sides)]
+    tracks = {}
+    for column in range(columns):
+        tracks[round(lefts[column] - C1_GAP_X / 2, 3)] = sides[column][0]
+        tracks[round(lefts[column] + plate + C1_GAP_X / 2, 3)] = sides[column][1]
     for row in range(rows):
         for column in range(columns):
-            side_a = C1_PATTERN[row][column] == "A"
-            x = array_left + column * pitch_x - px0
+            x = lefts[column] - px0
             y = array_top - (row + 1) * plate - row * C1_GAP_Y - py0
             top.add(gdstk.Reference(c1_cell, (x, y)))
-            left_even = column % 2 == 0
-            to_left = left_even == side_a
-            track = columns_x[column] if to_left else columns_x[column + 1]
+            to_left = sides[column][0] == C1_PATTERN[row][column]
+            track = lefts[column] + (-C1_GAP_X / 2 if to_left else plate + C1_GAP_X / 2)
             stub = (y + mim / 4, y + 3 * mim / 4)
             edge = x + (0.5 if to_left else mim - 0.5)
             rect(top, "TopMetal1", edge, stub[0], track, stub[1])
@@ -488,11 +502,11 @@ def build():
     # tracks leave, so the outer units see the same neighbours as the inner ones
     guard_top = (array_top + C1_GAP_Y, array_top + C1_GAP_Y + GUARD_WIDTH)
     guard_low = (array_low - C1_GAP_Y - GUARD_WIDTH, array_low - C1_GAP_Y)
-    guard_left = columns_x[0] - C1_GAP_X / 2
-    guard_right = columns_x[-1] + C1_GAP_X / 2
+    guard_left = min(tracks) - C1_GAP_X / 2
+    guard_right = max(tracks) + C1_GAP_X / 2
     for y0, y1 in (guard_top, guard_low):
         for column in range(columns):
-            x0 = array_left + column * pitch_x
+            x0 = lefts[column]
             for layer in ("Metal5", "TopMetal1"):
                 rect(top, layer, x0, y0, x0 + plate, y1)
             top.add(gdstk.Reference(vias["m4t1"], (x0 + plate / 2, (y0 + y1) / 2)))
@@ -503,12 +517,12 @@ def build():
         for row in range(rows + 1):
             y = array_low - C1_GAP_Y / 2 + row * pitch_y
             top.add(gdstk.Reference(vias["m4t1"], (x0 + GUARD_WIDTH / 2, y)))
-    x = guard_left - GUARD_WIDTH / 2
-    rect(top, "Metal5", x - 1, guard_top[0], x + 1, track_y["vss"] + 0.31)
-    top.add(gdstk.Reference(vias["m4m5"], (x, track_y["vss"])))
-    spans["vss"].append(x)
-    for k, x in enumerate(columns_x):
-        top_net, bottom_net = ("pa", "fbp") if k % 2 == 0 else ("pb", "fbn")
+    for x in (guard_left - GUARD_WIDTH / 2, guard_right + GUARD_WIDTH / 2):
+        rect(top, "Metal5", x - 1, guard_top[0], x + 1, track_y["vss"] + 0.31)
+        top.add(gdstk.Reference(vias["m4m5"], (x, track_y["vss"])))
+        spans["vss"].append(x)
+    for x, letter in tracks.items():
+        top_net, bottom_net = ("pa", "fbp") if letter == "A" else ("pb", "fbn")
         rect(top, "TopMetal1", x - 1, array_low, x + 1, track_y[top_net] + 1)
         top.add(gdstk.Reference(vias["m4t1"], (x, track_y[top_net])))
         rect(top, "Metal5", x - 1, array_low, x + 1, track_y[bottom_net] + 0.31)
