@@ -64,7 +64,7 @@ corners model datasheet:
 # ------------------------------------------------------------------------------
 # Drawn core
 # ------------------------------------------------------------------------------
-# The PCells run in $$PYTHON_EXE, the Python that has the klayout module.
+# The PCells run in $PYTHON_EXE, the Python that has the klayout module.
 layout-gds: setup
 	$(PYTHON) layout/integrator1.py
 
