@@ -237,6 +237,7 @@ def rect(cell, layer, x0, y0, x1, y1):
 
 
 def boxes(cell, layer):
+    # The PCells draw some shapes twice, so boxes are compared as a set.
     number_, datatype = LAYERS[layer]
     found = set()
     for polygon in cell.polygons:
@@ -247,6 +248,7 @@ def boxes(cell, layer):
 
 
 def ring_thickness(tap):
+    # ntap1 draws nBuLay around its diffusion, which is too narrow under 1 um (NBL.a)
     return 1.0 if tap == "ntap" else 0.5
 
 
