@@ -9,7 +9,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 RTL      := rtl/papwin_ctrl.sv
 NGSPICE_VLNGGEN := ngspice -- vlnggen
 
-.PHONY: all setup gmid cosim logic sim-typ corners layout model datasheet test check clean
+.PHONY: all setup gmid cosim logic sim-typ corners layout layout-gds model datasheet test check clean
 
 all: setup gmid cosim
 
@@ -56,7 +56,7 @@ logic: $(RTL) tests/logic/papwin_ctrl_tb.sv
 # Benches
 # ------------------------------------------------------------------------------
 sim-typ: all
-	signoff sim signoff/papwin.toml convert --corner tt --schematic
+	signoff sim signoff/papwin.toml convert --corner tt --schematic --samples 0
 
 # ------------------------------------------------------------------------------
 # Crossed corners and longer mismatch runs, outside CI
@@ -79,8 +79,22 @@ corners: all
 		--out $(CORNERS_OUT)/mismatch_blocks > $(CORNERS_OUT)/mismatch_blocks.log 2>&1 || status=1; \
 	cat $(CORNERS_OUT)/*.log; exit $$status
 
-layout model datasheet:
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
+
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+# The PCells run in $PYTHON_EXE, the Python that has the klayout module.
+layout-gds: setup
+	$(PYTHON) layout/integrator1.py
+
+doc/integrator1_layout.png: layout-gds layout/integrator1_png.py
+	$$PYTHON_EXE layout/integrator1_png.py $(BUILD)/layout/integrator1.gds $@
+
+layout: layout-gds doc/integrator1_layout.png
+	signoff run signoff/integrator1.toml
+	signoff sim signoff/papwin.toml zin loop --corner tt --samples 0
 
 # ------------------------------------------------------------------------------
 # Checks
@@ -88,7 +102,7 @@ layout model datasheet:
 test: setup cosim
 	$(PYTHON) -m pytest -q tests
 
-check: all test
+check: all test layout-gds
 	@for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config || exit 1; \
