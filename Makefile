@@ -55,8 +55,8 @@ logic: $(RTL) tests/logic/papwin_ctrl_tb.sv
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
-sim-typ: all
-	signoff sim signoff/papwin.toml convert --corner tt --schematic --samples 0
+sim-typ: all layout-gds
+	signoff sim signoff/papwin.toml convert --corner tt --samples 0
 
 # ------------------------------------------------------------------------------
 # Crossed corners and longer mismatch runs, outside CI
