@@ -96,18 +96,24 @@ cores. Other targets:
 | `make gmid` | gm/ID, ft and current-density tables of sg13_lv_nmos and sg13_lv_pmos in `build/gmid/` |
 | `make cosim` | the control logic built by Verilator for ngspice's d_cosim |
 | `make logic` | the self-checking Icarus bench of the control logic |
-| `make corners`, `make layout`, `make model`, `make datasheet` | not built yet; each stops with an error |
+| `make layout-gds` | the GDS of the drawn core, integrator1, in `build/layout/` |
+| `make layout` | the GDS, its picture `doc/integrator1_layout.png`, `signoff run signoff/integrator1.toml` (DRC, LVS, extraction and its row), then `zin` and `loop` at tt on the extracted core |
+| `make corners` | the crossed corners and the longer mismatch runs, outside CI, with every log in `build/corners/` |
+| `make model`, `make datasheet` | not built yet; each stops with an error |
 
 ## 4 Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine
-(`signoff help`). `make check` runs `signoff run signoff/papwin.toml`, which
-simulates every bench at the corners of the locked limits file
-`signoff/papwin.limits.toml` and holds each figure to the specification. Its
-last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed is listed in `signoff/pending`, which holds every
-row not met yet and every part of the specification not built yet, each with
-its reason.
+(`signoff help`). `make check` runs it on both configurations in `signoff/`.
+`signoff/papwin.toml` (kind models) simulates every bench at the corners of
+the locked limits file `signoff/papwin.limits.toml`, with the extracted
+netlist of integrator1 in place of its schematic, and holds each figure to
+the specification. `signoff/integrator1.toml` (kind analog) checks the drawn
+core alone: DRC in the kit's KLayout deck, LVS, extraction and its input
+impedance at tt, ss_cold and ff_hot. The last line of each run is the
+verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is listed in `signoff/pending`, which holds every row not met yet
+and every part of the specification not built yet, each with its reason.
 
 ## 5 Files
 
@@ -115,8 +121,9 @@ its reason.
 |---|---|
 | `spice/` | one subcircuit a block, and the top level `papwin.sp` |
 | `rtl/` | control logic and its d_cosim wrapper |
-| `benches/` | ngspice decks of the block rows |
+| `benches/` | ngspice decks of the block rows, the converter testbench and the crossed corners |
+| `layout/` | the script that draws integrator1 from the kit's PCells, and its picture |
 | `papwin/` | gm/ID sweeps, the whole-converter benches and the measurement code |
 | `tests/` | pytest cases, the Icarus bench, planted faults, and test inputs in `tests/cases/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the two configurations, the locked limits and the pending list |
 | `doc/` | design review and design notes |
