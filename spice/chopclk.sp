@@ -27,8 +27,8 @@ XMnandbp cknand   ckbdel   vdd      vdd      sg13_lv_pmos w=1.2u  l=0.13u
 XMoutan  ck       cknand   vss      vss      sg13_lv_nmos w=1u    l=0.13u
 XMoutap  ck       cknand   vdd      vdd      sg13_lv_pmos w=2.6u  l=0.13u
 
-* late copy, 25 kohm and 75 fF, gap 1.2 to 2.7 ns
-XRckdel  ck       ckrc     vss      rppd         w=0.5u  l=50u
+* late copy, 10 kohm and 75 fF, gap 0.6 to 1.4 ns at 0.6 V
+XRckdel  ck       ckrc     vss      rppd         w=0.5u  l=20u
 XCckdel  ckrc     vss      cap_cmim     w=7u    l=7u
 XMdelan  ckdel    ckrc     vss      vss      sg13_lv_nmos w=0.3u  l=0.13u
 XMdelap  ckdel    ckrc     vdd      vdd      sg13_lv_pmos w=3u    l=0.13u
@@ -44,7 +44,7 @@ XMnanddp ckbnand  ckdel    vdd      vdd      sg13_lv_pmos w=1.2u  l=0.13u
 XMoutbn  ckb      ckbnand  vss      vss      sg13_lv_nmos w=1u    l=0.13u
 XMoutbp  ckb      ckbnand  vdd      vdd      sg13_lv_pmos w=2.6u  l=0.13u
 
-XRckbdel ckb      ckbrc    vss      rppd         w=0.5u  l=50u
+XRckbdel ckb      ckbrc    vss      rppd         w=0.5u  l=20u
 XCckbdel ckbrc    vss      cap_cmim     w=7u    l=7u
 XMdelbn  ckbdel   ckbrc    vss      vss      sg13_lv_nmos w=0.3u  l=0.13u
 XMdelbp  ckbdel   ckbrc    vdd      vdd      sg13_lv_pmos w=3u    l=0.13u

@@ -18,13 +18,23 @@ XMRC   vcn   ib    vdd   vdd   sg13_lv_pmos w=6u   l=1u   ng=2
 * ------------------------------------------------------------------------------
 * gm stage
 * ------------------------------------------------------------------------------
-* gm/ID 22, gate area 20 um2 each against island leakage
-XMIP   o1p   inp   ts    vdd   sg13_lv_pmos w=40u  l=0.5u ng=8
-XMIN   o1n   inn   ts    vdd   sg13_lv_pmos w=40u  l=0.5u ng=8
+* gm/ID 22, 28 um2 each, long for output resistance within the island's leakage
+XMIP   o1p   inp   ts    vdd   sg13_lv_pmos w=40u  l=0.7u ng=8
+XMIN   o1n   inn   ts    vdd   sg13_lv_pmos w=40u  l=0.7u ng=8
 
-* cascodes, gm/ID 22, 2.5 um fingers like the replica
-XMCP   o1p   vcn   sp    vss   sg13_lv_nmos w=10u  l=0.5u ng=4
-XMCN   o1n   vcn   sn    vss   sg13_lv_nmos w=10u  l=0.5u ng=4
+* cascodes, gm/ID 23, long for gds, 2.5 um fingers like the replica
+XMCP   o1p   vcn   sp    vss   sg13_lv_nmos w=40u  l=2u   ng=16
+XMCN   o1n   vcn   sn    vss   sg13_lv_nmos w=40u  l=2u   ng=16
+
+* Cross-coupled pair, 1/89 of the input pair's width at its current density.
+* Its negative conductance cancels about 60% of the output conductance, so the
+* gain rises 8 dB. The ratio holds over the corners because both pairs share
+* gm/ID and the tail mirror. More than 100% would latch the gm stage.
+XMXP   o1p   o1n   tx    vdd   sg13_lv_pmos w=0.9u l=1.4u
+XMXN   o1n   o1p   tx    vdd   sg13_lv_pmos w=0.9u l=1.4u
+
+* tail, 0.2 uA, long for area against mismatch
+XMXT   tx    ib    vdd   vdd   sg13_lv_pmos w=0.95u l=2u
 
 * CMFB triode devices, long for about 90 mV across them
 * The gates sense fbp/fbn, so the common-mode loop breaks at the same ports as
@@ -46,7 +56,7 @@ XMTNN  sn    cmtn  vss   vss   sg13_lv_nmos w=2u   l=8u
 XMRS   vss   vcmi  cmtr  cmtr  sg13_lv_pmos w=1.2u l=0.5u
 
 * quarter-scale half circuit, two triode devices in series at 2 uA
-XMRR   vcn   vcn   sr    vss   sg13_lv_nmos w=2.5u l=0.5u
+XMRR   vcn   vcn   sr    vss   sg13_lv_nmos w=10u  l=2u   ng=4
 XMRT1  sr    cmtr  sr2   vss   sg13_lv_nmos w=2u   l=8u
 XMRT2  sr2   cmtr  vss   vss   sg13_lv_nmos w=2u   l=8u
 
@@ -57,11 +67,6 @@ XKOP1  o1p   ck    gp    vss   sg13_lv_nmos w=2u   l=0.13u
 XKON1  o1n   ck    gn    vss   sg13_lv_nmos w=2u   l=0.13u
 XKOP2  o1p   ckb   gn    vss   sg13_lv_nmos w=2u   l=0.13u
 XKON2  o1n   ckb   gp    vss   sg13_lv_nmos w=2u   l=0.13u
-
-* The gm-stage outputs float while ck and ckb are both low, 1 to 3 ns at each
-* dem edge. 1 pF a side holds them within about 20 mV of the cascodes' room.
-XCHP   o1p   vss   cap_cmim           w=26u  l=26u
-XCHN   o1n   vss   cap_cmim           w=26u  l=26u
 
 * ------------------------------------------------------------------------------
 * Compensation
@@ -92,6 +97,13 @@ XKIA1  inp   ck    pa    vss   sg13_lv_nmos w=0.5u l=0.13u
 XKIB1  inn   ck    pb    vss   sg13_lv_nmos w=0.5u l=0.13u
 XKIA2  inp   ckb   pb    vss   sg13_lv_nmos w=0.5u l=0.13u
 XKIB2  inn   ckb   pa    vss   sg13_lv_nmos w=0.5u l=0.13u
+
+* While both choppers are open, the bridge current charges inp and inn, and the
+* gm stage runs its floating outputs apart. 1 pF a side slows the inputs. The
+* inputs are not swapped, so unlike a capacitor on o1p/o1n it carries no
+* differential charge across an edge.
+XCIP   inp   vss   cap_cmim           w=26u  l=26u
+XCIN   inn   vss   cap_cmim           w=26u  l=26u
 
 * ------------------------------------------------------------------------------
 * C1
@@ -148,6 +160,7 @@ CWINP  inp   vss   50f
 CWINN  inn   vss   50f
 CWO1P  o1p   vss   20f
 CWO1N  o1n   vss   20f
+CWTX   tx    vss   10f
 CWGP   gp    vss   30f
 CWGN   gn    vss   30f
 CWOUTP outp  vss   50f
