@@ -99,11 +99,11 @@ XKIA2  inp   ckb   pb    vss   sg13_lv_nmos w=0.5u l=0.13u
 XKIB2  inn   ckb   pa    vss   sg13_lv_nmos w=0.5u l=0.13u
 
 * While both choppers are open, the bridge current charges inp and inn, and the
-* gm stage runs its floating outputs apart. 1 pF a side slows the inputs. The
-* inputs are not swapped, so unlike a capacitor on o1p/o1n it carries no
-* differential charge across an edge.
-XCIP   inp   vss   cap_cmim           w=26u  l=26u
-XCIN   inn   vss   cap_cmim           w=26u  l=26u
+* gm stage runs its floating outputs apart. 0.5 pF a side slows the inputs.
+* Only the virtual-ground error flips across an edge here, so it loads the
+* bridge like 1 Mohm, far less than a capacitor on o1p/o1n would.
+XCIP   inp   vss   cap_cmim           w=18.4u l=18.4u
+XCIN   inn   vss   cap_cmim           w=18.4u l=18.4u
 
 * ------------------------------------------------------------------------------
 * C1
