@@ -27,7 +27,7 @@ XMnandbp cknand   ckbdel   vdd      vdd      sg13_lv_pmos w=1.2u  l=0.13u
 XMoutan  ck       cknand   vss      vss      sg13_lv_nmos w=1u    l=0.13u
 XMoutap  ck       cknand   vdd      vdd      sg13_lv_pmos w=2.6u  l=0.13u
 
-* late copy, 10 kohm and 75 fF, gap 0.6 to 1.4 ns at 0.6 V
+* late copy, 10 kohm and 75 fF, both clocks under 0.6 V for 0.6 to 1.4 ns
 XRckdel  ck       ckrc     vss      rppd         w=0.5u  l=20u
 XCckdel  ckrc     vss      cap_cmim     w=7u    l=7u
 XMdelan  ckdel    ckrc     vss      vss      sg13_lv_nmos w=0.3u  l=0.13u

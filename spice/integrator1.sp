@@ -18,7 +18,7 @@ XMRC   vcn   ib    vdd   vdd   sg13_lv_pmos w=6u   l=1u   ng=2
 * ------------------------------------------------------------------------------
 * gm stage
 * ------------------------------------------------------------------------------
-* gm/ID 22, 28 um2 each, long for output resistance within the island's leakage
+* gm/ID 22, long for gds, 28 um2 each against island leakage
 XMIP   o1p   inp   ts    vdd   sg13_lv_pmos w=40u  l=0.7u ng=8
 XMIN   o1n   inn   ts    vdd   sg13_lv_pmos w=40u  l=0.7u ng=8
 
@@ -26,10 +26,10 @@ XMIN   o1n   inn   ts    vdd   sg13_lv_pmos w=40u  l=0.7u ng=8
 XMCP   o1p   vcn   sp    vss   sg13_lv_nmos w=40u  l=2u   ng=16
 XMCN   o1n   vcn   sn    vss   sg13_lv_nmos w=40u  l=2u   ng=16
 
-* Cross-coupled pair, 1/89 of the input pair's width at its current density.
-* Its negative conductance cancels about 60% of the output conductance, so the
-* gain rises 8 dB. The ratio holds over the corners because both pairs share
-* gm/ID and the tail mirror. More than 100% would latch the gm stage.
+* Cross-coupled pair at 1/89 of the input pair's W/L and current. Its negative
+* conductance cancels 67 to 73% of the gm-stage output conductance, which adds
+* about 10 dB of gain. Both pairs share gm/ID and the bias mirror, so the share
+* holds over the corners. A share above 100% would latch the gm stage.
 XMXP   o1p   o1n   tx    vdd   sg13_lv_pmos w=0.9u l=1.4u
 XMXN   o1n   o1p   tx    vdd   sg13_lv_pmos w=0.9u l=1.4u
 
