@@ -130,9 +130,10 @@ let ripplemv = ripple * 1000
 let offsetmv = offset * 1000
 let incmmv = incmworst * 1000
 let outcmmv = outcmworst * 1000
-echo "starting differential output $&startmv mV, after $&count periods $&remainmv mV"
+echo "output $&startmv mV at the start, $&remainmv mV after $&count periods"
 echo "ripple $&ripplemv mV pk-pk, offset $&offsetmv mV"
-echo "input common mode off vcmi by up to $&incmmv mV, output off the CMFB reference by up to $&outcmmv mV"
+echo "input common mode off vcmi by up to $&incmmv mV"
+echo "output common mode off the CMFB reference by up to $&outcmmv mV"
 
 if start < 0.02
   echo "no figure: starting differential output only $&startmv mV"
@@ -175,7 +176,8 @@ if $failed eq 0
   let logs = ln(decay)
   let tmean = mean(times)
   let lmean = mean(logs)
-  let slope = mean((times - tmean) * (logs - lmean)) / mean((times - tmean) * (times - tmean))
+  let spread = mean((times - tmean) * (times - tmean))
+  let slope = mean((times - tmean) * (logs - lmean)) / spread
   let tau = -1 / slope
   let taus = tau * 1e6
 

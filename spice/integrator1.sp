@@ -26,10 +26,10 @@ XMIN   o1n   inn   ts    vdd   sg13_lv_pmos w=40u  l=0.7u ng=8
 XMCP   o1p   vcn   sp    vss   sg13_lv_nmos w=40u  l=2u   ng=16
 XMCN   o1n   vcn   sn    vss   sg13_lv_nmos w=40u  l=2u   ng=16
 
-* Cross-coupled pair at 1/89 of the input pair's W/L and current. Its negative
-* conductance cancels 67 to 73% of the gm-stage output conductance, which adds
-* about 10 dB of gain. Both pairs share gm/ID and the bias mirror, so the share
-* holds over the corners. A share above 100% would latch the gm stage.
+* Cross-coupled pair at about 1/85 of the input pair's W/L and current. Its
+* negative conductance cancels 67 to 73% of the gm-stage output conductance,
+* which adds about 10 dB of gain. Both pairs share gm/ID and the bias mirror,
+* so the share holds over the corners. Above 100% the gm stage would latch.
 XMXP   o1p   o1n   tx    vdd   sg13_lv_pmos w=0.9u l=1.4u
 XMXN   o1n   o1p   tx    vdd   sg13_lv_pmos w=0.9u l=1.4u
 
