@@ -18,13 +18,23 @@ XMRC   vcn   ib    vdd   vdd   sg13_lv_pmos w=6u   l=1u   ng=2
 * ------------------------------------------------------------------------------
 * gm stage
 * ------------------------------------------------------------------------------
-* gm/ID 22, gate area 20 um2 each against island leakage
-XMIP   o1p   inp   ts    vdd   sg13_lv_pmos w=40u  l=0.5u ng=8
-XMIN   o1n   inn   ts    vdd   sg13_lv_pmos w=40u  l=0.5u ng=8
+* gm/ID 22, long for gds, 28 um2 each against island leakage
+XMIP   o1p   inp   ts    vdd   sg13_lv_pmos w=40u  l=0.7u ng=8
+XMIN   o1n   inn   ts    vdd   sg13_lv_pmos w=40u  l=0.7u ng=8
 
-* cascodes, gm/ID 22, 2.5 um fingers like the replica
-XMCP   o1p   vcn   sp    vss   sg13_lv_nmos w=10u  l=0.5u ng=4
-XMCN   o1n   vcn   sn    vss   sg13_lv_nmos w=10u  l=0.5u ng=4
+* cascodes, gm/ID 23, long for gds, 2.5 um fingers like the replica
+XMCP   o1p   vcn   sp    vss   sg13_lv_nmos w=40u  l=2u   ng=16
+XMCN   o1n   vcn   sn    vss   sg13_lv_nmos w=40u  l=2u   ng=16
+
+* Cross-coupled pair at about 1/85 of the input pair's W/L and current. Its
+* negative conductance cancels 67 to 73% of the gm-stage output conductance,
+* which adds about 10 dB of gain. Both pairs share gm/ID and the bias mirror,
+* so the share holds over the corners. Above 100% the gm stage would latch.
+XMXP   o1p   o1n   tx    vdd   sg13_lv_pmos w=0.9u l=1.4u
+XMXN   o1n   o1p   tx    vdd   sg13_lv_pmos w=0.9u l=1.4u
+
+* tail, 0.2 uA, long for area against mismatch
+XMXT   tx    ib    vdd   vdd   sg13_lv_pmos w=0.95u l=2u
 
 * CMFB triode devices, long for about 90 mV across them
 * The gates sense fbp/fbn, so the common-mode loop breaks at the same ports as
@@ -46,7 +56,7 @@ XMTNN  sn    cmtn  vss   vss   sg13_lv_nmos w=2u   l=8u
 XMRS   vss   vcmi  cmtr  cmtr  sg13_lv_pmos w=1.2u l=0.5u
 
 * quarter-scale half circuit, two triode devices in series at 2 uA
-XMRR   vcn   vcn   sr    vss   sg13_lv_nmos w=2.5u l=0.5u
+XMRR   vcn   vcn   sr    vss   sg13_lv_nmos w=10u  l=2u   ng=4
 XMRT1  sr    cmtr  sr2   vss   sg13_lv_nmos w=2u   l=8u
 XMRT2  sr2   cmtr  vss   vss   sg13_lv_nmos w=2u   l=8u
 
@@ -87,6 +97,13 @@ XKIA1  inp   ck    pa    vss   sg13_lv_nmos w=0.5u l=0.13u
 XKIB1  inn   ck    pb    vss   sg13_lv_nmos w=0.5u l=0.13u
 XKIA2  inp   ckb   pb    vss   sg13_lv_nmos w=0.5u l=0.13u
 XKIB2  inn   ckb   pa    vss   sg13_lv_nmos w=0.5u l=0.13u
+
+* While both choppers are open, the bridge current charges inp and inn, and the
+* gm stage runs its floating outputs apart. 0.5 pF a side slows the inputs.
+* Only the virtual-ground error flips across an edge here, so it loads the
+* bridge like 1 Mohm, far less than a capacitor on o1p/o1n would.
+XCIP   inp   vss   cap_cmim           w=18.4u l=18.4u
+XCIN   inn   vss   cap_cmim           w=18.4u l=18.4u
 
 * ------------------------------------------------------------------------------
 * C1
