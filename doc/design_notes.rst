@@ -282,6 +282,57 @@ servo with a time constant of 1e6 s, which closes the loop at DC and is
 gone from every frequency of the sweep. integrator2 gets its own servo in
 ``loop``, slower still, because its gain is read at 10 mHz.
 
+1.30 Leak of integrator1 under chopping
+---------------------------------------
+
+The ``leak`` bench runs integrator1 with both choppers at 500 kHz and the
+bridge in place, starts from a known differential charge on C1 and fits the
+decay once a drive period. On the first cut it measured a time constant of
+218 us at tt, against the 500 us of the row, with an open-loop gain of
+32.6 dB. The NMOS loads limited the gain. At the 0.27 V they have, the
+cascodes lose about 0.8 of their current per volt of drain voltage even at
+L = 2 um, and with about 90 mV across the triode devices a cascode raises the
+load only about threefold. Longer cascodes (40/2 um) and a longer input pair
+(L = 0.7 um, 28 um2 of gate each) reached 35.1 dB and 298 us. A longer
+triode device gave 1.5 dB more but left only 23 mV of static cascode margin
+at ff_hot.
+
+A cross-coupled PMOS pair on the gm-stage outputs now cancels 67 to 73% of
+their conductance, for 44.7 to 46.4 dB over the corners. A 4/0.5 um pair on
+its own tail, in deep weak inversion, spread the gain from 41.4 to 49.8 dB
+over the corners. Scaled to the input pair's W/L and current (1/85) and fed
+from the same bias mirror, the share holds over the corners. Above a share
+of one the stage would latch. A stacked tail of two 1 um devices left the
+upper one in triode with its gate on ib, so one 0.95/2 um device feeds it.
+With the hold capacitors gone the leak is 530 to 745 us over the five corners
+on the schematic (``signoff sim signoff/papwin.toml leak --schematic``).
+
+1.31 Chopper gap without hold capacitors
+----------------------------------------
+
+Removing the 1 pF hold capacitors from the chopped gm-stage outputs with
+nothing else changed left the outputs floating in the chopper gap, and the
+NMOS cascodes fell to -25 mV of margin at ss_cold (schematic, ``convert``).
+The delay resistors of chopclk are now 10 kohm in place of 25 kohm, which
+keeps both clocks under 0.6 V for 0.6 to 1.4 ns over the corners, and
+0.5 pF from each input node to vss slows the inputs while both choppers are
+open. Only the virtual-ground error flips across a chopper edge there, so
+that capacitance loads the bridge like about 1 Mohm, far less than on the
+gm-stage outputs. The cascodes keep 93 mV at ss_cold. The input capacitors
+cost about 4% of the leak time constant at ff_cold (530 us, against 552 us
+without them).
+
+1.32 Wiring of the drawn core
+-----------------------------
+
+On the first drawn core the tracks of the two chopped gm-stage outputs ran
+side by side, with 19.7 fF between them (``signoff extract``). With vdd
+between them it is 0.5 fF, and a spare slot below o1n balances the two at
+44 and 50 fF. Four of the seven column tracks of the C1 array first carried
+pa, which gave pa 530 fF against 464 fF on pb. The middle gap now holds one
+pa and one pb track, which gives 550 and 558 fF, and 225 fF from each island
+to its own follower output.
+
 2 Simulation cost
 =================
 
