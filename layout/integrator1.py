@@ -31,16 +31,19 @@ DEVICES = {
     "XMSN":  ("pmos", 45,   1,    15, "outn ib   vdd  vdd"),
     "XMRF":  ("pmos", 6,    1,    2,  "cmtr ib   vdd  vdd"),
     "XMRC":  ("pmos", 6,    1,    2,  "vcn  ib   vdd  vdd"),
-    "XMIP":  ("pmos", 40,   0.5,  8,  "o1p  inp  ts   vdd"),
-    "XMIN":  ("pmos", 40,   0.5,  8,  "o1n  inn  ts   vdd"),
-    "XMCP":  ("nmos", 10,   0.5,  4,  "o1p  vcn  sp   vss"),
-    "XMCN":  ("nmos", 10,   0.5,  4,  "o1n  vcn  sn   vss"),
+    "XMIP":  ("pmos", 40,   0.7,  8,  "o1p  inp  ts   vdd"),
+    "XMIN":  ("pmos", 40,   0.7,  8,  "o1n  inn  ts   vdd"),
+    "XMCP":  ("nmos", 40,   2,    16, "o1p  vcn  sp   vss"),
+    "XMCN":  ("nmos", 40,   2,    16, "o1n  vcn  sn   vss"),
+    "XMXP":  ("pmos", 0.9,  1.4,  1,  "o1p  o1n  tx   vdd"),
+    "XMXN":  ("pmos", 0.9,  1.4,  1,  "o1n  o1p  tx   vdd"),
+    "XMXT":  ("pmos", 0.95, 2,    1,  "tx   ib   vdd  vdd"),
     "XMTPP": ("nmos", 2,    8,    1,  "sp   cmtp vss  vss"),
     "XMTPN": ("nmos", 2,    8,    1,  "sp   cmtn vss  vss"),
     "XMTNP": ("nmos", 2,    8,    1,  "sn   cmtp vss  vss"),
     "XMTNN": ("nmos", 2,    8,    1,  "sn   cmtn vss  vss"),
     "XMRS":  ("pmos", 1.2,  0.5,  1,  "vss  vcmi cmtr cmtr"),
-    "XMRR":  ("nmos", 2.5,  0.5,  1,  "vcn  vcn  sr   vss"),
+    "XMRR":  ("nmos", 10,   2,    4,  "vcn  vcn  sr   vss"),
     "XMRT1": ("nmos", 2,    8,    1,  "sr   cmtr sr2  vss"),
     "XMRT2": ("nmos", 2,    8,    1,  "sr2  cmtr vss  vss"),
     "XKOP1": ("nmos", 2,    0.13, 1,  "o1p  ck   gp   vss"),
@@ -61,6 +64,8 @@ DEVICES = {
     "XKIB1": ("nmos", 0.5,  0.13, 1,  "inn  ck   pb   vss"),
     "XKIA2": ("nmos", 0.5,  0.13, 1,  "inp  ckb  pb   vss"),
     "XKIB2": ("nmos", 0.5,  0.13, 1,  "inn  ckb  pa   vss"),
+    "XCIP":  ("cmim", 18.4, 18.4, 1,  "inp  vss"),
+    "XCIN":  ("cmim", 18.4, 18.4, 1,  "inn  vss"),
     "XRIP":  ("nmos", 2,    0.13, 1,  "inp  rst  vcmi vss"),
     "XRIN":  ("nmos", 2,    0.13, 1,  "inn  rst  vcmi vss"),
     "XRPL":  ("nmos", 2,    0.13, 1,  "pa   rst  pb   vss"),
@@ -78,14 +83,22 @@ UNITS = {"XMIP": 4, "XMIN": 4, "XMCP": 2, "XMCN": 2}
 # ------------------------------------------------------------------------------
 # Each group sits in one guard ring: (tap, ring net, units left to right). The
 # left half is drawn p side, and the right half is its mirror image with every
-# device replaced by its partner.
+# device replaced by its partner. The center groups run left to right, and the
+# one at AXIS is centered on the array's axis.
 CENTER = [
+    ("ntap", "cmtr", ["XMRS"]),
     ("ntap", "vdd",  ["XMRC", "XMB", "XMIP.1", "XMIN.1", "XMIN.2", "XMIP.2",
-                      "XMIP.3", "XMIN.3", "XMIN.4", "XMIP.4", "XMT", "XMRF"]),
+                      "XMIP.3", "XMIN.3", "XMIN.4", "XMIP.4", "XMT", "XMRF", "XMXT"]),
+    ("ntap", "vdd",  ["XMXP", "XMXN"]),
     ("ptap", "vss",  ["XRPL", "XMRR", "XMRT1", "XMCP.1", "XMCN.1", "XMCN.2",
                       "XMCP.2", "XMTPP", "XMTNP", "XMTNN", "XMTPN", "XMRT2", "XRGT"]),
-    ("ntap", "cmtr", ["XMRS"]),
 ]
+AXIS = 2
+
+# XMXP is drawn as the mirror image of XMXN, so the pair meets at tx on the
+# axis and o1p and o1n see the same wiring.
+FLIPPED = {"XMXP"}
+
 LEFT = [
     ("ptap", "vss",  ["XKIA1", "XKIB2", "XRIP", "XKOP1", "XKON2"]),
     ("ptap", "vss",  ["XRTP", "XRZP"]),
@@ -107,7 +120,7 @@ CLOCKS = ["ck", "ckb", "rst"]
 # o1n gives it the same distance to its outer neighbour as o1p has to the
 # rings. The island nets pa and pb sit between vss and vcmi, so both see the
 # same load.
-TRACKS = ["o1p", "vdd", "o1n", "", "vcn", "ts", "sp", "cmtr", "sn", "sr", "sr2",
+TRACKS = ["o1p", "vdd", "o1n", "", "vcn", "ts", "tx", "sp", "cmtr", "sn", "sr", "sr2",
           "cmtp", "cmtn", "gp", "ccp", "ccn", "gn", "outn", "outp", "ib", "inp",
           "inn", "vss", "pb", "pa", "vcmi", "fbn", "fbp"]
 WIDE = {"vdd": 3.0, "vss": 3.0}
@@ -137,6 +150,7 @@ CHANNEL_MARGIN = 2.0
 C1_GAP_X = 6.0         # MIM bottom plates, room for one column track
 C1_SPLIT = 5.0         # extra in the middle gap, which holds two
 C1_GAP_Y = 2.5
+CI_GAP = 3.0           # input capacitors to the array's guard
 GUARD_WIDTH = 4.0
 
 CORNER_GAP = 0.3       # between the tap pieces of a ring
@@ -369,7 +383,8 @@ def build():
     vias = via_requests()
     c1 = device_request("XC1A01")
     cc = device_request("XCCP1")
-    cells = pcells([device_request(n) for n in names] + list(vias.values()) + [c1, cc])
+    ci = device_request("XCIP")
+    cells = pcells([device_request(n) for n in names] + list(vias.values()) + [c1, cc, ci])
     for cell in cells.values():
         library.add(cell)
     vias = {name: cells[r[0]] for name, r in vias.items()}
@@ -385,13 +400,13 @@ def build():
         inner = sum(units[m].x1 - units[m].x0 for m in members) + UNIT_GAP * (len(members) - 1)
         return inner + 2 * (RING_MARGIN + ring_thickness(tap))
 
-    center_width = sum(ring_size(g[2], g[0]) for g in CENTER) + GROUP_GAP * (len(CENTER) - 1)
+    sizes = [ring_size(members, tap) for tap, _, members in CENTER]
     layout = []          # tap, ring net, units left to right, ring's left edge, mirrored
-    x = -center_width / 2
-    for tap, net, members in CENTER:
+    x = -sizes[AXIS] / 2 - sum(sizes[:AXIS]) - GROUP_GAP * AXIS
+    for (tap, net, members), size in zip(CENTER, sizes):
         layout.append((tap, net, members, x, False))
-        x += ring_size(members, tap) + GROUP_GAP
-    x = -center_width / 2 - GROUP_GAP
+        x += size + GROUP_GAP
+    x = -max(-layout[0][3], x - GROUP_GAP) - GROUP_GAP
     for tap, net, members in LEFT:
         size = ring_size(members, tap)
         x -= size
@@ -407,7 +422,7 @@ def build():
         inner = ring_x + thickness + RING_MARGIN
         for member in members:
             unit = units[member]
-            if mirrored:
+            if mirrored != (member in FLIPPED):
                 origin = inner + unit.x1
                 top.add(gdstk.Reference(unit.cell, (origin, 0), rotation=math.pi,
                                         x_reflection=True))
@@ -472,10 +487,33 @@ def build():
     pitch_y = plate + C1_GAP_Y
     rows, columns = len(C1_PATTERN), len(C1_PATTERN[0])
     half = columns // 2
-    array_top = channel_low - 2 * CHANNEL_MARGIN - C1_GAP_Y - GUARD_WIDTH
     width = columns * plate + (columns - 1) * C1_GAP_X + C1_SPLIT
     lefts = [-width / 2 + column * (plate + C1_GAP_X) + (C1_SPLIT if column >= half else 0)
              for column in range(columns)]
+
+    # input capacitors in a band above the array, one over each middle column
+    ci_cell = cells[ci[0]]
+    (rx0, ry0), (rx1, ry1) = ci_cell.bounding_box()
+    mim = DEVICES["XCIP"][1]
+    band_top = channel_low - 2 * CHANNEL_MARGIN
+    band_low = band_top - (ry1 - ry0) - CI_GAP
+    y = band_top - ry1
+    middle = lefts[half - 1] + plate / 2
+    for sign, net in ((-1, "inp"), (1, "inn")):
+        x = sign * -middle
+        if sign < 0:
+            top.add(gdstk.Reference(ci_cell, (x - mim / 2, y)))
+        else:
+            top.add(gdstk.Reference(ci_cell, (x + mim / 2, y), rotation=math.pi,
+                                    x_reflection=True))
+        rect(top, "Metal5", x - 1, band_low, x + 1, y + ry0 + 1)
+
+        # The inn strip runs on to the inp track, so each island strip
+        # crosses the other island's track once.
+        rect(top, "TopMetal1", x - 1, y + mim / 2, x + 1, track_y["inp"] + 1)
+        top.add(gdstk.Reference(vias["m4t1"], (x, track_y[net])))
+        spans[net].append(x)
+    array_top = band_low - C1_GAP_Y - GUARD_WIDTH
 
     # Column tracks alternate A and B. The middle gap holds one of each, so the
     # right half of the array is the mirror image of the left with A and B
