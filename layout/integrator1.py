@@ -114,16 +114,19 @@ NET_PARTNER = {"outp": "outn"}
 # line crosses the island nets below the row.
 CLOCKS = ["ck", "ckb", "rst"]
 
-# Bottom channel, nearest the row first. The chopped gm-stage outputs o1p and
-# o1n sit between quiet tracks, because a capacitance between them is switched
-# across at every chopper edge and leaks the integrator. An empty slot below
-# o1n gives it the same distance to its outer neighbour as o1p has to the
-# rings. The island nets pa and pb sit between vss and vcmi, so both see the
-# same load.
-TRACKS = ["o1p", "vdd", "o1n", "", "vcn", "ts", "tx", "sp", "cmtr", "sn", "sr", "sr2",
+# Bottom channel, nearest the row first. A capacitance on the chopped gm-stage
+# outputs o1p and o1n is switched across at every chopper edge and leaks the
+# integrator, so they are kept apart by vdd, with empty slots against the wide
+# vdd track and below o1n. The island nets pa and pb sit between vss and vcmi,
+# so both see the same load.
+TRACKS = ["o1p", "", "vdd", "", "o1n", "", "vcn", "ts", "tx", "sp", "cmtr", "sn", "sr", "sr2",
           "cmtp", "cmtn", "gp", "ccp", "ccn", "gn", "outn", "outp", "ib", "inp",
           "inn", "vss", "pb", "pa", "vcmi", "fbn", "fbp"]
 WIDE = {"vdd": 3.0, "vss": 3.0}
+
+# The o1p drops run on past their track to the o1n track, so the drops of both
+# outputs have the same length and the same neighbours.
+LONG_DROPS = {"o1p": "o1n"}
 
 PORTS = ["inp", "inn", "outp", "outn", "fbp", "fbn", "ck", "ckb", "rst", "ib",
          "vcmi", "vdd", "vss", "cmtp", "cmtn", "cmtr"]
@@ -474,7 +477,8 @@ def build():
     spans = {}
     for net, x, y in pins:
         target = track_y[net]
-        rect(top, "Metal3", x - DROP_WIDTH / 2, min(y, target), x + DROP_WIDTH / 2, max(y, target))
+        end = track_y[LONG_DROPS.get(net, net)]
+        rect(top, "Metal3", x - DROP_WIDTH / 2, min(y, end), x + DROP_WIDTH / 2, max(y, target))
         top.add(gdstk.Reference(vias["m3m4"], (x, target)))
         spans.setdefault(net, []).append(x)
 
