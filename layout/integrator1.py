@@ -502,9 +502,9 @@ def build():
     band_top = channel_low - 2 * CHANNEL_MARGIN
     band_low = band_top - (ry1 - ry0) - CI_GAP
     y = band_top - ry1
-    middle = lefts[half - 1] + plate / 2
+    offset = -(lefts[half - 1] + plate / 2)
     for sign, net in ((-1, "inp"), (1, "inn")):
-        x = sign * -middle
+        x = sign * offset
         if sign < 0:
             top.add(gdstk.Reference(ci_cell, (x - mim / 2, y)))
         else:
