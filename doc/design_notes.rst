@@ -333,6 +333,18 @@ pa, which gave pa 530 fF against 464 fF on pb. The middle gap now holds one
 pa and one pb track, which gives 550 and 558 fF, and 225 fF from each island
 to its own follower output.
 
+1.33 Wiring load on the gm-stage outputs after the resize
+--------------------------------------------------------
+
+The first drawing of the resized core put 70.5 fF of wiring on o1p and
+77.7 fF on o1n (``signoff extract``, capacitance only). About 37 fF of each
+came from the wide vdd track 0.6 um from both output tracks, and the o1n
+drops, two tracks longer than the o1p drops, picked up about 7 fF more from
+their neighbours. Empty slots on both sides of the vdd track, and o1p drops
+that run on to the o1n track, give 60.0 and 60.6 fF with 1.46 fF between the
+outputs. ``leak`` on the extracted core then gives 519 us at ff_hot, against
+544 us on the schematic.
+
 2 Simulation cost
 =================
 
