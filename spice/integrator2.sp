@@ -1,5 +1,5 @@
 * ==============================================================================
-* integrator2.sp  --  gm-C second integrator with Rff
+* integrator2.sp  --  two-stage gm-C second integrator with Rff
 * ==============================================================================
 
 .subckt integrator2 inp inn outp outn rst ib vdd vss
@@ -23,42 +23,60 @@ XMr3   vss   vss   r2    r2    sg13_lv_pmos w=0.3u  l=10u  ng=1
 * ------------------------------------------------------------------------------
 * Gm stage
 * ------------------------------------------------------------------------------
+* The outputs swing about 0.1 V a side around 2/3 of vdd, which leaves no room
+* for a cascode above or below them at 1.08 V and -40 C. The DC gain therefore
+* comes from a second stage, and the gm stage drives its Miller node xp/xn.
 XMtp   sp    nb    vss   vss   sg13_lv_nmos w=10u   l=4u   ng=4   $ 1 uA tail, weak inversion
 XMtn   sn    nb    vss   vss   sg13_lv_nmos w=10u   l=4u   ng=4
-XM1    outn  inp   sp    vss   sg13_lv_nmos w=0.6u  l=4u   ng=1   $ moderate inversion, drain may swing 0.25 V below gate
-XM2    outp  inn   sn    vss   sg13_lv_nmos w=0.6u  l=4u   ng=1
+XM1    xn    inp   sp    vss   sg13_lv_nmos w=0.6u  l=4u   ng=1   $ moderate inversion, drain may swing 0.25 V below gate
+XM2    xp    inn   sn    vss   sg13_lv_nmos w=0.6u  l=4u   ng=1
 XRdeg  sp    sn    vss   rppd  w=0.5u l=480u b=0                  $ 250 kohm, Gm about 2 uS
-XMcp   outp  cmfb  vdd   vdd   sg13_lv_pmos w=8u    l=2u   ng=4   $ 1 uA load, long for output resistance
-XMcn   outn  cmfb  vdd   vdd   sg13_lv_pmos w=8u    l=2u   ng=4
+XMfp   xp    ib    vdd   vdd   sg13_lv_pmos w=12u   l=2u   ng=3   $ 0.75 uA fixed share, mirrored from ib
+XMfn   xn    ib    vdd   vdd   sg13_lv_pmos w=12u   l=2u   ng=3
+XMcp   xp    cmfb  vdd   vdd   sg13_lv_pmos w=4u    l=2u   ng=1   $ 0.25 uA share under CMFB, wide so cmfb sits high
+XMcn   xn    cmfb  vdd   vdd   sg13_lv_pmos w=4u    l=2u   ng=1
+Cwxp   xp    vss   10f                                            $ Miller node wiring
+Cwxn   xn    vss   10f
+
+* ------------------------------------------------------------------------------
+* Output stage
+* ------------------------------------------------------------------------------
+XM5p   outp  xn    vdd   vdd   sg13_lv_pmos w=8u    l=1u   ng=4   $ weak inversion, sets the lag of the proportional path
+XM5n   outn  xp    vdd   vdd   sg13_lv_pmos w=8u    l=1u   ng=4
+XM6p   outp  nb    vss   vss   sg13_lv_nmos w=10u   l=4u   ng=4   $ 1.3 uA sink, tail fingers
+XM6n   outn  nb    vss   vss   sg13_lv_nmos w=10u   l=4u   ng=4
 
 * ------------------------------------------------------------------------------
 * Rff and C2
 * ------------------------------------------------------------------------------
-* Rff and C2 sit across the outputs rather than to vss, which needs a quarter of
-* the capacitance for the same differential time constant.
-XRffp  outp  ap    vss   rppd  w=0.5u l=960u b=0                  $ Rff = 2 x 493 kohm
+* C2 is a Miller capacitor on each side, from the Rff end back to the gm-stage
+* output. Each side needs twice the former floating 8.1 pF for the same Gm/C2.
+XRffp  outp  ap    vss   rppd  w=0.5u l=960u b=0                  $ Rff = 493 kohm a side
 XRffn  outn  an    vss   rppd  w=0.5u l=960u b=0
-XC2a   ap    an    cap_cmim    w=52u  l=52u                       $ C2 = 8.1 pF, halves antiparallel
-XC2b   an    ap    cap_cmim    w=52u  l=52u
-Cwa    ap    vss   270f                                           $ C2 bottom plate, 0.1 fF/um2
-Cwb    an    vss   270f
+XC2pa  xn    ap    cap_cmim    w=73.5u  l=73.5u                   $ C2 = 16.2 pF a side, top plate on the Miller node
+XC2pb  xn    ap    cap_cmim    w=73.5u  l=73.5u
+XC2na  xp    an    cap_cmim    w=73.5u  l=73.5u
+XC2nb  xp    an    cap_cmim    w=73.5u  l=73.5u
+Cwa    ap    vss   1.08p                                          $ C2 bottom plates, 0.1 fF/um2
+Cwb    an    vss   1.08p
 Cwp    outp  vss   10f                                            $ output wiring
 Cwn    outn  vss   10f
 
 * ------------------------------------------------------------------------------
 * Common-mode feedback
 * ------------------------------------------------------------------------------
-XMka   km    outp  kp    vss   sg13_lv_nmos w=0.5u  l=8u   ng=1   $ weak inversion, loop gain covers full swing
-XMkb   cmfb  vref  kp    vss   sg13_lv_nmos w=0.5u  l=8u   ng=1
-XMkc   km    outn  kn    vss   sg13_lv_nmos w=0.5u  l=8u   ng=1
-XMkd   cmfb  vref  kn    vss   sg13_lv_nmos w=0.5u  l=8u   ng=1
+* The loop runs through both stages, so the sense inputs are swapped against a
+* one-stage CMFB. 4.5 pF on cmfb puts its crossover well below the output stage.
+XMka   km    vref  kp    vss   sg13_lv_nmos w=0.5u  l=8u   ng=1   $ weak inversion, loop gain covers full swing
+XMkb   cmfb  outp  kp    vss   sg13_lv_nmos w=0.5u  l=8u   ng=1
+XMkc   km    vref  kn    vss   sg13_lv_nmos w=0.5u  l=8u   ng=1
+XMkd   cmfb  outn  kn    vss   sg13_lv_nmos w=0.5u  l=8u   ng=1
 XMkt1  kp    nb    vss   vss   sg13_lv_nmos w=2.5u  l=4u   ng=1   $ 0.25 uA a pair
 XMkt2  kn    nb    vss   vss   sg13_lv_nmos w=2.5u  l=4u   ng=1
 XMkm   km    km    vdd   vdd   sg13_lv_pmos w=1u    l=1u   ng=1   $ short, keeps the mirror pole high
 XMkn   cmfb  km    vdd   vdd   sg13_lv_pmos w=1u    l=1u   ng=1
-XCkp   outp  cmfb  cap_cmim    w=7u   l=7u                        $ Miller compensation, 73 fF
-XCkn   outn  cmfb  cap_cmim    w=7u   l=7u
-Cwk    cmfb  vss   10f                                            $ bottom plates of XCkp and XCkn
+XCk    cmfb  vdd   cap_cmim    w=54.8u  l=54.8u                   $ 4.5 pF dominant pole, bottom plate on vdd
+Cwk    cmfb  vss   10f                                            $ wiring
 
 * ------------------------------------------------------------------------------
 * Reset
@@ -69,5 +87,7 @@ XMs1   outp  rst   outn  vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ transmission
 XMs2   outp  rstb  outn  vdd   sg13_lv_pmos w=0.5u  l=0.13u ng=1
 XMs3   ap    rst   an    vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1
 XMs4   ap    rstb  an    vdd   sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMs5   xp    rst   xn    vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ Miller nodes near 0.65 V
+XMs6   xp    rstb  xn    vdd   sg13_lv_pmos w=0.5u  l=0.13u ng=1
 
 .ends integrator2
