@@ -41,10 +41,10 @@ Cwxn   xn    vss   10f
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
-XM5p   outp  xn    vdd   vdd   sg13_lv_pmos w=8u    l=1u   ng=4   $ weak inversion, sets the lag of the proportional path
+XM5p   outp  xn    vdd   vdd   sg13_lv_pmos w=8u    l=1u   ng=4   $ weak inversion, gm sets the lag of the proportional path
 XM5n   outn  xp    vdd   vdd   sg13_lv_pmos w=8u    l=1u   ng=4
-XM6p   outp  nb    vss   vss   sg13_lv_nmos w=10u   l=4u   ng=4   $ 1.3 uA sink, tail fingers
-XM6n   outn  nb    vss   vss   sg13_lv_nmos w=10u   l=4u   ng=4
+XM6p   outp  nb    vss   vss   sg13_lv_nmos w=17.5u l=4u   ng=7   $ 2.2 uA sink, tail fingers
+XM6n   outn  nb    vss   vss   sg13_lv_nmos w=17.5u l=4u   ng=7
 
 * ------------------------------------------------------------------------------
 * Rff and C2
@@ -53,14 +53,24 @@ XM6n   outn  nb    vss   vss   sg13_lv_nmos w=10u   l=4u   ng=4
 * output. Each side needs twice the former floating 8.1 pF for the same Gm/C2.
 XRffp  outp  ap    vss   rppd  w=0.5u l=960u b=0                  $ Rff = 493 kohm a side
 XRffn  outn  an    vss   rppd  w=0.5u l=960u b=0
-XC2pa  xn    ap    cap_cmim    w=73.5u  l=73.5u                   $ C2 = 16.2 pF a side, top plate on the Miller node
-XC2pb  xn    ap    cap_cmim    w=73.5u  l=73.5u
-XC2na  xp    an    cap_cmim    w=73.5u  l=73.5u
-XC2nb  xp    an    cap_cmim    w=73.5u  l=73.5u
+XC2pa  xn    ap    cap_cmim    w=60u    l=60u                     $ C2 = 16.2 pF a side, top plate on the Miller node
+XC2pb  xn    ap    cap_cmim    w=60u    l=60u                     $ three units, the kit's cell stops at 8 pF
+XC2pc  xn    ap    cap_cmim    w=60u    l=60u
+XC2na  xp    an    cap_cmim    w=60u    l=60u
+XC2nb  xp    an    cap_cmim    w=60u    l=60u
+XC2nc  xp    an    cap_cmim    w=60u    l=60u
 Cwa    ap    vss   1.08p                                          $ C2 bottom plates, 0.1 fF/um2
 Cwb    an    vss   1.08p
 Cwp    outp  vss   10f                                            $ output wiring
 Cwn    outn  vss   10f
+
+* The comparator kicks both outputs at each trigger edge. XCop and XCon absorb
+* that charge, and XCcp and XCcn win back the phase margin of the output stage
+* that the extra load costs.
+XCop   outp  vss   cap_cmim    w=10u    l=10u                     $ 150 fF
+XCon   outn  vss   cap_cmim    w=10u    l=10u
+XCcp   xn    outp  cap_cmim    w=4u     l=4u                      $ 24 fF
+XCcn   xp    outn  cap_cmim    w=4u     l=4u
 
 * ------------------------------------------------------------------------------
 * Common-mode feedback
@@ -87,7 +97,7 @@ XMs1   outp  rst   outn  vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ transmission
 XMs2   outp  rstb  outn  vdd   sg13_lv_pmos w=0.5u  l=0.13u ng=1
 XMs3   ap    rst   an    vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1
 XMs4   ap    rstb  an    vdd   sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMs5   xp    rst   xn    vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ Miller nodes near 0.65 V
+XMs5   xp    rst   xn    vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ Miller nodes at 0.6 to 0.95 V
 XMs6   xp    rstb  xn    vdd   sg13_lv_pmos w=0.5u  l=0.13u ng=1
 
 .ends integrator2
