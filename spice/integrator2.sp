@@ -16,9 +16,14 @@ XMnb   nb    nb    vss   vss   sg13_lv_nmos w=5u    l=4u   ng=2   $ weak inversi
 * ------------------------------------------------------------------------------
 * The output common mode is 2/3 of vdd (0.80 V at 1.2 V, 0.72 V at 1.08 V),
 * taken from three equal diodes, so the block needs no reference voltage.
-XMr1   vref  vref  vdd   vdd   sg13_lv_pmos w=0.3u  l=10u  ng=1   $ equal diodes in own wells, tens of nA
-XMr2   r2    r2    vref  vref  sg13_lv_pmos w=0.3u  l=10u  ng=1
-XMr3   vss   vss   r2    r2    sg13_lv_pmos w=0.3u  l=10u  ng=1
+* XCr1 and XCr2 split vref in the same 2:1 ratio. They set vref at power-up,
+* where the diodes carry too little current to recover from the charge that
+* the CMFB pair gates couple into vref at start-up and at the reset release.
+XMr1   vref  vref  vdd   vdd   sg13_lv_pmos w=0.3u  l=3u   ng=1   $ equal diodes in own wells, tens of nA
+XMr2   r2    r2    vref  vref  sg13_lv_pmos w=0.3u  l=3u   ng=1
+XMr3   vss   vss   r2    r2    sg13_lv_pmos w=0.3u  l=3u   ng=1
+XCr1   vref  vdd   cap_cmim    w=28.2u  l=28.2u                   $ 1.2 pF, holds vref through the CMFB kicks
+XCr2   vref  vss   cap_cmim    w=19.9u  l=19.9u                   $ 0.6 pF, 1/3 of the divider
 
 * ------------------------------------------------------------------------------
 * Gm stage
@@ -83,6 +88,15 @@ XMkc   km    vref  kn    vss   sg13_lv_nmos w=0.5u  l=8u   ng=1
 XMkd   cmfb  outn  kn    vss   sg13_lv_nmos w=0.5u  l=8u   ng=1
 XMkt1  kp    nb    vss   vss   sg13_lv_nmos w=2.5u  l=4u   ng=1   $ 0.25 uA a pair
 XMkt2  kn    nb    vss   vss   sg13_lv_nmos w=2.5u  l=4u   ng=1
+
+* Wake-up boost
+* XCk starts at vdd and must slew about 0.4 V down. XMkt3 and XMkt4 add
+* 1 uA to each pair while rst is high, which keeps the loop closed and lets
+* cmfb settle before the reset is released.
+XMkt3  kp    nb    kq    vss   sg13_lv_nmos w=10u   l=4u   ng=4   $ 1 uA a pair while rst is high
+XMkt4  kn    nb    kr    vss   sg13_lv_nmos w=10u   l=4u   ng=4
+XMkq   kq    rst   vss   vss   sg13_lv_nmos w=1u    l=0.13u ng=1  $ switch, small drop
+XMkr   kr    rst   vss   vss   sg13_lv_nmos w=1u    l=0.13u ng=1
 XMkm   km    km    vdd   vdd   sg13_lv_pmos w=1u    l=1u   ng=1   $ short, keeps the mirror pole high
 XMkn   cmfb  km    vdd   vdd   sg13_lv_pmos w=1u    l=1u   ng=1
 XCk    cmfb  vdd   cap_cmim    w=54.8u  l=54.8u                   $ 4.5 pF dominant pole, bottom plate on vdd
