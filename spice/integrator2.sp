@@ -92,11 +92,12 @@ XMkt2  kn    nb    vss   vss   sg13_lv_nmos w=2.5u  l=4u   ng=1
 * Wake-up boost
 * XCk starts at vdd and must slew about 0.4 V down. XMkt3 and XMkt4 add
 * 1 uA to each pair while rst is high, which keeps the loop closed and lets
-* cmfb settle before the reset is released.
-XMkt3  kp    nb    kq    vss   sg13_lv_nmos w=10u   l=4u   ng=4   $ 1 uA a pair while rst is high
-XMkt4  kn    nb    kr    vss   sg13_lv_nmos w=10u   l=4u   ng=4
-XMkq   kq    rst   vss   vss   sg13_lv_nmos w=1u    l=0.13u ng=1  $ switch, small drop
-XMkr   kr    rst   vss   vss   sg13_lv_nmos w=1u    l=0.13u ng=1
+* cmfb settle before the reset is released. Their gate is switched rather
+* than their source, so they stay saturated (and off) after the release.
+XMkt3  kp    nbr   vss   vss   sg13_lv_nmos w=10u   l=4u   ng=4   $ 1 uA a pair while rst is high
+XMkt4  kn    nbr   vss   vss   sg13_lv_nmos w=10u   l=4u   ng=4
+XMkg1  nb    rst   nbr   vss   sg13_lv_nmos w=1u    l=0.13u ng=1  $ passes nb during reset
+XMkg2  nbr   rstb  vss   vss   sg13_lv_nmos w=1u    l=0.13u ng=1  $ holds the boost off afterwards
 XMkm   km    km    vdd   vdd   sg13_lv_pmos w=1u    l=1u   ng=1   $ short, keeps the mirror pole high
 XMkn   cmfb  km    vdd   vdd   sg13_lv_pmos w=1u    l=1u   ng=1
 XCk    cmfb  vdd   cap_cmim    w=54.8u  l=54.8u                   $ 4.5 pF dominant pole, bottom plate on vdd
