@@ -58,6 +58,9 @@ Cservo   servo    0        1
 Eholdp   holdp    vcmi     servo    0        {ckhigh - 0.5}
 Eholdn   holdn    vcmi     servo    0        {0.5 - ckhigh}
 
+* start the servo at rest, or the operating point can settle with it railed
+.nodeset v(servo)=0 v(inp)=0.25 v(inn)=0.25
+
 * ------------------------------------------------------------------------------
 * integrator2 and its common-mode probe
 * ------------------------------------------------------------------------------
@@ -76,6 +79,7 @@ Ein2n    mid2n    in2c     servo2   0        0.5
 Eerror2  error2   0        out2p    out2n    100
 Rservo2  error2   servo2   1g
 Cservo2  servo2   0        1000
+.nodeset v(servo2)=0
 Vrst2    rst2     0        0
 Iib2     ib2      0        2u
 xint2    in2p in2n out2p out2n rst2 ib2 vdd 0 integrator2

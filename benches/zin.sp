@@ -53,6 +53,9 @@ Cservo   servo    0        1
 Eholdp   holdp    vcmi     servo    0        {ckhigh - 0.5}
 Eholdn   holdn    vcmi     servo    0        {0.5 - ckhigh}
 
+* start the servo at rest, or the operating point can settle with it railed
+.nodeset v(servo)=0 v(inp)=0.25 v(inn)=0.25
+
 .save v(inp) v(inn) v(outp) v(outn) v(vcmi) i(Vsensep) i(Vsensen)
 
 .control
