@@ -280,7 +280,12 @@ common mode to the output common mode. The benches now move the hold
 voltages of the input island against the differential output through a
 servo with a time constant of 1e6 s, which closes the loop at DC and is
 gone from every frequency of the sweep. integrator2 gets its own servo in
-``loop``, slower still, because its gain is read at 10 mHz.
+``loop``, slower still, because its gain is read at 10 mHz. With the
+cross-coupled pair of integrator1 (section 1.30), one sample of eight at
+ss_cold found an operating point with the servo railed, the input common
+mode 0.28 V off vcmi and the outputs 0.19 V apart, and the guard refused it.
+A nodeset starts the servo at zero and the island at 0.25 V, and all 16
+samples at ss_cold and ff_hot pass.
 
 1.30 Leak of integrator1 under chopping
 ---------------------------------------
@@ -345,6 +350,61 @@ that run on to the o1n track, give 60.0 and 60.6 fF with 1.46 fF between the
 outputs. ``leak`` on the extracted core then gives 519 us at ff_hot, against
 544 us on the schematic.
 
+1.34 Gain of integrator2
+-----------------------
+
+A degenerated pair cannot give more gain than gm ro of its input device, 48
+at 0.6/4 um and 66 at 16/32 um at the ss_cold operating points, so a longer
+channel or a lower current alone stops near 36 dB. At ss_cold the outputs
+swing 0.62 to 0.83 V at 1.08 V in a conversion, which leaves no room for a
+PMOS or an NMOS cascode with 50 mV of margin. A PMOS common-source stage now
+drives the outputs, and C2 (16.2 pF a side) with Rff in series is its Miller
+branch, so the gm stage still integrates on C2 and Rff still adds the
+proportional path. The kit's MIM cell stops at 8 pF, so each side of C2 is
+three units. The DC gain is 58.4 to 61.8 dB over the five corners (``loop``,
+``a2_db``). The proportional path now lags 12 to 16 degrees at 500 kHz
+(14 to 17 before) and its gain is about 1 dB higher, because the output
+resistance no longer shunts Rff. integrator2 draws about 10 uA at tt, against
+5.3 uA before.
+
+1.35 Common-mode feedback through two stages
+--------------------------------------------
+
+With the whole first-stage load under common-mode feedback and no
+compensation, ``pm_cmfb2_deg`` was -51 to -69 degrees at the five corners.
+Capacitors from the Miller nodes to cmfb reached only -8 degrees at tt and
+added lag to the proportional path. The feedback now acts on a quarter of the
+first-stage load, the rest mirrored from ib, with 4.5 pF on cmfb, which gives
+73 to 79 degrees. A 1/2 um share device left the sense transistor XMkb with
+62 mV of margin at ss_cold, and a 4/2 um one lifts cmfb by about 60 mV.
+
+1.36 Comparator kick on integrator2
+-----------------------------------
+
+The comparator's kick pulled the output common mode of integrator2 more than
+20 mV off its target for a few ns at each trigger edge, so the wake-up bench
+read 37.1 us at ff_cold. 150 fF on each output, 24 fF of Miller capacitance
+from each Miller node to its output and a 2.2 uA output stage hold it within
+-15 to +6 mV.
+
+1.37 Wake-up of integrator2
+---------------------------
+
+The 4.5 pF on cmfb starts at vdd, and the 0.25 uA tails of the feedback
+pairs slewed it down at 0.02 to 0.03 V/us at ss_cold, so the output common
+mode entered its 20 mV band only after the release, at 20.07 us. A preset of
+cmfb to ib during reset gave 13.2 us but left the reset-state common mode
+unregulated, which moves the bench's own target, so it was not kept. Each
+feedback pair now gets 1 uA more tail while rst is high, switched at the gate
+so that the loop stays closed and the extra tails sit in saturation with no
+current after the release. Switching the boost off stepped the tail nodes and
+kicked vref 0.1 V through the sense gates, and the diodes that set vref carry
+only a few nA at ss_cold, so it took 6 us to recover. 1.2 pF to vdd and
+0.6 pF to vss in the diode ratio now hold vref from the supply ramp on, and
+the diodes are 3 um long. Wake-up is 4.5 to 12.5 us (schematic, ss_cold,
+ff_cold, ff_hot; tt and ss_hot 12.9 and 12.7 us with the boost switched at the
+source).
+
 2 Simulation cost
 =================
 
@@ -393,11 +453,14 @@ power-up, before any clock edge.
 4 Open points
 =============
 
-integrator2 has a DC gain of only 22 to 29, set by the intrinsic gain of its
-NMOS pair at 1 uA, so it leaks with a pole near 2 kHz. A rough discrete-time
-estimate gives about twice the ideal sinc2 quantization error at a gain of 20.
-A cascode has no headroom at 1.08 V with a 0.80 V input. The effect will be
-measured with the model.
+The leak time constant of integrator1 is 519 us at ff_hot on the extracted
+core, 4% over its row. At the crossed corners it misses (section 5), and
+those cases stand in ``signoff/pending``.
 
-The proportional path of integrator2 lags 14 to 17 degrees at 500 kHz, from an
-output pole near 1.8 MHz.
+The saturation margin row is judged at ss_cold only, as the specification
+sets it. At ff_hot several devices run below zero in a conversion on the
+schematic, among them the replica diode and the level-shift sink of the vcmi
+buffer (-36 and -32 mV) and the integrator1 cascodes (-30 and -21 mV, before
+the drawn core). No row covers it.
+
+The proportional path of integrator2 lags 12 to 16 degrees at 500 kHz.
