@@ -408,19 +408,26 @@ source).
 2 Simulation cost
 =================
 
-One ``convert`` transient of the whole converter (79 us: a 1 us supply ramp,
-1 us before enable, 12.3 us of wake-up and 32.5 drive periods, with the
+One ``convert`` transient of the first cut (79 us: a 1 us supply ramp, 1 us
+before enable, 12.3 us of wake-up and 32.5 drive periods, with the
 co-simulated logic and 193 transistors) took 220 to 240 s of CPU at tt, about
-3 s for each simulated microsecond (``python3 -m papwin.converter convert`` at
-tt, schematic). The three bridge temperatures run side by side on one thread
-each, so the bench takes about 4 minutes of wall time at a corner, and the AC
-trim run under a second. ``minutes`` of the bench is set to 30, about seven
-times the measured run, which leaves room for a machine of two cores that runs
-two corners, six transients, at once.
+3 s for each simulated microsecond. With integrator1 extracted, each finger
+is a device of its own (115 MOS in integrator1 where the schematic has 35),
+and with the resized blocks a transient takes about 13 s a simulated
+microsecond: 200 s of CPU for the first 16 us at tt, 141 s with integrator1's
+schematic in place of the extracted netlist and 201 s with the first-cut
+integrator2 (``ngspice -b`` on the deck of ``convert``, one thread each, two
+at a time). The three bridge temperatures run side by side on one thread
+each.
 
-A whole ``.ci/run`` on a clean clone took 13 min of wall time and 100 min of
-CPU on eight cores, nearly all of it in ``signoff run``. On two cores it
-should take about 50 minutes.
+A ``.ci/run`` on a clean clone with these blocks ran ``signoff run`` with the
+five corner runs of ``convert``, its three mismatch samples, ``wakeup`` and
+the block benches sharing eight cores, 24 transients of ``convert`` at once.
+The corner runs of ``convert`` hit the bench's limit of 30 minutes, and the
+run was stopped after 44 minutes. Every other bench had finished by then, and
+its figures stand in the README. ``minutes`` of ``convert`` and ``wakeup`` is
+now 90. A whole run is estimated at 80 to 90 minutes on eight cores, and was
+not repeated on a clean clone before this landing.
 
 3 Choices where the plan is silent
 ==================================
@@ -464,3 +471,63 @@ buffer (-36 and -32 mV) and the integrator1 cascodes (-30 and -21 mV, before
 the drawn core). No row covers it.
 
 The proportional path of integrator2 lags 12 to 16 degrees at 500 kHz.
+
+5 Crossed corners and mismatch
+==============================
+
+``make corners`` runs the benches at corners that cross transistors,
+passives and supply within the specification's ranges (``benches/crossings.toml``):
+ss at 1.08 V and -40 C with the fast passives (ss_cold_fastrc), ff at 1.08 V
+and 85 C (ff_hot_lowvdd), ff at 1.32 V and -40 C with the slow passives
+(ff_cold_slowrc), and sf and fs at 1.08 V, -40 and 85 C. The block benches
+ran once with the drawn core extracted (``signoff sim benches/crossings.toml
+startup vcmi bridge_phase comparator zin leak drift --corner ... --samples 0``,
+the first command of the target). The table gives the worst figure of each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Worst figure at the crossings
+     - Where
+     - Row
+   * - ``startup``
+     - 0.163 us
+     - fs_hot
+     - met
+   * - ``vcmi``
+     - 58.2 deg
+     - ss_cold_fastrc
+     - met
+   * - ``comparator``
+     - 0 errors, 1.59 ns
+     - ss_cold_fastrc
+     - no row
+   * - ``zin``
+     - 2.63 kohm
+     - sf_hot
+     - met
+   * - ``drift``
+     - 5.2 mV
+     - ff_hot_lowvdd
+     - met
+   * - ``leak``
+     - 452.7 us, 488.4 us, no figure
+     - ff_hot_lowvdd, ss_cold_fastrc, fs_cold
+     - missed, listed in ``signoff/pending``
+
+The bridge phase at code 1 spans -10.8 to +7.7 degrees over the crossings,
+from the slow passives to the fast ones. At fs_cold ``leak`` gives no figure,
+because integrator1's output common mode sits 28 mV off its CMFB reference,
+past the bench's 20 mV guard. The leak is lowest where the bias current is
+highest and the supply lowest.
+
+``loop`` ran at the crossings on the schematic of integrator1 and the first
+cut of integrator2, before both were final, and its figures are not
+recorded. The remaining runs of the target, ``convert`` at ss_cold_fastrc and
+ff_cold_slowrc, five mismatch samples of ``convert`` at ss_hot and ff_cold
+and 30 samples of ``zin`` and ``loop`` at ss_cold and ff_hot, have not run
+yet. In CI, 8 samples of ``zin`` and ``loop`` at ss_cold and ff_hot pass
+(README), and the bridge phase at code 1 spreads by 0.0066 degrees (sigma of
+30 samples at tt).
+
