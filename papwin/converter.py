@@ -168,11 +168,12 @@ def margin_devices(corner):
     The devices left out must have the schematics' total width, or an inner net was renamed;
     the total stays the same when extraction splits a device into its fingers."""
     top = (ROOT / "spice/papwin.sp").read_text()
-    simulated = [device for device in netlist.mos_devices(corner.netlist.read_text() + top, "papwin", "xdut")
-                 if device[3] in MARGIN_BLOCKS]
-    drawn = [device for device in netlist.mos_devices(
-        "".join((ROOT / f"spice/{block}.sp").read_text() for block in MARGIN_BLOCKS) + top, "papwin", "xdut")
-        if device[3] in MARGIN_BLOCKS]
+
+    def block_devices(cells):
+        return [device for device in netlist.mos_devices(cells + top, "papwin", "xdut") if device[3] in MARGIN_BLOCKS]
+
+    simulated = block_devices(corner.netlist.read_text())
+    drawn = block_devices("".join((ROOT / f"spice/{block}.sp").read_text() for block in MARGIN_BLOCKS))
     for block in MARGIN_BLOCKS:
         widths = [sum(device[4] for device in devices if device[3] == block and left_out(device))
                   for devices in (simulated, drawn)]
