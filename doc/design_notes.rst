@@ -425,9 +425,12 @@ five corner runs of ``convert``, its three mismatch samples, ``wakeup`` and
 the block benches sharing eight cores, 24 transients of ``convert`` at once.
 The corner runs of ``convert`` hit the bench's limit of 30 minutes, and the
 run was stopped after 44 minutes. Every other bench had finished by then, and
-its figures stand in the README. ``minutes`` of ``convert`` and ``wakeup`` is
-now 90. A whole run is estimated at 80 to 90 minutes on eight cores, and was
-not repeated on a clean clone before this landing.
+its figures stand in the README. A later ``signoff sim`` of ``convert`` at
+the five corners, 15 transients on eight cores, stopped at 30 minutes too,
+on the bench's own time-out of each ngspice run. ``minutes`` of ``convert``
+and ``wakeup`` and that time-out are now 90. A whole run is estimated at 80
+to 90 minutes on eight cores, and was not repeated on a clean clone before
+this landing, so no ``convert`` figure of the final blocks has been measured.
 
 3 Choices where the plan is silent
 ==================================

@@ -25,6 +25,8 @@ RELEASE_S = 12e-6
 WAKE_LIMIT_S = 20e-6
 WAKE_TOLERANCE_V = 0.02
 VCMI_NOMINAL = 0.25
+# as long as the bench's own limit in signoff/papwin.toml
+RUN_MINUTES = 90
 
 # Switches, triode devices and start-up devices, left out of the saturation
 # margin by the nets on their gate, or on their drain or source
@@ -239,7 +241,7 @@ def conversion(corner, tbridge, code, devices):
                        margin_script(corner, devices)])
     deck = folder / "convert.sp"
     deck.write_text(converter_deck(corner, f"papwin conversion, bridge at {tbridge} C", tbridge, code, stop_s, saves, after))
-    text = spice.run(deck)
+    text = spice.run(deck, RUN_MINUTES)
     margins = parse_margins(text, devices)
     waves = read_table(folder / "waves.txt", CONVERT_COLUMNS)
     release = measure.falling_edge(waves["time"], waves["p_rst"], corner.vdd / 2)
@@ -340,7 +342,7 @@ def wakeup(corner):
     deck = folder / "wakeup.sp"
     code, _phases, _means = trim(corner)
     deck.write_text(converter_deck(corner, "papwin wake-up from enable, bias at zero", corner.tchip, code, stop_s, saves, after))
-    spice.run(deck)
+    spice.run(deck, RUN_MINUTES)
     waves = read_table(folder / "waves.txt", WAKE_COLUMNS)
     times = [measure.settling_time(waves["time"], waves[name], target, WAKE_TOLERANCE_V, ENABLE_S)
              for name, target in zip(WAKE_COLUMNS, targets)]
