@@ -11,18 +11,11 @@
 vsup    vdd        0          pwl(0 0 {ramp} {vdd})
 
 * ------------------------------------------------------------------------------
-* Clock, a digital oscillator: it reaches only the co-simulated logic, and an
-* analog clock source would cut the time step at both corners of every edge.
-* First rising edge at tclk / 2, as the timing chip's clock.
+* Clock and enable through their source impedance
 * ------------------------------------------------------------------------------
-vctl    clk_ctl    0          dc 0
-aclk    clk_ctl    d_clk      clock
-.model clock d_osc(cntl_array=[-1 1] freq_array=[{1 / tclk} {1 / tclk}] duty_cycle=0.5 init_phase=0
-+                  rise_delay=1n fall_delay=1n)
-
-* ------------------------------------------------------------------------------
-* Enable through its source impedance
-* ------------------------------------------------------------------------------
+vclk    clk_src    0          pulse(0 {vdd} {tclk / 2} 1n 1n {tclk / 2 - 1n} {tclk})
+rclk    clk_src    clk        50
+cclk    clk        0          10f
 ven     en_src     0          pwl(0 0 {enable} 0 {enable + 1n} {vdd})
 ren     en_src     en         1k
 cen     en         0          10f
@@ -30,7 +23,7 @@ cen     en         0          10f
 * ------------------------------------------------------------------------------
 * Control logic, co-simulated
 * ------------------------------------------------------------------------------
-aadc    [bit en] [d_bit d_en] adc_logic
+aadc    [bit en clk] [d_bit d_en d_clk] adc_logic
 alogic  [d_bit d_en d_clk] [d_bias d_rst d_trig d_dem d_drvn d_drvp] control
 adac    [d_bias d_rst d_trig d_dem d_drvn d_drvp] [l_bias l_rst l_trig l_dem l_drvn l_drvp] dac_logic
 .model adc_logic adc_bridge(in_low={0.3 * vdd} in_high={0.7 * vdd} rise_delay=10p fall_delay=10p)

@@ -420,19 +420,22 @@ integrator2 (``ngspice -b`` on the deck of ``convert``, one thread each, two
 at a time). The three bridge temperatures run side by side on one thread
 each.
 
-Most time points sat at the clock edges. The clock reached the co-simulated
+Most time points sit at the clock edges. The clock reaches the co-simulated
 logic through an analog pulse source and an ADC bridge, and the corners of
 each 1 ns ramp cut the time step, so a quiet half period of the 8 MHz clock
-took about 35 points and the median step was 30 ps. The clock reaches no
-analog node, so it is now a digital oscillator with the same edges (first
-rising edge at 63 ns), and the largest step is 20 ns in place of the 5 ns
-that the print step set. Over the first 20 us at tt the Newton iterations fell
-from 54,400 to 29,900 (``ngspice -b`` on the deck, one thread). ``convert``
-at tt on the extracted core took 575 s before and 363 s after (``signoff sim
-signoff/papwin.toml convert --corner tt --samples 0``, three transients side
-by side). The bitstreams at -40 and 27 C are identical, and at 85 C one
-decision moved, which changes the sinc2 mean from 0.6949 to 0.6875 (the
-saturation margin 66.29 and 66.27 mV, the supply current 79.3 uA in both).
+takes about 35 points and the median step is 30 ps. A digital oscillator with
+the same edges in place of the analog clock, and a largest step of 20 ns in
+place of the 5 ns that the print step sets, cut the Newton iterations over
+the first 20 us at tt from 54,400 to 29,900 and ``convert`` at tt from 575 s
+to 363 s. The bitstreams at -40 and 27 C came out identical and one
+decision at 85 C moved. The five corners then stopped with a time step too
+small at ss_cold and ss_hot, and every run had printed ``XSPICE time is
+behind vtime``, 20 to 183 times: the logic had been stepped to a clock edge
+ahead of the analog time, and it cannot step back when a time step is
+rejected. A 24 us run at ss_hot with the digital clock and 5 ns steps still
+printed it 4 times, and with the analog clock and 20 ns steps never. The
+testbench keeps its analog clock and 5 ns steps, and every ngspice run now
+fails on that message (``papwin/spice.py``).
 
 A ``.ci/run`` on a clean clone with these blocks ran ``signoff run`` with the
 five corner runs of ``convert``, its three mismatch samples, ``wakeup`` and

@@ -22,8 +22,6 @@ SUPPLY_RAMP_S = 1e-6
 ENABLE_S = 2e-6
 CLOCK_S = 125e-9
 RELEASE_S = 12e-6
-# largest time step: 1/100 of the 500 kHz period (the truncation error sets the rest)
-MAX_STEP_S = 20e-9
 WAKE_LIMIT_S = 20e-6
 WAKE_TOLERANCE_V = 0.02
 VCMI_NOMINAL = 0.25
@@ -154,7 +152,7 @@ def converter_deck(corner, title, tbridge, code, stop_s, saves, after=""):
 .include "{ROOT / "benches/converter.sp"}"
 .control
 save {" ".join(saves)}
-tran 5n {stop_s} 0 {MAX_STEP_S} uic
+tran 5n {stop_s} uic
 {after}
 .endc
 .end

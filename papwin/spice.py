@@ -48,10 +48,13 @@ def run(deck_path, minutes=30):
     text = done.stdout + done.stderr
     deck_path.with_suffix(".log").write_text(text)
     # A failed operating point silently becomes a transient one, which can leave
-    # latches metastable, so that fallback fails the run too.
+    # latches metastable, so that fallback fails the run too. The co-simulated
+    # logic cannot step back when a time step is rejected, so a run in which it
+    # got ahead of the analog time fails as well.
     bad = [line.strip() for line in text.splitlines()
            if re.match(r"\s*(error|fatal)\b", line, re.I) or "Timestep too small" in line
-           or "simulation(s) aborted" in line or "Transient op started" in line]
+           or "simulation(s) aborted" in line or "Transient op started" in line
+           or "XSPICE time is behind vtime" in line]
     if done.returncode != 0 or bad:
         raise SimulationError(f"{deck_path}: {bad[0] if bad else f'exit code {done.returncode}'}")
     return text

@@ -162,3 +162,21 @@ def test_kit_path_refuses_a_root_without_the_kit(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(spice.SimulationError, match="does not hold"):
         spice.kit_path("libs.tech/ngspice/models")
+
+
+# ------------------------------------------------------------------------------
+# Run diagnostics
+# ------------------------------------------------------------------------------
+
+def test_run_fails_when_the_logic_gets_ahead(tmp_path):
+    deck = tmp_path / "ahead.sp"
+    deck.write_text("co-simulation out of step\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n"
+                    "echo \"Instance: alogic   Message: XSPICE time is behind vtime:\"\n.endc\n.end\n")
+    with pytest.raises(spice.SimulationError, match="behind vtime"):
+        spice.run(deck, 1)
+
+
+def test_run_passes_a_clean_log(tmp_path):
+    deck = tmp_path / "clean.sp"
+    deck.write_text("clean run\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"figure = 1\"\n.endc\n.end\n")
+    assert "figure = 1" in spice.run(deck, 1)
