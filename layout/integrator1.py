@@ -30,11 +30,11 @@ DEVICES = {
     "XMSP":  ("pmos", 45,   1,    15, "outp ib   vdd  vdd"),
     "XMSN":  ("pmos", 45,   1,    15, "outn ib   vdd  vdd"),
     "XMRF":  ("pmos", 6,    1,    2,  "cmtr ib   vdd  vdd"),
-    "XMRC":  ("pmos", 6,    1,    2,  "vcn  ib   vdd  vdd"),
-    "XMIP":  ("pmos", 40,   0.7,  8,  "o1p  inp  ts   vdd"),
-    "XMIN":  ("pmos", 40,   0.7,  8,  "o1n  inn  ts   vdd"),
-    "XMCP":  ("nmos", 40,   2,    16, "o1p  vcn  sp   vss"),
-    "XMCN":  ("nmos", 40,   2,    16, "o1n  vcn  sn   vss"),
+    "XMRC":  ("pmos", 6,    1,    2,  "tr   ib   vdd  vdd"),
+    "XMIP":  ("pmos", 34,   0.82, 8,  "o1p  inp  ts   vdd"),
+    "XMIN":  ("pmos", 34,   0.82, 8,  "o1n  inn  ts   vdd"),
+    "XMCP":  ("nmos", 40,   3,    16, "o1p  vcn  sp   vss"),
+    "XMCN":  ("nmos", 40,   3,    16, "o1n  vcn  sn   vss"),
     "XMXP":  ("pmos", 0.9,  1.4,  1,  "o1p  o1n  tx   vdd"),
     "XMXN":  ("pmos", 0.9,  1.4,  1,  "o1n  o1p  tx   vdd"),
     "XMXT":  ("pmos", 0.95, 2,    1,  "tx   ib   vdd  vdd"),
@@ -43,7 +43,8 @@ DEVICES = {
     "XMTNP": ("nmos", 2,    8,    1,  "sn   cmtp vss  vss"),
     "XMTNN": ("nmos", 2,    8,    1,  "sn   cmtn vss  vss"),
     "XMRS":  ("pmos", 1.2,  0.5,  1,  "vss  vcmi cmtr cmtr"),
-    "XMRR":  ("nmos", 10,   2,    4,  "vcn  vcn  sr   vss"),
+    "XMRI":  ("pmos", 8.5,  0.82, 2,  "vcn  vcmi tr   vdd"),
+    "XMRR":  ("nmos", 10,   3,    4,  "vcn  vcn  sr   vss"),
     "XMRT1": ("nmos", 2,    8,    1,  "sr   cmtr sr2  vss"),
     "XMRT2": ("nmos", 2,    8,    1,  "sr2  cmtr vss  vss"),
     "XKOP1": ("nmos", 2,    0.13, 1,  "o1p  ck   gp   vss"),
@@ -87,7 +88,7 @@ UNITS = {"XMIP": 4, "XMIN": 4, "XMCP": 2, "XMCN": 2}
 # one at AXIS is centered on the array's axis.
 CENTER = [
     ("ntap", "cmtr", ["XMRS"]),
-    ("ntap", "vdd",  ["XMRC", "XMB", "XMIP.1", "XMIN.1", "XMIN.2", "XMIP.2",
+    ("ntap", "vdd",  ["XMRI", "XMRC", "XMB", "XMIP.1", "XMIN.1", "XMIN.2", "XMIP.2",
                       "XMIP.3", "XMIN.3", "XMIN.4", "XMIP.4", "XMT", "XMRF", "XMXT"]),
     ("ntap", "vdd",  ["XMXP", "XMXN"]),
     ("ptap", "vss",  ["XRPL", "XMRR", "XMRT1", "XMCP.1", "XMCN.1", "XMCN.2",
@@ -119,7 +120,7 @@ CLOCKS = ["ck", "ckb", "rst"]
 # integrator, so they are kept apart by vdd, with empty slots against the wide
 # vdd track and below o1n. The island nets pa and pb sit between vss and vcmi,
 # so both see the same load.
-TRACKS = ["o1p", "", "vdd", "", "o1n", "", "vcn", "ts", "tx", "sp", "cmtr", "sn", "sr", "sr2",
+TRACKS = ["o1p", "", "vdd", "", "o1n", "", "vcn", "ts", "tx", "sp", "cmtr", "sn", "sr", "sr2", "tr",
           "cmtp", "cmtn", "gp", "ccp", "ccn", "gn", "outn", "outp", "ib", "inp",
           "inn", "vss", "pb", "pa", "vcmi", "fbn", "fbp"]
 WIDE = {"vdd": 3.0, "vss": 3.0}

@@ -13,18 +13,18 @@ XMT    ts    ib    vdd   vdd   sg13_lv_pmos w=48u  l=1u   ng=16
 XMSP   outp  ib    vdd   vdd   sg13_lv_pmos w=45u  l=1u   ng=15
 XMSN   outn  ib    vdd   vdd   sg13_lv_pmos w=45u  l=1u   ng=15
 XMRF   cmtr  ib    vdd   vdd   sg13_lv_pmos w=6u   l=1u   ng=2
-XMRC   vcn   ib    vdd   vdd   sg13_lv_pmos w=6u   l=1u   ng=2
+XMRC   tr    ib    vdd   vdd   sg13_lv_pmos w=6u   l=1u   ng=2
 
 * ------------------------------------------------------------------------------
 * gm stage
 * ------------------------------------------------------------------------------
-* gm/ID 22, long for gds, 28 um2 each against island leakage
-XMIP   o1p   inp   ts    vdd   sg13_lv_pmos w=40u  l=0.7u ng=8
-XMIN   o1n   inn   ts    vdd   sg13_lv_pmos w=40u  l=0.7u ng=8
+* gm/ID 20, long for gds at 1.08 V hot, 28 um2 each against island leakage
+XMIP   o1p   inp   ts    vdd   sg13_lv_pmos w=34u  l=0.82u ng=8
+XMIN   o1n   inn   ts    vdd   sg13_lv_pmos w=34u  l=0.82u ng=8
 
-* cascodes, gm/ID 23, long for gds, 2.5 um fingers like the replica
-XMCP   o1p   vcn   sp    vss   sg13_lv_nmos w=40u  l=2u   ng=16
-XMCN   o1n   vcn   sn    vss   sg13_lv_nmos w=40u  l=2u   ng=16
+* cascodes, gm/ID 21, long for gds, 2.5 um fingers like the replica
+XMCP   o1p   vcn   sp    vss   sg13_lv_nmos w=40u  l=3u   ng=16
+XMCN   o1n   vcn   sn    vss   sg13_lv_nmos w=40u  l=3u   ng=16
 
 * Cross-coupled pair at about 1/85 of the input pair's W/L and current. Its
 * negative conductance cancels 67 to 73% of the gm-stage output conductance,
@@ -55,8 +55,12 @@ XMTNN  sn    cmtn  vss   vss   sg13_lv_nmos w=2u   l=8u
 * onto the outputs, which puts the gm-stage common mode near 0.35 V.
 XMRS   vss   vcmi  cmtr  cmtr  sg13_lv_pmos w=1.2u l=0.5u
 
-* quarter-scale half circuit, two triode devices in series at 2 uA
-XMRR   vcn   vcn   sr    vss   sg13_lv_nmos w=10u  l=2u   ng=4
+* Quarter-scale half circuit at 2 uA, with two triode devices in series. XMRI
+* copies an input device with its gate on vcmi, so XMRC sees the drain voltage
+* of XMT. Fed straight into vcn, XMRC ran 2 to 5% above the tail's share and
+* left the outputs 28 mV under cmtr at fs_cold.
+XMRI   vcn   vcmi  tr    vdd   sg13_lv_pmos w=8.5u l=0.82u ng=2
+XMRR   vcn   vcn   sr    vss   sg13_lv_nmos w=10u  l=3u   ng=4
 XMRT1  sr    cmtr  sr2   vss   sg13_lv_nmos w=2u   l=8u
 XMRT2  sr2   cmtr  vss   vss   sg13_lv_nmos w=2u   l=8u
 
