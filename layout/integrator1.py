@@ -31,8 +31,8 @@ DEVICES = {
     "XMSN":  ("pmos", 45,   1,    15, "outn ib   vdd  vdd"),
     "XMRF":  ("pmos", 6,    1,    2,  "cmtr ib   vdd  vdd"),
     "XMRC":  ("pmos", 6,    1,    2,  "tr   ib   vdd  vdd"),
-    "XMIP":  ("pmos", 34,   0.82, 8,  "o1p  inp  ts   vdd"),
-    "XMIN":  ("pmos", 34,   0.82, 8,  "o1n  inn  ts   vdd"),
+    "XMIP":  ("pmos", 30,   0.93, 8,  "o1p  inp  ts   vdd"),
+    "XMIN":  ("pmos", 30,   0.93, 8,  "o1n  inn  ts   vdd"),
     "XMCP":  ("nmos", 40,   3,    16, "o1p  vcn  sp   vss"),
     "XMCN":  ("nmos", 40,   3,    16, "o1n  vcn  sn   vss"),
     "XMXP":  ("pmos", 0.9,  1.4,  1,  "o1p  o1n  tx   vdd"),
@@ -43,7 +43,7 @@ DEVICES = {
     "XMTNP": ("nmos", 2,    8,    1,  "sn   cmtp vss  vss"),
     "XMTNN": ("nmos", 2,    8,    1,  "sn   cmtn vss  vss"),
     "XMRS":  ("pmos", 1.2,  0.5,  1,  "vss  vcmi cmtr cmtr"),
-    "XMRI":  ("pmos", 8.5,  0.82, 2,  "vcn  vcmi tr   vdd"),
+    "XMRI":  ("pmos", 7.5,  0.93, 2,  "vcn  vcmi tr   vdd"),
     "XMRR":  ("nmos", 10,   3,    4,  "vcn  vcn  sr   vss"),
     "XMRT1": ("nmos", 2,    8,    1,  "sr   cmtr sr2  vss"),
     "XMRT2": ("nmos", 2,    8,    1,  "sr2  cmtr vss  vss"),
@@ -158,6 +158,7 @@ CI_GAP = 3.0           # input capacitors to the array's guard
 GUARD_WIDTH = 4.0
 
 CORNER_GAP = 0.3       # between the tap pieces of a ring
+GRID = 0.005           # drawing grid
 
 LAYERS = {
     "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
@@ -327,6 +328,9 @@ class Unit:
                 heights = (width / 2, width / 2)
             else:
                 heights = (0.25 * width, 0.75 * width)
+
+            # Fingers that are no multiple of 20 nm would put the straps off grid.
+            heights = tuple(round(round(h / GRID) * GRID, 3) for h in heights)
             for index, net, exit_x, height in ((0, source, x0 - EXIT, heights[0]),
                                                (1, drain, x1 + EXIT, heights[1])):
                 own = stripes[index::2]

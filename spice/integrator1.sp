@@ -18,18 +18,18 @@ XMRC   tr    ib    vdd   vdd   sg13_lv_pmos w=6u   l=1u   ng=2
 * ------------------------------------------------------------------------------
 * gm stage
 * ------------------------------------------------------------------------------
-* gm/ID 20, long for gds at 1.08 V hot, 28 um2 each against island leakage
-XMIP   o1p   inp   ts    vdd   sg13_lv_pmos w=34u  l=0.82u ng=8
-XMIN   o1n   inn   ts    vdd   sg13_lv_pmos w=34u  l=0.82u ng=8
+* gm/ID 18, long for gds at 1.08 V hot, 28 um2 each against island leakage
+XMIP   o1p   inp   ts    vdd   sg13_lv_pmos w=30u  l=0.93u ng=8
+XMIN   o1n   inn   ts    vdd   sg13_lv_pmos w=30u  l=0.93u ng=8
 
 * cascodes, gm/ID 21, long for gds, 2.5 um fingers like the replica
 XMCP   o1p   vcn   sp    vss   sg13_lv_nmos w=40u  l=3u   ng=16
 XMCN   o1n   vcn   sn    vss   sg13_lv_nmos w=40u  l=3u   ng=16
 
-* Cross-coupled pair at about 1/85 of the input pair's W/L and current. Its
-* negative conductance cancels 67 to 73% of the gm-stage output conductance,
-* which adds about 10 dB of gain. Both pairs share gm/ID and the bias mirror,
-* so the share holds over the corners. Above 100% the gm stage would latch.
+* Cross-coupled pair at 1/80 of the input pair's current, fed from the same
+* bias mirror. Its negative conductance cancels 73 to 83% of the gm-stage
+* output conductance over the corners, which adds about 13 dB of gain. Above
+* 100% the gm stage would latch.
 XMXP   o1p   o1n   tx    vdd   sg13_lv_pmos w=0.9u l=1.4u
 XMXN   o1n   o1p   tx    vdd   sg13_lv_pmos w=0.9u l=1.4u
 
@@ -59,7 +59,7 @@ XMRS   vss   vcmi  cmtr  cmtr  sg13_lv_pmos w=1.2u l=0.5u
 * copies an input device with its gate on vcmi, so XMRC sees the drain voltage
 * of XMT. Fed straight into vcn, XMRC ran 2 to 5% above the tail's share and
 * left the outputs 28 mV under cmtr at fs_cold.
-XMRI   vcn   vcmi  tr    vdd   sg13_lv_pmos w=8.5u l=0.82u ng=2
+XMRI   vcn   vcmi  tr    vdd   sg13_lv_pmos w=7.5u l=0.93u ng=2
 XMRR   vcn   vcn   sr    vss   sg13_lv_nmos w=10u  l=3u   ng=4
 XMRT1  sr    cmtr  sr2   vss   sg13_lv_nmos w=2u   l=8u
 XMRT2  sr2   cmtr  vss   vss   sg13_lv_nmos w=2u   l=8u
