@@ -88,8 +88,9 @@ UNITS = {"XMIP": 4, "XMIN": 4, "XMCP": 2, "XMCN": 2}
 # one at AXIS is centered on the array's axis.
 CENTER = [
     ("ntap", "cmtr", ["XMRS"]),
-    ("ntap", "vdd",  ["XMRI", "XMRC", "XMB", "XMIP.1", "XMIN.1", "XMIN.2", "XMIP.2",
-                      "XMIP.3", "XMIN.3", "XMIN.4", "XMIP.4", "XMT", "XMRF", "XMXT"]),
+    ("ntap", "vdd",  ["XMRI", "XMRC", "XMB", "XMIP.1", "XMIN.1", "XMIN.2",
+                      "XMIP.2", "XMIP.3", "XMIN.3", "XMIN.4", "XMIP.4", "XMT",
+                      "XMRF", "XMXT"]),
     ("ntap", "vdd",  ["XMXP", "XMXN"]),
     ("ptap", "vss",  ["XRPL", "XMRR", "XMRT1", "XMCP.1", "XMCN.1", "XMCN.2",
                       "XMCP.2", "XMTPP", "XMTNP", "XMTNN", "XMTPN", "XMRT2", "XRGT"]),
@@ -120,9 +121,9 @@ CLOCKS = ["ck", "ckb", "rst"]
 # integrator, so they are kept apart by vdd, with empty slots against the wide
 # vdd track and below o1n. The island nets pa and pb sit between vss and vcmi,
 # so both see the same load.
-TRACKS = ["o1p", "", "vdd", "", "o1n", "", "vcn", "ts", "tx", "sp", "cmtr", "sn", "sr", "sr2", "tr",
-          "cmtp", "cmtn", "gp", "ccp", "ccn", "gn", "outn", "outp", "ib", "inp",
-          "inn", "vss", "pb", "pa", "vcmi", "fbn", "fbp"]
+TRACKS = ["o1p", "", "vdd", "", "o1n", "", "vcn", "ts", "tx", "sp", "cmtr", "sn",
+          "sr", "sr2", "tr", "cmtp", "cmtn", "gp", "ccp", "ccn", "gn", "outn",
+          "outp", "ib", "inp", "inn", "vss", "pb", "pa", "vcmi", "fbn", "fbp"]
 WIDE = {"vdd": 3.0, "vss": 3.0}
 
 # The o1p drops run on past their track to the o1n track, so the drops of both
@@ -329,7 +330,8 @@ class Unit:
             else:
                 heights = (0.25 * width, 0.75 * width)
 
-            # Fingers that are no multiple of 20 nm would put the straps off grid.
+            # Snap the straps to the grid, because a finger width that is no
+            # multiple of 20 nm puts its quarter points off grid.
             heights = tuple(round(round(h / GRID) * GRID, 3) for h in heights)
             for index, net, exit_x, height in ((0, source, x0 - EXIT, heights[0]),
                                                (1, drain, x1 + EXIT, heights[1])):
