@@ -66,7 +66,7 @@ CROSSING_BENCHES := startup vcmi bridge_phase comparator zin loop leak drift
 CORNERS_OUT      := $(BUILD)/corners
 
 # Each run keeps its log, misses too, and make fails at the end if any run failed.
-corners: all
+corners: all layout-gds
 	@mkdir -p $(CORNERS_OUT)
 	@status=0; \
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
@@ -75,7 +75,7 @@ corners: all
 		--out $(CORNERS_OUT)/crossings_convert > $(CORNERS_OUT)/crossings_convert.log 2>&1 || status=1; \
 	signoff sim signoff/papwin.toml convert --corner ss_hot,ff_cold --samples 5 \
 		--out $(CORNERS_OUT)/mismatch_convert > $(CORNERS_OUT)/mismatch_convert.log 2>&1 || status=1; \
-	signoff sim signoff/papwin.toml zin loop --corner ss_cold,ff_hot --samples 30 \
+	signoff sim signoff/papwin.toml zin loop --corner ss_cold,ff_hot,ff_cold --samples 30 \
 		--out $(CORNERS_OUT)/mismatch_blocks > $(CORNERS_OUT)/mismatch_blocks.log 2>&1 || status=1; \
 	cat $(CORNERS_OUT)/*.log; exit $$status
 

@@ -405,6 +405,45 @@ the diodes are 3 um long. Wake-up is 4.5 to 12.5 us (schematic, ss_cold,
 ff_cold, ff_hot; tt and ss_hot 12.9 and 12.7 us with the boost switched at the
 source).
 
+1.38 integrator1 at the crossed corners
+---------------------------------------
+
+At ff, 1.08 V and 85 C the leak read 452.7 us and at ss, 1.08 V and -40 C
+with fast passives 488.4 us (extracted core, ``leak``). At 1.08 V the input
+pair's source sits closer to its well, so its threshold is lower, the tail
+node ts sat 36 mV lower and the input devices kept only 0.25 V across them.
+Their output conductance rose to 1.6 uS and the cross-coupled pair's share
+fell to 65%. The cascodes are now 40/3 um (replica 10/3 um) and the input
+pair 30/0.93 um, with the same 28 um2 of gate. The cross-coupled pair
+cancels 73 to 83% of the output conductance over the five corners
+(schematic, differential resistance at o1 with and without its tail), and
+a1_db is 47.3 to 50.3 dB (``loop``, extracted core).
+
+At fs, 1.08 V and -40 C the output common mode sat 28 mV under cmtr, past
+the 20 mV guard of ``leak``. XMRC fed vcn straight, with 0.7 to 1.0 V across
+it against 0.3 to 0.7 V on the tail XMT, so it carried 2 to 5% more current
+per unit than the tail's share. With only 50 mV across the triode devices at
+that corner, the error moved the outputs by 28 mV. XMRI, a quarter-scale
+input device with its gate on vcmi, now sits between XMRC and vcn, so XMRC
+sees the tail's drain voltage. The offset is at most 14.8 mV at the crossings
+and 14.5 mV at the five corners, what is left being the cross-coupled pair's
+0.1 uA a side, which the replica does not carry.
+
+Three settings were tried. The first (input pair 34/0.82 um) left 486.4 us at
+ff, 1.08 V and 85 C. The second, kept, gives 514.5 to 887.4 us at the seven
+crossings and 600.4 to 846.3 us at the five corners (``signoff sim
+benches/crossings.toml leak`` and ``signoff sim signoff/papwin.toml zin loop
+leak drift``, extracted core). With 8 mismatch samples at ss_cold and ff_hot,
+a1_db stays at 46.7 to 48.6 dB and no sample latches.
+
+1.39 Off-grid straps in the drawn core
+--------------------------------------
+
+Input-pair fingers of 3.75 um put the source and drain straps at a quarter
+of the finger width, 0.9375 um, off the 5 nm grid, and DRC found 216
+off-grid shapes on Metal1 to Metal3 and Via1 to Via2. The layout script
+snaps strap heights to the grid.
+
 2 Simulation cost
 =================
 
@@ -480,9 +519,9 @@ power-up, before any clock edge.
 4 Open points
 =============
 
-The leak time constant of integrator1 is 519 us at ff_hot on the extracted
-core, 4% over its row. At the crossed corners it misses (section 5), and
-those cases stand in ``signoff/pending``.
+The cross-coupled pair of integrator1 cancels up to 83% of the gm-stage
+output conductance at ff_cold, which leaves 17 points to the latch. ``make
+corners`` runs 30 mismatch samples of ``loop`` at ff_cold for it too.
 
 The saturation margin row is judged at ss_cold only, as the specification
 sets it. At ff_hot several devices run below zero in a conversion on the
