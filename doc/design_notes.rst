@@ -531,6 +531,11 @@ the drawn core). No row covers it.
 
 The proportional path of integrator2 lags 12 to 16 degrees at 500 kHz.
 
+At ss_hot the saturation margin over a conversion is 37.7 mV (the bias
+block's XMrshunt) and falls to 14.4 mV in one of five mismatch samples (the
+CMFB tail XMkt2 of integrator2), against the 50 mV that the specification
+asks at ss_cold only (section 5.3). No row covers it.
+
 5 Crossed corners and mismatch
 ==============================
 
@@ -538,10 +543,18 @@ The proportional path of integrator2 lags 12 to 16 degrees at 500 kHz.
 passives and supply within the specification's ranges (``benches/crossings.toml``):
 ss at 1.08 V and -40 C with the fast passives (ss_cold_fastrc), ff at 1.08 V
 and 85 C (ff_hot_lowvdd), ff at 1.32 V and -40 C with the slow passives
-(ff_cold_slowrc), and sf and fs at 1.08 V, -40 and 85 C. The block benches
-ran once with the drawn core extracted (``signoff sim benches/crossings.toml
-startup vcmi bridge_phase comparator zin leak drift --corner ... --samples 0``,
-the first command of the target). The table gives the worst figure of each.
+(ff_cold_slowrc), and sf and fs at 1.08 V, -40 and 85 C. The figures below
+come from one ``make corners`` run on the design as committed with these
+notes, integrator1 extracted and every other block on its schematic. Each
+run's log is kept in ``build/corners/``.
+
+5.1 Block benches
+-----------------
+
+The first command of the target runs every block bench once at the seven
+crossings (``signoff sim benches/crossings.toml startup vcmi bridge_phase
+comparator zin loop leak drift --corner ... --samples 0``). The table gives
+the worst figure of each. Every row is met.
 
 .. list-table::
    :header-rows: 1
@@ -549,44 +562,157 @@ the first command of the target). The table gives the worst figure of each.
    * - Bench
      - Worst figure at the crossings
      - Where
-     - Row
    * - ``startup``
      - 0.163 us
      - fs_hot
-     - met
    * - ``vcmi``
      - 58.2 deg
      - ss_cold_fastrc
-     - met
    * - ``comparator``
      - 0 errors, 1.59 ns
      - ss_cold_fastrc
-     - no row
    * - ``zin``
-     - 2.63 kohm
+     - 3.02 kohm
      - sf_hot
-     - met
+   * - ``loop``
+     - 105.4 deg, 92.9 deg, 69.6 deg, a2_db 58.2 dB
+     - ff_hot_lowvdd, ff_hot_lowvdd, ff_cold_slowrc, fs_hot
    * - ``drift``
-     - 5.2 mV
+     - 5.07 mV
      - ff_hot_lowvdd
-     - met
    * - ``leak``
-     - 452.7 us, 488.4 us, no figure
-     - ff_hot_lowvdd, ss_cold_fastrc, fs_cold
-     - missed, listed in ``signoff/pending``
+     - 514.5 us
+     - ff_hot_lowvdd
 
-The bridge phase at code 1 spans -10.8 to +7.7 degrees over the crossings,
-from the slow passives to the fast ones. At fs_cold ``leak`` gives no figure,
-because integrator1's output common mode sits 28 mV off its CMFB reference,
-past the bench's 20 mV guard. The leak is lowest where the bias current is
-highest and the supply lowest.
+Before the change of note 1.38 the leak read 452.7 us at ff_hot_lowvdd and
+488.4 us at ss_cold_fastrc, and gave no figure at fs_cold, where the output
+common mode sat 28 mV off cmtr. The bridge phase at code 1 spans -10.8 to
++7.7 degrees over the crossings, from the slow passives to the fast ones.
 
-``loop`` ran at the crossings on the schematic of integrator1 and the first
-cut of integrator2, before both were final, and its figures are not
-recorded. The remaining runs of the target, ``convert`` at ss_cold_fastrc and
-ff_cold_slowrc, five mismatch samples of ``convert`` at ss_hot and ff_cold
-and 30 samples of ``zin`` and ``loop`` at ss_cold and ff_hot, have not run
-yet. In CI, 8 samples of ``zin`` and ``loop`` at ss_cold and ff_hot pass
-(README), and the bridge phase at code 1 spreads by 0.0066 degrees (sigma of
-30 samples at tt).
+5.2 Whole converter where the trim has the least room
+-----------------------------------------------------
 
+``convert`` runs at the two crossings of passives against transistors
+(``signoff sim benches/crossings.toml convert --corner
+ss_cold_fastrc,ff_cold_slowrc --samples 0``). The trim takes both ends of its
+range there, code 3 with the fast passives and code 0 with the slow ones,
+and every row of the bench is met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - Means at -40, 27, 85 C
+     - Supply
+     - Saturation margin
+   * - ss_cold_fastrc
+     - 3
+     - 0.305, 0.515, 0.658
+     - 74.2 uA
+     - 52.9 mV (integrator2 XMkb)
+   * - ff_cold_slowrc
+     - 0
+     - 0.401, 0.621, 0.776
+     - 81.5 uA
+     - 113.5 mV
+
+Before note 1.38, on the earlier integrator1, the margin at ss_cold_fastrc
+was 48.8 mV on the same device.
+
+5.3 Mismatch
+------------
+
+Five fixed-seed mismatch samples of ``convert`` run at ss_hot and ff_cold,
+the corners of the highest and the lowest means (``signoff sim
+signoff/papwin.toml convert --corner ss_hot,ff_cold --samples 5``). The
+three mean and rise rows are met by every sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Lowest mean
+     - Highest mean
+     - Smallest rise
+     - Saturation margin
+   * - ss_hot, nominal
+     - 0
+     - 0.423
+     - 0.798
+     - 0.151
+     - 37.7 mV (bias XMrshunt)
+   * - ss_hot, 5 samples
+     - 0
+     - 0.419 to 0.426
+     - 0.794 to 0.801
+     - at least 0.151
+     - 14.4 to 37.4 mV (integrator2 XMkt2)
+   * - ff_cold, nominal
+     - 3
+     - 0.268
+     - 0.647
+     - 0.154
+     - 108.0 mV
+   * - ff_cold, 5 samples
+     - 3
+     - 0.265 to 0.272
+     - 0.643 to 0.647
+     - at least 0.151
+     - 76.6 to 114.8 mV
+
+The specification judges the saturation margin at ss_cold only. This run
+holds the bench's rows at the corners it is given, so its log reports the
+margin row as missed at ss_hot, and the target ends with an error. The
+margin at ss_hot is listed under the open points (section 4). The sigma of
+the means over the samples is 0.002 to 0.004, one or two bits of the
+32-period bitstream.
+
+Thirty fixed-seed samples of ``zin`` and ``loop`` run at ss_cold, ff_hot and
+ff_cold (``signoff sim signoff/papwin.toml zin loop --corner
+ss_cold,ff_hot,ff_cold --samples 30``). ff_cold is added for the
+cross-coupled pair of integrator1, whose share of the output conductance is
+highest there. The table gives the range over the samples that gave a
+figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - zin
+     - 2.37 to 2.80 kohm
+     - 2.01 to 2.10 kohm
+     - 1.27 to 1.34 kohm
+   * - pm_deg
+     - 117.7 to 120.0 deg
+     - 107.1 to 107.8 deg
+     - 116.1 to 117.3 deg
+   * - pm_cmfb1_deg
+     - 101.1 to 103.0 deg
+     - 92.7 to 93.3 deg
+     - 98.3 to 100.2 deg
+   * - pm_cmfb2_deg
+     - 76.0 to 79.8 deg
+     - 75.9 to 77.5 deg
+     - 70.3 to 75.7 deg
+   * - a1_db
+     - 45.6 to 49.5 dB
+     - 44.7 to 50.0 dB
+     - 47.1 to 53.7 dB
+   * - a2_db
+     - 59.1 to 59.7 dB
+     - 60.8 to 61.2 dB
+     - 61.5 to 62.1 dB
+
+Every figure meets its row. Sample 14 of ``loop`` at ss_cold gives no figure
+for integrator1: its first operating point does not converge, every node
+ends as NaN after gmin and source stepping, and a rerun of the deck with 1000
+iterations and 100 gmin and source steps failed the same way. The
+integrator2 part of the same run gives its figures. The case is listed in
+``signoff/pending`` and its cause is not known yet. The highest a1_db,
+53.7 dB at ff_cold, puts the cross-coupled pair's share near 89%, by the
+gain against the nominal 50.3 dB at 83%.

@@ -186,11 +186,12 @@ The table gives each fault with the test or run that covers it.
      - costs margin on the highest mean
      - Crossings of passives against transistors and mismatch samples of
        ``convert``. The trim range moves down if a case fails.
-     - ``make corners`` (``convert`` at ss_cold_fastrc and ff_cold_slowrc,
-       5 samples at ss_hot and ff_cold), which has not run these yet and
-       stands in ``signoff/pending``. The rows ``mismatch_mean_low``,
-       ``mismatch_mean_high`` and ``mismatch_rise`` with 3 samples at tt in
-       CI.
+     - ``make corners``: ``convert`` at ss_cold_fastrc (code 3) and
+       ff_cold_slowrc (code 0) meets every row with means of 0.305 to
+       0.776, and 5 samples at ss_hot and ff_cold give 0.265 to 0.801
+       (design notes, section 5), so the trim range stays. The rows
+       ``mismatch_mean_low``, ``mismatch_mean_high`` and ``mismatch_rise``
+       with 3 samples at tt in CI.
    * - DR18
      - The saturation-margin check leaves triode devices out by their gate
        nets (cmtp, cmtn, cmtr). If extraction renames those nets, six triode
