@@ -476,17 +476,18 @@ printed it 4 times, and with the analog clock and 20 ns steps never. The
 testbench keeps its analog clock and 5 ns steps, and every ngspice run now
 fails on that message (``papwin/spice.py``).
 
-A ``.ci/run`` on a clean clone with these blocks ran ``signoff run`` with the
-five corner runs of ``convert``, its three mismatch samples, ``wakeup`` and
-the block benches sharing eight cores, 24 transients of ``convert`` at once.
-The corner runs of ``convert`` hit the bench's limit of 30 minutes, and the
-run was stopped after 44 minutes. Every other bench had finished by then, and
-its figures stand in the README. A later ``signoff sim`` of ``convert`` at
-the five corners, 15 transients on eight cores, stopped at 30 minutes too,
-on the bench's own time-out of each ngspice run. ``minutes`` of ``convert``
-and ``wakeup`` and that time-out are now 90. A whole run is estimated at 80
-to 90 minutes on eight cores, and was not repeated on a clean clone before
-this landing, so no ``convert`` figure of the final blocks has been measured.
+A ``.ci/run`` on a clean clone of the earlier blocks was stopped after 44
+minutes, when the five corner runs of ``convert`` hit the bench's limit of 30
+minutes. ``minutes`` of ``convert`` and ``wakeup`` and the time-out of each
+ngspice run are now 90. With the blocks of these notes, a ``.ci/run`` on a
+clean clone with an empty HOME took 2510 s (42 minutes) on eight cores and
+ended SIGNOFF PASS for integrator1 and SIGNOFF OPEN for papwin with only the
+model's and the flow's rows open. That is past the 30 minutes that CI aims
+at. Its rows' corners and samples are those of the specification and of the
+project rows, so nothing more moves to ``make corners``. A single
+``convert`` transient now costs about 6 s of CPU a simulated microsecond
+(115 s for the first 20 us at tt, four runs side by side).
+
 
 3 Choices where the plan is silent
 ==================================

@@ -42,54 +42,50 @@ with the worst figure over the corners where the row is judged (tt; ss and ff
 at 1.08 and 1.32 V, each at -40 and 85 C). integrator1 is drawn, and every
 converter bench simulates its extracted netlist (capacitance only) with the
 other blocks on their schematics, which `signoff` reports as "on the
-schematic". The figures come from a `.ci/run` on a clean clone that was
-stopped after its `convert` runs hit a 30-minute limit (section 3), so no
-`convert` figure of the final blocks has been measured yet. Rows that are
-not met or not built stand in `signoff/pending`.
+schematic". The figures come from a `.ci/run` on a clean clone of the
+committed design, which ended SIGNOFF OPEN with only the model's and the
+flow's rows open. Rows that are not met or not built stand in
+`signoff/pending`.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| Sinc2 mean over 32 periods, lowest | at least 0.1 | not measured yet | | extracted core, `convert` |
-| Sinc2 mean over 32 periods, highest | at most 0.9 | not measured yet | | extracted core, `convert` |
-| Smallest rise of the mean | at least 0.01 | not measured yet | | extracted core, `convert` |
-| Supply current while converting | at most 200 uA | not measured yet | tt | extracted core, `convert` |
-| First-integrator input impedance at 500 kHz | at most 5 kohm | 3.03 kohm | ss_hot | extracted core, `zin` |
-| Opamp phase margin in the integrator loop | at least 55 deg | 110.3 deg | ff_hot | extracted core, `loop` |
-| integrator1 common-mode loop phase margin | at least 55 deg | 94.3 deg | ff_hot | extracted core, `loop` |
+| Sinc2 mean over 32 periods, lowest | at least 0.1 | 0.268 | ff_cold | extracted core, `convert` |
+| Sinc2 mean over 32 periods, highest | at most 0.9 | 0.798 | ss_hot | extracted core, `convert` |
+| Smallest rise of the mean | at least 0.01 | 0.147 | tt | extracted core, `convert` |
+| Supply current while converting | at most 200 uA | 79.2 uA | tt | extracted core, `convert` |
+| First-integrator input impedance at 500 kHz | at most 5 kohm | 3.49 kohm | ss_hot | extracted core, `zin` |
+| Opamp phase margin in the integrator loop | at least 55 deg | 107.3 deg | ff_hot | extracted core, `loop` |
+| integrator1 common-mode loop phase margin | at least 55 deg | 92.9 deg | ff_hot | extracted core, `loop` |
 | integrator2 common-mode loop phase margin | at least 55 deg | 72.6 deg | ff_cold | transistors, `loop` |
 | Bias start-up, within 5% of final | at most 10 us | 0.17 us | ss_hot | transistors, `startup` |
 | Wake-up, common modes within 20 mV | at most 20 us | 12.7 us | ff_cold | extracted core, `wakeup` |
-| Saturation margin over the conversion | at least 50 mV | not measured yet | ss_cold | extracted core, `convert` |
+| Saturation margin over the conversion | at least 50 mV | 91.0 mV | ss_cold | extracted core, `convert` |
 | Resolution in 5 ms at 27 C | at most 1.5 mK | not built | tt | model |
 | Inaccuracy after a two-point trim | within ±0.2 C | not built | | model |
 | Model against transistors | at most 0.03 | not built | tt | model |
 | Logic bench failures | 0 | 0 | | Icarus, `logic` |
 | Logic outputs unknown after reset | 0 | 0 | | Icarus, `logic` |
 | Routed logic: slack and violations | no negative slack, none | not built | | OpenROAD flow |
-| Input island drift in 5 ms (project) | at most 10 mV | 5.5 mV | ff_hot | extracted core, `drift` |
-| integrator1 leak time constant (project) | at least 500 us | 519 us | ff_hot | extracted core, `leak` |
+| Input island drift in 5 ms (project) | at most 10 mV | 5.6 mV | ff_hot | extracted core, `drift` |
+| integrator1 leak time constant (project) | at least 500 us | 600 us | ff_cold | extracted core, `leak` |
 | integrator2 open-loop DC gain (project) | at least 54 dB | 58.4 dB | ss_hot | transistors, `loop` |
 | vcmi buffer equivalent phase margin (project) | at least 55 deg | 57.7 deg | ss_cold | transistors, `vcmi` |
-| zin with 8 mismatch samples (project) | at most 5 kohm | 2.24 kohm | ss_cold | extracted core, `zin` |
-| Loop phase margins with 8 samples (project) | at least 55 deg | 110.0, 94.1, 74.8 deg | ff_hot, ss_cold | extracted core, `loop` |
-| Means with 3 mismatch samples at tt (project) | 0.1 to 0.9, rising | not measured on a clean clone yet | tt | extracted core, `convert` |
+| Means with 3 mismatch samples at tt (project) | 0.1 to 0.9, rise at least 0.01 | 0.309, 0.695, rise 0.151 | tt | extracted core, `convert` |
+| zin with 8 mismatch samples (project) | at most 5 kohm | 2.68 kohm | ss_cold | extracted core, `zin` |
+| Loop phase margins with 8 samples (project) | at least 55 deg | 107.1, 92.7, 76.2 deg | ff_hot | extracted core, `loop` |
+| Bridge phase spread at 500 kHz, 30 samples (project) | reported | sigma 0.0066 deg | tt | transistors, `bridge_phase` |
 
-The drawn core alone (`signoff/integrator1.toml`) ends SIGNOFF PASS: zero DRC
-errors in the kit's KLayout deck, LVS matched (64 devices, 13 ports), 2.9 pF
-of extracted wiring, an input impedance of 1.74 to 2.09 kohm at tt, ss_cold
-and ff_hot, and the planted layout fault caught by LVS.
+The drawn core alone (`signoff/integrator1.toml`) ends SIGNOFF PASS in the
+same run: zero DRC errors in the kit's KLayout deck, LVS matched, its input
+impedance at tt, ss_cold and ff_hot, and the planted layout fault caught by
+LVS.
 
-The last `convert` figures were taken while the blocks were changed, each
-with one block new: on the schematics with the resized integrator1 and the
-first-cut integrator2, the means were 0.268 to 0.790 over the five corners,
-with a rise of at least 0.15, 74.0 uA at tt and 93.2 mV of saturation margin
-at ss_cold; with the extracted integrator1 and the first-cut integrator2,
-0.408, 0.632 and 0.783 at ss_cold with 98.9 mV; on the schematics with the
-two-stage integrator2, 0.408, 0.636 and 0.787 at ss_cold with 90.9 mV. The
-supply current is that of the transistors (analog blocks and the logic
+The supply current is that of the transistors (analog blocks and the logic
 boundary buffers) averaged over the 32 periods with the bridge at 27 C. The
 logic runs in the co-simulator and draws nothing in ngspice. Its share will
-come from the flow's power report, which is not built yet.
+come from the flow's power report, which is not built yet. `make corners`
+runs the crossed corners and the longer mismatch sweeps outside CI, and
+`doc/design_notes.rst` (section 5) gives their figures.
 
 ## 3 Set-up and use
 
@@ -106,15 +102,13 @@ builds the drawn core, prints the means at -40, 27 and 85 C (`mean_m40c`,
 current, and leaves each run's decks and logs in
 `build/signoff/papwin.sim.convert/spec/convert/tt/`. It judges every row of
 that bench at tt, the saturation margin too, which the specification sets at
-ss_cold only. With the extracted core a `convert` transient takes about 13 s
-of CPU a simulated microsecond, four times the first cut's, so `make sim-typ`
-takes about 20 minutes. `.ci/run` runs `make check`. Its last run on a clean
-clone was stopped after 44 minutes, when the five corner runs of `convert`,
-24 transients sharing eight cores, had hit a 30-minute limit, and a later
-`signoff sim` of `convert` at the five corners hit the same limit, which was
-the bench's own time-out of each ngspice run. Both limits are now 90
-minutes. A whole run is estimated at 80 to 90 minutes on eight cores, past
-the 30 minutes that CI aims at, and has not been repeated. Other targets:
+ss_cold only. With the extracted core a `convert` transient takes about 6 s
+of CPU a simulated microsecond on its own, so `make sim-typ` takes about 10
+minutes. `.ci/run` runs `make check`, and on a clean clone it took 42
+minutes (2510 s) on eight cores, past the 30 minutes that CI aims at. Most
+of it is the 24 transients of `convert` (five corners and three mismatch
+samples, each at three bridge temperatures), whose corners and samples are
+rows of the specification and of the project. Other targets:
 
 | Target | What it does |
 |---|---|
@@ -123,7 +117,7 @@ the 30 minutes that CI aims at, and has not been repeated. Other targets:
 | `make logic` | the self-checking Icarus bench of the control logic |
 | `make layout-gds` | the GDS of the drawn core, integrator1, in `build/layout/` |
 | `make layout` | the GDS, its picture `doc/integrator1_layout.png`, `signoff run signoff/integrator1.toml` (DRC, LVS, extraction and its row), then `zin` and `loop` at tt on the extracted core |
-| `make corners` | the crossed corners and the longer mismatch runs, outside CI, with every log in `build/corners/` |
+| `make corners` | the crossed corners and the longer mismatch runs, outside CI, with every log in `build/corners/` (77 minutes on eight cores); it ends with an error, because its mismatch run of `convert` holds the saturation margin to its limit at ss_hot, where the specification does not judge it |
 | `make model`, `make datasheet` | not built yet; each stops with an error |
 
 ## 4 Sign-off
