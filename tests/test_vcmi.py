@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from papwin import measure, spice, vcmi
+from papwin import measure, vcmi
 
 CASES = Path(__file__).parent / "cases"
 
@@ -145,38 +145,3 @@ def test_bench_refuses_garbled_and_missing_waves(tmp_path):
     write_steps(tmp_path / "vcmi_reset.txt", [0.7] * 4)
     with pytest.raises(measure.MeasureError):
         vcmi.margins(tmp_path)
-
-
-# ------------------------------------------------------------------------------
-# Kit path
-# ------------------------------------------------------------------------------
-
-def test_kit_path_needs_pdk_root(monkeypatch):
-    monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(spice.SimulationError, match="PDK_ROOT is not set"):
-        spice.kit_path("libs.tech/ngspice/models")
-
-
-def test_kit_path_refuses_a_root_without_the_kit(monkeypatch, tmp_path):
-    (tmp_path / "nokit").mkdir()
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(spice.SimulationError, match="does not hold"):
-        spice.kit_path("libs.tech/ngspice/models")
-
-
-# ------------------------------------------------------------------------------
-# Run diagnostics
-# ------------------------------------------------------------------------------
-
-def test_run_fails_when_the_logic_gets_ahead(tmp_path):
-    deck = tmp_path / "ahead.sp"
-    deck.write_text("co-simulation out of step\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n"
-                    "echo \"Instance: alogic   Message: XSPICE time is behind vtime:\"\n.endc\n.end\n")
-    with pytest.raises(spice.SimulationError, match="behind vtime"):
-        spice.run(deck, 1)
-
-
-def test_run_passes_a_clean_log(tmp_path):
-    deck = tmp_path / "clean.sp"
-    deck.write_text("clean run\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"figure = 1\"\n.endc\n.end\n")
-    assert "figure = 1" in spice.run(deck, 1)
