@@ -79,8 +79,15 @@ corners: all layout-gds
 		--out $(CORNERS_OUT)/mismatch_blocks > $(CORNERS_OUT)/mismatch_blocks.log 2>&1 || status=1; \
 	cat $(CORNERS_OUT)/*.log; exit $$status
 
-model datasheet:
+model:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+# Reads the last signoff run of both configurations from build/signoff/.
+datasheet: setup
+	$(PYTHON) -m papwin.datasheet
 
 # ------------------------------------------------------------------------------
 # Drawn core
