@@ -118,7 +118,19 @@ rows of the specification and of the project. Other targets:
 | `make layout-gds` | the GDS of the drawn core, integrator1, in `build/layout/` |
 | `make layout` | the GDS, its picture `doc/integrator1_layout.png`, `signoff run signoff/integrator1.toml` (DRC, LVS, extraction and its row), then `zin` and `loop` at tt on the extracted core |
 | `make corners` | the crossed corners and the longer mismatch runs, outside CI, with every log in `build/corners/` (77 minutes on eight cores); it ends with an error, because its mismatch run of `convert` holds the saturation margin to its limit at ss_hot, where the specification does not judge it |
-| `make model`, `make datasheet` | not built yet; each stops with an error |
+| `make datasheet` | `doc/datasheet.rst` and its plots from the last `signoff run` of both configurations in `build/signoff/`; it stops with an error naming any missing input |
+| `make model` | not built yet; it stops with an error |
+
+The datasheet generator takes other inputs only in the tests, which run it on
+the fixture run in `tests/cases/datasheet_run/`:
+
+```
+python3 -m papwin.datasheet --signoff-dir tests/cases/datasheet_run \
+    --pending tests/cases/datasheet_run/pending --out build/sheet_test
+```
+
+A sheet made that way is never committed. Only a row listed in
+`signoff/pending` may lack its figures, and it is printed as open.
 
 ## 4 Sign-off
 
@@ -145,4 +157,4 @@ and every part of the specification not built yet, each with its reason.
 | `papwin/` | gm/ID sweeps, the whole-converter benches and the measurement code |
 | `tests/` | pytest cases, the Icarus bench, planted faults, and test inputs in `tests/cases/` |
 | `signoff/` | the two configurations, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes, the generated datasheet and its plots |
