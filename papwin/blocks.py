@@ -556,6 +556,9 @@ end
 def parse_island(text):
     check_refusals(text, "island")
     states = [(1.0,), (0.0,)]
+    for hertz in expect_rows(echo_rows(text, "noise_frequencies", 1, len(FREQUENCIES)), "noise_frequencies", states):
+        if not np.allclose(hertz, FREQUENCIES, rtol=1e-5):
+            raise BenchError("island: the noise sweep does not sit on the odd harmonics of 500 kHz")
     zin = complex_rows(text, "zin", states, len(FREQUENCIES))
     total = np.array(expect_rows(echo_rows(text, "noise_total", 1, len(FREQUENCIES)), "noise_total", states))
     bridge = np.array(expect_rows(echo_rows(text, "noise_bridge", 1, len(FREQUENCIES)), "noise_bridge", states))

@@ -1,0 +1,2 @@
+* ideal arms, no kit models
+.param tchip=27

@@ -1,0 +1,400 @@
+# ==============================================================================
+# test_blocks.py  --  parsers and figures of the block runs
+# ==============================================================================
+import math
+import shutil
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from papwin import blocks, converter
+from papwin.converter import BenchError
+
+CASES = Path(__file__).parent / "cases"
+FREQUENCIES = blocks.FREQUENCIES
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+# ------------------------------------------------------------------------------
+# Echo lines
+# ------------------------------------------------------------------------------
+
+def test_echo_rows_reads_keys_and_values():
+    rows = blocks.echo_rows("x\nrow 1 -40 1.5 2.5\nrow 0 85 3 4\n", "row", 2, 2)
+    assert rows[(1.0, -40.0)].tolist() == [1.5, 2.5]
+    assert rows[(0.0, 85.0)].tolist() == [3.0, 4.0]
+
+
+@pytest.mark.parametrize("text", ["row 1 2 3\n", "row 1 2 3 4 5\n", "row 1 a 3 4\n", "row 1 2 3 nan\n",
+                                  "row 1 2 3 4\nrow 1 2 5 6\n"])
+def test_echo_rows_refuses_garbled_lines(text):
+    with pytest.raises(BenchError):
+        blocks.echo_rows(text, "row", 2, 2)
+
+
+def test_expect_rows_refuses_missing_and_extra_rows():
+    rows = blocks.echo_rows("row 1 5\nrow 3 6\n", "row", 1, 1)
+    with pytest.raises(BenchError, match="missing"):
+        blocks.expect_rows(rows, "row", [(1.0,), (2.0,), (3.0,)])
+    with pytest.raises(BenchError, match="unexpected"):
+        blocks.expect_rows(rows, "row", [(1.0,)])
+
+
+def test_a_refusal_fails_the_run():
+    with pytest.raises(BenchError, match="common mode"):
+        blocks.parse_leak(case("blocks_leak_refused.log"))
+
+
+# ------------------------------------------------------------------------------
+# Driver
+# ------------------------------------------------------------------------------
+
+def test_driver_resistance_from_the_currents():
+    up, down = blocks.parse_driver("driver_current 2.5e-05 -2e-05\n")
+    assert up == pytest.approx(400)
+    assert down == pytest.approx(500)
+
+
+@pytest.mark.parametrize("name", ["blocks_driver_reversed.log", "blocks_driver_missing.log"])
+def test_driver_refuses_bad_output(name):
+    with pytest.raises(BenchError):
+        blocks.parse_driver(case(name))
+
+
+# ------------------------------------------------------------------------------
+# Bridge deck on ideal arms
+# ------------------------------------------------------------------------------
+
+def ideal_arm(omega, drive_ohm=0.0):
+    """Short-circuit current per volt of one ideal arm, and its output admittance."""
+    series = 50e3 + 1 / (1j * omega * 6.4e-12)
+    shunt = 1 / (1j * omega * 6.4e-12)
+    node = shunt * 50e3 / (shunt + 50e3)
+    current = node / (series + node) / 50e3
+    source = series + drive_ohm
+    output = 1 / (50e3 + source * shunt / (source + shunt))
+    return current, output
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_bridge_deck_gives_the_admittances_of_ideal_arms(tmp_path):
+    corner = SimpleNamespace(header=CASES / "ideal_header.sp", netlist=CASES / "ideal_bridge.sp", vdd=1.2)
+    temperatures, codes = [-40, 85], [1, 2]
+    text, _ = blocks.run_deck(tmp_path, "bridge", blocks.bridge_deck(corner, temperatures, codes, 400.0, 1))
+    y, yout, reference, arm = blocks.parse_bridge(text, temperatures, codes)
+    current, output = ideal_arm(2 * math.pi * FREQUENCIES, 400.0)
+    assert y.shape == (2, 2, 50)
+    for code in range(2):
+        for t in range(2):
+            np.testing.assert_allclose(y[code, t], current, rtol=1e-4)
+            np.testing.assert_allclose(yout[code, t], output / 2, rtol=1e-4)
+    np.testing.assert_allclose(reference, output / 2, rtol=1e-4)
+    assert abs(arm["out"] / 0.5 - current[0]) < 1e-4 * abs(current[0])
+
+
+def test_bridge_parser_refuses_a_missing_temperature():
+    rows = "\n".join(f"bridge_y_{part} 1 {t} " + " ".join(["1e-6"] * 50) for part in ("re", "im") for t in (25,))
+    text = "frequencies " + " ".join(f"{f:g}" for f in FREQUENCIES) + "\n" + rows
+    with pytest.raises(BenchError, match="missing"):
+        blocks.parse_bridge(text, [25, 30], [1])
+
+
+def test_bridge_parser_refuses_a_sweep_off_the_harmonics():
+    text = "frequencies " + " ".join(f"{f + 1e3:g}" for f in FREQUENCIES) + "\n"
+    with pytest.raises(BenchError, match="odd harmonics"):
+        blocks.parse_bridge(text, [25], [1])
+
+
+# ------------------------------------------------------------------------------
+# Flicker estimate
+# ------------------------------------------------------------------------------
+
+def test_modulation_share_is_one_for_a_resistance_fluctuation():
+    assert blocks.modulation_share(2.0) == pytest.approx(1.0, rel=1e-6)
+    # |cos| to the power 1/2: (4/pi) times the integral of cos^1.5, 0.874
+    assert blocks.modulation_share(1.0) == pytest.approx(4 / math.pi * 0.8740191847, rel=1e-5)
+
+
+def test_flicker_density_known_answer():
+    kit = {"kfn": 1e-12, "afn": 2.0, "bfn": 1.0, "kappa": 1.85, "ps": 0.0}
+    # one straight resistor of 0.99 x 999.99 um after weff = w + 0.01 um
+    arm = {"drive": 0.5 / 50e3, "arm": 0.0 + 0j, "node": 0.5 + 0j, "out": 0.5 / 50e3 + 0j}
+    density, series, out = blocks.flicker_density(kit, 0.98e-6, 999.99e-6, 0, 1.2, arm, 1 / 50e3)
+    assert series == pytest.approx(50e3)
+    assert out == pytest.approx(50e3)
+    current = 4 / math.pi * 0.6 / 50e3
+    norton = 1e-12 * (current / 0.99) ** 2 * 0.99 / 999.99 / 4 / 100
+    # two resistors, each seen through 1/50k, both sides, divided by four
+    assert density == pytest.approx(2 * (2 * norton * 50e3 ** 2 / 50e3 ** 2) / 4, rel=1e-9)
+
+
+def test_flicker_refuses_a_reactive_resistor():
+    kit = {"kfn": 1e-12, "afn": 2.0, "bfn": 1.0, "kappa": 1.85, "ps": 0.0}
+    arm = {"drive": 0.5j / 50e3, "arm": 0.0 + 0j, "node": 0.5 + 0j, "out": 0.5 / 50e3 + 0j}
+    with pytest.raises(BenchError, match="resistor"):
+        blocks.flicker_density(kit, 0.5e-6, 100e-6, 0, 1.2, arm, 1 / 50e3)
+
+
+def test_kit_flicker_parameters():
+    text = (".subckt rsil 1 2 bn\n.param w=1 kappa=1.85\n+ps=0.18e-6\nNR1 1 bn 2 dt rmod\n"
+            ".model rmod r3_cmc\n+kfn=2.812e-12\n+afn=1.607\n+bfn=1.267\n.ends rsil\n")
+    assert blocks.kit_flicker(text) == {"kfn": 2.812e-12, "afn": 1.607, "bfn": 1.267, "kappa": 1.85, "ps": 0.18e-6}
+    with pytest.raises(BenchError, match="bfn"):
+        blocks.kit_flicker(text.replace("+bfn=1.267\n", ""))
+    with pytest.raises(BenchError, match="no rsil"):
+        blocks.kit_flicker(text.replace("rsil", "rppd"))
+
+
+def test_bridge_resistor_size():
+    text = (Path(__file__).parent.parent / "spice/bridge.sp").read_text()
+    width, length, bends = blocks.bridge_resistor(text)
+    assert (width, length, bends) == (pytest.approx(0.5e-6), pytest.approx(184.95e-6), 19)
+    with pytest.raises(BenchError, match="sizes"):
+        blocks.bridge_resistor(text.replace("l=184.95u b=19", "l=184u b=19", 1))
+
+
+# ------------------------------------------------------------------------------
+# Island: impedance and noise
+# ------------------------------------------------------------------------------
+
+def test_island_parser_reads_both_states():
+    zin, total, bridge = blocks.parse_island(case("blocks_island.log"))
+    assert zin.shape == (2, 50) and total.shape == (2, 50) and bridge.shape == (2, 50)
+    assert zin[0, 0] == pytest.approx(1472.74 + 1393.1j)
+    assert np.all(bridge < total)
+
+
+@pytest.mark.parametrize("name", ["blocks_island_missing.log", "blocks_island_garbled.log"])
+def test_island_parser_refuses_bad_output(name):
+    with pytest.raises(BenchError):
+        blocks.parse_island(case(name))
+
+
+def test_island_parser_refuses_a_bridge_share_above_the_total():
+    lines = case("blocks_island.log").splitlines()
+    swapped = [line.replace("noise_bridge", "noise_total") if line.startswith("noise_bridge") else
+               line.replace("noise_total", "noise_bridge") if line.startswith("noise_total") else line
+               for line in lines]
+    with pytest.raises(BenchError, match="bridge share"):
+        blocks.parse_island("\n".join(swapped))
+
+
+def test_nyquist_share_known_answer():
+    kelvin = 300.15
+    expected = 4 * 1.380649e-23 * kelvin * 1e-5
+    assert blocks.nyquist_share([expected], [1e-5 + 3e-6j], kelvin) == pytest.approx([1.0])
+    with pytest.raises(BenchError):
+        blocks.nyquist_share([expected], [-1e-5], kelvin)
+
+
+def test_opamp_noise_parser():
+    assert blocks.parse_opamp_noise(case("blocks_opamp.log")).tolist() == [4.13496e-13, 4.16932e-14]
+    with pytest.raises(BenchError, match="not open"):
+        blocks.parse_opamp_noise(case("blocks_opamp_closed.log"))
+    with pytest.raises(BenchError, match="twice|no result"):
+        blocks.parse_opamp_noise(case("blocks_opamp_twice.log"))
+
+
+# ------------------------------------------------------------------------------
+# Leak
+# ------------------------------------------------------------------------------
+
+def leak_runs(tau_s, count=8, start=0.08, offset=0.002):
+    times = np.arange(count) * blocks.PERIOD_S
+    decay = start * np.exp(-times / tau_s)
+    return offset + decay, offset - decay
+
+
+def test_leak_time_constant_of_an_exponential_with_offset():
+    positive, negative = leak_runs(700e-6)
+    assert blocks.leak_time_constant(positive, negative, 0.005) == pytest.approx(700e-6, rel=1e-9)
+
+
+def test_leak_refuses_bad_decays():
+    positive, negative = leak_runs(700e-6)
+    with pytest.raises(BenchError, match="starting"):
+        blocks.leak_time_constant(*leak_runs(700e-6, start=0.01), 0.001)
+    with pytest.raises(BenchError, match="monotonic"):
+        blocks.leak_time_constant(positive[::-1], negative[::-1], 0.005)
+    with pytest.raises(BenchError, match="ripple"):
+        blocks.leak_time_constant(positive, negative, 0.05)
+    with pytest.raises(BenchError, match="same samples"):
+        blocks.leak_time_constant(positive, negative[:-1], 0.005)
+
+
+def test_leak_parser():
+    samples, ripple = blocks.parse_leak("leak_samples " + " ".join(["0.07"] * 8) + "\nleak_ripple 0.007\n")
+    assert samples.size == 8 and ripple == 0.007
+    for name in ("blocks_leak_short.log", "blocks_leak_garbled.log"):
+        with pytest.raises(BenchError):
+            blocks.parse_leak(case(name))
+
+
+# ------------------------------------------------------------------------------
+# integrator2
+# ------------------------------------------------------------------------------
+
+def test_integrator2_figures_of_a_known_leaky_integrator():
+    a0, w2, alpha2 = -1000.0, 2.5e5, 2.0
+    hertz = np.logspace(3, 7, 81)
+    s = 2j * math.pi * hertz
+    gain = a0 * (1 + s * alpha2 / w2) / (1 + s * abs(a0) / w2)
+    a2, w2_found, alpha2_found = blocks.integrator2_figures(a0, hertz, gain)
+    assert a2 == pytest.approx(1000)
+    assert w2_found == pytest.approx(w2, rel=1e-3)
+    assert alpha2_found == pytest.approx(alpha2, rel=1e-3)
+
+
+def test_integrator2_refuses_a_gain_without_an_integrator():
+    hertz = np.logspace(3, 7, 81)
+    with pytest.raises(BenchError):
+        blocks.integrator2_figures(1000.0, hertz, np.full(hertz.size, 1000.0 + 0j))
+
+
+def test_integrator2_parser_reads_the_sweep():
+    dc, hertz, gain = blocks.parse_integrator2(case("blocks_integrator2.log"))
+    assert dc == pytest.approx(1051.13)
+    assert hertz.size == blocks.INTEGRATOR2_POINTS and gain.size == hertz.size
+    with pytest.raises(BenchError):
+        blocks.parse_integrator2(case("blocks_integrator2.log").replace("integrator2_im", "integrator2_imag"))
+
+
+# ------------------------------------------------------------------------------
+# Edges
+# ------------------------------------------------------------------------------
+
+def ramp(time, at_s, rising, vdd=1.2, edge_s=100e-12):
+    """A logic edge crossing vdd/2 at at_s."""
+    share = np.clip((time - at_s) / edge_s + 0.5, 0, 1)
+    return vdd * (share if rising else 1 - share)
+
+
+def test_crossing_known_times():
+    time = np.linspace(0, 10e-9, 10001)
+    wave = ramp(time, 3e-9, True) - ramp(time, 7e-9, True) + 0
+    assert blocks.crossing(time, wave, 0.6, 1, 0) == pytest.approx(3e-9, abs=1e-15)
+    assert blocks.crossing(time, 1.2 - wave, 0.6, -1, 0) == pytest.approx(3e-9, abs=1e-15)
+    with pytest.raises(BenchError, match="no rising"):
+        blocks.crossing(time, wave, 0.6, 1, 4e-9)
+
+
+def chopper_waves(ck_on, ckb_off, ck_off, ckb_on):
+    time = np.linspace(0, 2.5e-6, 250001)
+    dem = ramp(time, 1e-6, True) * (time < 1.5e-6) + ramp(time, 2e-6, False) * (time >= 1.5e-6)
+    ck = ramp(time, 1e-6 + ck_on, True) * (time < 1.5e-6) + ramp(time, 2e-6 + ck_off, False) * (time >= 1.5e-6)
+    ckb = ramp(time, 1e-6 + ckb_off, False) * (time < 1.5e-6) + ramp(time, 2e-6 + ckb_on, True) * (time >= 1.5e-6)
+    return {"time": time, "p_dem": dem, "ck": ck, "ckb": ckb}
+
+
+@pytest.mark.parametrize("gaps", [(0.9e-9, 0.7e-9), (0.7e-9, 0.9e-9)])
+def test_chopper_delays_and_the_least_gap(gaps):
+    ckb_off, ck_off = 0.4e-9, 0.3e-9
+    waves = chopper_waves(ckb_off + gaps[0], ckb_off, ck_off, ck_off + gaps[1])
+    delays, gap = blocks.chopper_delays(waves, 1.2)
+    assert delays["ckb_off"] == pytest.approx(ckb_off, abs=1e-13)
+    assert delays["ck_on"] == pytest.approx(ckb_off + gaps[0], abs=1e-13)
+    assert delays["ckb_on"] == pytest.approx(ck_off + gaps[1], abs=1e-13)
+    assert gap == pytest.approx(0.7e-9, abs=1e-13)
+
+
+def test_least_gap_refuses_bad_input():
+    assert blocks.least_gap([2.0, -1.0]) == -1.0
+    with pytest.raises(BenchError):
+        blocks.least_gap([1.0])
+    with pytest.raises(BenchError):
+        blocks.least_gap([1.0, math.nan])
+
+
+def edge_waves(comparator_s, trigger_s=0.1e-9, drive_s=(0.35e-9, 0.36e-9)):
+    time = np.linspace(0, 7e-6, 700001)
+    pulse = lambda start, rising_delay, falling_delay: sum(
+        ramp(time, start + k * 2e-6 + rising_delay, True) - ramp(time, start + k * 2e-6 + 1e-6 + falling_delay, True)
+        for k in range(4))
+    waves = {"time": time,
+             "p_drvp": pulse(0.5e-6, 0, 0), "bridge_p": pulse(0.5e-6, *drive_s),
+             "p_drvn": pulse(1.5e-6, 0, 0), "bridge_n": pulse(1.5e-6, *drive_s),
+             "p_trig": pulse(1.25e-6, 0, 0), "trig_b": pulse(1.25e-6, trigger_s, trigger_s)}
+    # q falls after the second clock edge and rises after the third; qb follows 50 ps later
+    clocks = [3.25e-6 + trigger_s, 5.25e-6 + trigger_s]
+    q = 1.2 - ramp(time, clocks[0] + comparator_s[0], True) + ramp(time, clocks[1] + comparator_s[1], True)
+    qb = ramp(time, clocks[0] + comparator_s[0] + 50e-12, True) - ramp(time, clocks[1] + comparator_s[1] + 50e-12, True)
+    waves.update(q=q, qb=qb)
+    return waves
+
+
+@pytest.mark.parametrize("comparator_s", [(0.4e-9, 0.6e-9), (0.6e-9, 0.4e-9)])
+def test_edge_delays_take_the_slower_evaluation(comparator_s):
+    drive, trigger, comparator, *_ = blocks.edge_delays(edge_waves(comparator_s), 1.2)
+    assert drive["rise"] == pytest.approx(0.35e-9, abs=1e-13)
+    assert drive["fall"] == pytest.approx(0.36e-9, abs=1e-13)
+    assert trigger == pytest.approx(0.1e-9, abs=1e-13)
+    assert comparator == pytest.approx(0.6e-9, abs=1e-13)
+
+
+def test_edge_delays_refuse_a_comparator_that_does_not_toggle():
+    waves = edge_waves((0.4e-9, 0.6e-9))
+    waves["q"] = np.full(waves["time"].size, 1.2)
+    waves["qb"] = np.zeros(waves["time"].size)
+    with pytest.raises(BenchError, match="toggle"):
+        blocks.edge_delays(waves, 1.2)
+
+
+def test_wave_table_refuses_garbled_files():
+    with pytest.raises(BenchError):
+        converter.read_table(CASES / "garbled_waves.txt", ("a", "b"))
+
+
+# ------------------------------------------------------------------------------
+# Results
+# ------------------------------------------------------------------------------
+
+def sample_blocks():
+    shape = (2, 3, 50)
+    y = np.full(shape, 6e-6 - 2e-7j)
+    return blocks.Blocks(
+        harmonics=blocks.HARMONICS.copy(), frequencies=FREQUENCIES.astype(float),
+        temperatures=np.array([-40.0, 27.0, 85.0]), codes=np.array([1, 2]), bridge_y=y, bridge_yout=y / 2,
+        zin=np.full((2, 50), 1500 + 1400j), tau1_s=7e-4, a2=1000.0, w2=2.5e5, alpha2=2.0,
+        comparator_delay_s=4e-10, trigger_delay_s=1e-10, drive_delay_s={"rise": 3.5e-10, "fall": 3.6e-10},
+        chopper_delay_s={"ck_on": 1.3e-9, "ck_off": 3e-10, "ckb_on": 1.2e-9, "ckb_off": 4e-10},
+        nonoverlap_s=9e-10, noise_total=np.full((2, 50), 8e-24), noise_bridge=np.full((2, 50), 1e-25),
+        noise_opamp=np.full((2, 50), 7.9e-24), opamp_vnoise_lf=np.array([4e-13, 4e-14]),
+        noise_lf_freqs=np.array([100.0, 1000.0]), flicker_rsil=1e-27, notes=["a note"])
+
+
+def test_blocks_round_trip_through_json(tmp_path):
+    original = sample_blocks().check()
+    original.to_json(tmp_path / "blocks.json")
+    again = blocks.Blocks.from_json(tmp_path / "blocks.json")
+    np.testing.assert_array_equal(again.bridge_y, original.bridge_y)
+    np.testing.assert_array_equal(again.zin, original.zin)
+    assert again.codes.tolist() == [1, 2]
+    assert again.chopper_delay_s == original.chopper_delay_s
+
+
+@pytest.mark.parametrize("change", [
+    {"tau1_s": math.nan}, {"a2": -1.0}, {"w2": 0.0}, {"nonoverlap_s": -1e-10},
+    {"drive_delay_s": {"rise": 3e-10}}, {"chopper_delay_s": {"ck_on": 1e-9, "ck_off": 1e-9, "ckb_on": 1e-9, "ckb_off": -1e-9}},
+    {"zin": np.zeros((2, 49))}, {"bridge_y": np.zeros((2, 2, 50), complex)},
+    {"noise_bridge": np.full((2, 50), math.nan)}, {"noise_opamp": np.full((2, 50), -1e-25)},
+    {"codes": np.array([1, 4])}, {"notes": []},
+])
+def test_check_refuses_bad_fields(change):
+    result = sample_blocks()
+    for name, value in change.items():
+        setattr(result, name, value)
+    with pytest.raises(BenchError):
+        result.check()
+
+
+def test_from_json_refuses_a_missing_field(tmp_path):
+    sample_blocks().to_json(tmp_path / "blocks.json")
+    text = (tmp_path / "blocks.json").read_text().replace('"flicker_rsil"', '"flicker"')
+    (tmp_path / "broken.json").write_text(text)
+    with pytest.raises(BenchError, match="missing or unknown"):
+        blocks.Blocks.from_json(tmp_path / "broken.json")
