@@ -374,7 +374,7 @@ def parse_bridge(text, temperatures, codes):
     values = scalar_row(text, "reference_arm", 8)
     arm = {"drive": complex(values[0], values[1]), "arm": complex(values[2], values[3]),
            "node": complex(values[4], values[5]), "out": complex(values[6], values[7])}
-    if np.any(y.real == 0) and np.any(y.imag == 0):
+    if np.any(np.abs(y) == 0) or np.any(np.abs(yout) == 0):
         raise BenchError("bridge: a zero admittance")
     return y, yout, reference, arm
 
