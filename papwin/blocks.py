@@ -310,9 +310,11 @@ end""")
     return converter.preamble(corner, "bridge admittances at the odd harmonics of 500 kHz") + f"""
 .param tbridge={NOISE_TBRIDGE} trim0=0 trim1=0
 
-* short-circuit current per volt of differential drive
-vdp     drv_p    0        dc {vdd / 2} ac 0.5 0
-vdn     drv_n    0        dc {vdd / 2} ac 0.5 180
+* short-circuit current per volt of differential drive behind the driver
+vdp     src_p    0        dc {vdd / 2} ac 0.5 0
+vdn     src_n    0        dc {vdd / 2} ac 0.5 180
+rdp     src_p    drv_p    {drive_ohm}
+rdn     src_n    drv_n    {drive_ohm}
 vop     out_p    0        dc {VCMI}
 von     out_n    0        dc {VCMI}
 vt0     t0       0        dc {{trim0 * {vdd}}}
@@ -482,6 +484,12 @@ vsensen  bridgen  inn      0
 xint1    inp inn outp outn outp outn ck ckb rst ib vcmi vdd 0 integrator1
 iin      inp      inn      dc 0 ac {{iac}}
 
+* Noise is read as the differential voltage across C1, the integrated charge.
+* The opamp's voltage noise also reaches the outputs directly, through C1, but
+* that part is not integrated and the loop shapes it, so it is left out.
+ec1a     c1a      0        xint1.pa outp     1
+ec1      c1v      c1a      xint1.pb outn     -1
+
 * DC path for the input island, open at 500 kHz, and the offset servo
 rholdp   inp      holdp    100meg
 rholdn   inn      holdn    100meg
@@ -531,7 +539,7 @@ foreach state 1 0
   * input-referred noise, and the share of the bridge resistors
   alterparam iac = 1
   reset
-  noise v(outp, outn) iin {SWEEP} 1
+  noise v(c1v) iin {SWEEP} 1
   setplot previous
   let hz = real(frequency)
   echo noise_frequencies $state $&hz
@@ -1049,8 +1057,9 @@ def simulate(corner, folder, temperatures, codes):
 
     # bridge
     y, yout, reference_yout, arm = parse_bridge(done["bridge"][0], temperatures, codes)
-    notes.append("bridge_y: AC, ideal drive ac 0.5 and -0.5 V, outputs held at 0.25 V, i(out_p) - i(out_n) "
-                 "(current out of the bridge into the held node) per volt of drvp - drvn; trise = tbridge - tchip")
+    notes.append(f"bridge_y: AC, drive ac 0.5 and -0.5 V behind {drive_ohm:.0f} ohm, outputs held at 0.25 V, "
+                 "i(out_p) - i(out_n) (current out of the bridge into the held node) per volt of the differential "
+                 "source; trise = tbridge - tchip")
     notes.append(f"bridge_yout: AC, outputs driven by +-0.5 V, drive ends at AC ground through {drive_ohm:.0f} ohm, "
                  "half the difference of the currents into outp and outn per volt of outp - outn")
 
@@ -1063,8 +1072,9 @@ def simulate(corner, folder, temperatures, codes):
     notes.append(f"zin: AC, extracted integrator1 held as benches/zin.sp holds it (100 Mohm to a servo), "
                  f"bridge at {NOISE_TBRIDGE} C code {reference_code}, drive ends through {drive_ohm:.0f} ohm, "
                  "v(inp) - v(inn) over half the difference of the bridge currents; row 0 ck high, row 1 ck low")
-    notes.append("noise: .noise, floating current source from inp to inn as the input, v(outp, outn) as the "
-                 "output, chopper static; that source carries (i_p - i_n) / 2 of a bridge current, half of bridge_y")
+    notes.append("noise: .noise, floating current source from inp to inn as the input, the differential voltage "
+                 "across C1 (the integrated charge) as the output, chopper static; that source carries "
+                 "(i_p - i_n) / 2 of a bridge current, half of bridge_y")
     notes.append(f"noise_bridge: per-device .noise contributions of the four rsil bridge resistors, "
                  f"{share.min():.3f} to {share.max():.3f} of 4kT Re(bridge_yout); noise_opamp holds the rest "
                  "(integrator1, trim switches, driver resistance, 100 Mohm holds)")

@@ -32,7 +32,6 @@ TRIM_POINTS_C = (-15.0, 65.0)
 POLYNOMIAL_ORDER = 7
 QUANTIZATION_STARTS = 64
 RESOLUTION_PERIODS = (250, 500, 1000, 2500, 5000, 10000)
-NOISE_FLOOR_HZ = 100.0          # low-frequency densities are taken flat from here
 
 
 class ModelError(ValueError):
@@ -253,22 +252,19 @@ def bridge_currents(blocks, code):
 # Noise and resolution
 # ------------------------------------------------------------------------------
 
-def folded_density(blocks, code, temperature):
+def folded_density(blocks):
     """Demodulated noise current density near DC, A^2/Hz one-sided, by source.
-    Square demodulation folds each odd harmonic k with weight 8/(pi k)^2. The merged
-    chopper turns the opamp's low-frequency noise into a square wave at the island,
-    which the bridge's output conductance converts into a current that the same
-    chopper demodulates to DC."""
+    Square demodulation folds each odd harmonic k with weight 8/(pi k)^2.
+    The opamp's gates sit on the island, ahead of the merged chopper, so its
+    low-frequency noise stays a slow voltage there. The bridge has no DC path
+    and draws almost nothing from it, and what the chopper's parasitics take
+    at each edge comes at even harmonics, which square demodulation does not
+    bring to DC. That noise is therefore left out; the report prints it."""
     k = _harmonics(blocks.harmonics)
     weight = 8 / (math.pi * k) ** 2
-    index = list(np.asarray(blocks.codes).tolist()).index(code)
-    row = int(np.argmin(np.abs(np.asarray(blocks.temperatures) - temperature)))
-    conductance = np.sum(weight * np.asarray(blocks.bridge_yout[index][row]).real)
-    low = int(np.argmin(np.abs(np.asarray(blocks.noise_lf_freqs) - NOISE_FLOOR_HZ)))
     parts = {
         "bridge thermal": float(np.sum(weight * np.mean(blocks.noise_bridge, axis=0))),
         "opamp thermal": float(np.sum(weight * np.mean(blocks.noise_opamp, axis=0))),
-        "opamp low-frequency": float(blocks.opamp_vnoise_lf[low] * conductance ** 2),
         "resistor 1/f (estimate)": float(weight[0] * blocks.flicker_rsil),
     }
     for name, value in parts.items():
@@ -371,14 +367,16 @@ def resolution(blocks, code, loop, vdd, ideal_means):
         raise ModelError("the sweep must hold 27 C")
     current = bridge_currents(blocks, code)[row:row + 1]
     shift = 0.5 * (loop.rise_shift_deg + loop.fall_shift_deg)
-    signal = vdd * abs(demodulated(current, blocks.harmonics, LEAD_DEG + shift)[0]
-                       - demodulated(current, blocks.harmonics, LAG_DEG + shift)[0])
+    # The noise densities are referred to a floating source between the inputs,
+    # which carries half of the differential bridge current.
+    signal = vdd / 2 * abs(demodulated(current, blocks.harmonics, LEAD_DEG + shift)[0]
+                           - demodulated(current, blocks.harmonics, LAG_DEG + shift)[0])
     neighbours = np.argsort(np.abs(temperatures - ROOM_C))[1:3]
     low, high = sorted(neighbours, key=lambda index: temperatures[index])
     slope = (ideal_means[high] - ideal_means[low]) / (temperatures[high] - temperatures[low])
     if not slope > 0:
         raise ModelError(f"the mean falls with temperature at 27 C (slope {slope:.3g} per K)")
-    densities = folded_density(blocks, code, ROOM_C)
+    densities = folded_density(blocks)
     modulator = Modulator(current, blocks.harmonics, loop)
     table = []
     for periods in RESOLUTION_PERIODS:
@@ -410,6 +408,7 @@ class Result:
     resolution: list
     slope: float
     loop: Loop
+    notes: list
 
     @property
     def resolution_mk(self):
@@ -431,6 +430,7 @@ class Result:
             "inaccuracy_c": _worst_or_none(self.trimmed), "error_untrimmed_max_c": _worst_or_none(self.untrimmed),
             "resolution_mk": self.resolution_mk, "resolution_parts_mk": parts,
             "slope_per_k": self.slope,
+            "notes": self.notes,
             "conversion_ms": [periods * T0 * 1e3 for periods, _, _ in self.resolution],
             "resolution_vs_time_mk": [total for _, total, _ in self.resolution],
             "loop": {"tau1_us": self.loop.tau1_s * 1e6, "tau2_us": self.loop.tau2_s * 1e6,
@@ -447,7 +447,10 @@ def evaluate(blocks, code, vdd, coefficients, corner="corner", sample=0):
     table, slope = resolution(blocks, code, loop, vdd, ideal)
     untrimmed, trimmed = trimmed_errors(coefficients, means, temperatures) if coefficients else (
         np.full(temperatures.shape, np.nan), np.full(temperatures.shape, np.nan))
-    return Result(corner, sample, code, temperatures, means, ideal, untrimmed, trimmed, table, slope, loop)
+    notes = [f"opamp input-referred noise {math.sqrt(density) * 1e9:.0f} nV/rtHz at {hertz:g} Hz, chopped away "
+             "and not added" for hertz, density in zip(blocks.noise_lf_freqs, blocks.opamp_vnoise_lf)]
+    notes += list(getattr(blocks, "notes", []))
+    return Result(corner, sample, code, temperatures, means, ideal, untrimmed, trimmed, table, slope, loop, notes)
 
 
 # ------------------------------------------------------------------------------
@@ -502,7 +505,7 @@ def agreement_bench():
 
 def report(result):
     lines = [f"corner {result.corner} sample {result.sample} trim code {result.trim_code}",
-             f"loop {json.dumps(result.to_json()['loop'])}",
+             f"loop {json.dumps(result.to_json()['loop'])}", *result.notes,
              "", "Resolution at 27 C, an estimate from .noise densities (mK rms)",
              f"{'periods':>8} {'ms':>6} {'total':>7}  " + "  ".join(f"{name:>12.12}" for name in result.resolution[0][2])]
     for periods, total, parts in result.resolution:

@@ -2,7 +2,6 @@
 # test_blocks.py  --  parsers and figures of the block runs
 # ==============================================================================
 import math
-import shutil
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -75,13 +74,12 @@ def ideal_arm(omega, drive_ohm=0.0):
     series = 50e3 + 1 / (1j * omega * 6.4e-12)
     shunt = 1 / (1j * omega * 6.4e-12)
     node = shunt * 50e3 / (shunt + 50e3)
-    current = node / (series + node) / 50e3
     source = series + drive_ohm
+    current = node / (source + node) / 50e3
     output = 1 / (50e3 + source * shunt / (source + shunt))
     return current, output
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_bridge_deck_gives_the_admittances_of_ideal_arms(tmp_path):
     corner = SimpleNamespace(header=CASES / "ideal_header.sp", netlist=CASES / "ideal_bridge.sp", vdd=1.2)
     temperatures, codes = [-40, 85], [1, 2]
