@@ -13,7 +13,8 @@ module papwin_ctrl #(
     output logic dem,
     output logic trig,
     output logic rst,
-    output logic bias_en
+    output logic bias_en,
+    output logic take_bit                     // one clock, ends on the edge that takes bit_in
 );
 
     // Enable synchroniser
@@ -54,7 +55,7 @@ module papwin_ctrl #(
     // 180-degree edge, where both references are high, so dem cannot glitch.
     logic select;
 
-    wire take_bit = running && released && phase == 4'd7;
+    assign take_bit = running && released && phase == 4'd7;
 
     always_ff @(posedge clk or negedge en) begin
         if (!en)           select <= 1'b0;

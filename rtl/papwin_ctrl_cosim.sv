@@ -10,15 +10,16 @@ module papwin_ctrl_cosim (
 );
 
     papwin_ctrl control (
-        .clk     (inputs[0]),
-        .en      (inputs[1]),
-        .bit_in  (inputs[2]),
-        .drvp    (outputs[0]),
-        .drvn    (outputs[1]),
-        .dem     (outputs[2]),
-        .trig    (outputs[3]),
-        .rst     (outputs[4]),
-        .bias_en (outputs[5])
+        .clk      (inputs[0]),
+        .en       (inputs[1]),
+        .bit_in   (inputs[2]),
+        .drvp     (outputs[0]),
+        .drvn     (outputs[1]),
+        .dem      (outputs[2]),
+        .trig     (outputs[3]),
+        .rst      (outputs[4]),
+        .bias_en  (outputs[5]),
+        .take_bit ()                       // decimator strobe, not co-simulated
     );
 
 endmodule

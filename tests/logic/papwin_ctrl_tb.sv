@@ -12,6 +12,7 @@ module papwin_ctrl_tb;
     logic en;
     logic bit_in;
     logic drvp, drvn, dem, trig, rst, bias_en;
+    logic take_bit;
 
     int failures = 0;
     int unknown_outputs = 0;
@@ -35,9 +36,9 @@ module papwin_ctrl_tb;
     endtask
 
     task automatic check_known(string when);
-        if ((^{drvp, drvn, dem, trig, rst, bias_en}) === 1'bx) begin
+        if ((^{drvp, drvn, dem, trig, rst, bias_en, take_bit}) === 1'bx) begin
             unknown_outputs++;
-            if (unknown_outputs <= 5) $display("UNKNOWN at %0t ns (%s): %b", $time, when, {drvp, drvn, dem, trig, rst, bias_en});
+            if (unknown_outputs <= 5) $display("UNKNOWN at %0t ns (%s): %b", $time, when, {drvp, drvn, dem, trig, rst, bias_en, take_bit});
         end
     endtask
 
@@ -60,6 +61,7 @@ module papwin_ctrl_tb;
             fail($sformatf("trig %b at phase %0d", trig, phase));
         if (dem !== want_dem)                     fail($sformatf("dem %b at phase %0d, select %b", dem, phase, expect_select));
         if (bias_en !== 1'b1)                     fail("bias_en low while running");
+        if (take_bit !== (released && phase == 7)) fail($sformatf("take_bit %b at phase %0d", take_bit, phase));
     endtask
 
     // dem edges, counted for the glitch check
