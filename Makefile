@@ -7,6 +7,8 @@ BUILD    := build
 COSIM    := $(BUILD)/cosim
 CONFIGS  := $(wildcard signoff/*.toml)
 RTL      := rtl/papwin_ctrl.sv
+LOGIC_RTL     := $(RTL) rtl/papwin_sinc2.sv rtl/papwin_logic.sv
+LOGIC_BENCHES := papwin_ctrl_tb papwin_sinc2_tb
 NGSPICE_VLNGGEN := ngspice -- vlnggen
 
 .PHONY: all setup gmid cosim logic sim-typ corners layout layout-gds model datasheet test check clean
@@ -45,12 +47,30 @@ $(COSIM)/papwin_ctrl_cosim.so: rtl/papwin_ctrl_cosim.sv $(RTL)
 	mv $(COSIM)/.so $@
 
 # ------------------------------------------------------------------------------
-# Logic bench in Icarus
+# Logic benches in Icarus
 # ------------------------------------------------------------------------------
-logic: $(RTL) tests/logic/papwin_ctrl_tb.sv
-	@mkdir -p $(BUILD)/logic
-	@iverilog -g2012 -o $(BUILD)/logic/papwin_ctrl_tb.vvp tests/logic/papwin_ctrl_tb.sv $(RTL)
-	@vvp -n $(BUILD)/logic/papwin_ctrl_tb.vvp | tee $(BUILD)/logic/run.log | grep -E '^(failures|unknown_outputs) = [0-9]+$$'
+# Each bench must print exactly one count of each kind, or make fails rather
+# than add a zero. The logs stay in build/logic/.
+logic: $(LOGIC_RTL) $(LOGIC_BENCHES:%=tests/logic/%.sv)
+	@rm -rf $(BUILD)/logic && mkdir -p $(BUILD)/logic
+	@for bench in $(LOGIC_BENCHES); do \
+		log=$(BUILD)/logic/$$bench.log; \
+		iverilog -g2012 -o $(BUILD)/logic/$$bench.vvp tests/logic/$$bench.sv $(LOGIC_RTL) > $$log 2>&1 \
+			&& vvp -n $(BUILD)/logic/$$bench.vvp >> $$log 2>&1 \
+			|| { tail -20 $$log >&2; echo "make logic: $$bench did not run" >&2; exit 1; }; \
+	done
+	@awk '/^failures = [0-9]+$$/        { failures += $$3; seen[FILENAME, "failures"]++ } \
+	      /^unknown_outputs = [0-9]+$$/ { unknown += $$3;  seen[FILENAME, "unknown"]++ } \
+	      END { \
+	          for (i = 1; i < ARGC; i++) \
+	              if (seen[ARGV[i], "failures"] != 1 || seen[ARGV[i], "unknown"] != 1) { \
+	                  print "make logic: " ARGV[i] " holds no single count of each kind" > "/dev/stderr"; \
+	                  bad = 1; \
+	              } \
+	          if (bad) exit 1; \
+	          print "failures = " failures + 0; \
+	          print "unknown_outputs = " unknown + 0; \
+	      }' $(LOGIC_BENCHES:%=$(BUILD)/logic/%.log)
 
 # ------------------------------------------------------------------------------
 # Benches
