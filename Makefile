@@ -11,7 +11,7 @@ LOGIC_RTL     := $(RTL) rtl/papwin_sinc2.sv rtl/papwin_logic.sv
 LOGIC_BENCHES := papwin_ctrl_tb papwin_sinc2_tb
 NGSPICE_VLNGGEN := ngspice -- vlnggen
 
-.PHONY: all setup gmid cosim logic sim-typ corners layout layout-gds model datasheet test check clean
+.PHONY: all setup gmid cosim logic flow sim-typ corners layout layout-gds model datasheet test check clean
 
 all: setup gmid cosim
 
@@ -71,6 +71,14 @@ logic: $(LOGIC_RTL) $(LOGIC_BENCHES:%=tests/logic/%.sv)
 	          print "failures = " failures + 0; \
 	          print "unknown_outputs = " unknown + 0; \
 	      }' $(LOGIC_BENCHES:%=$(BUILD)/logic/%.log)
+
+# ------------------------------------------------------------------------------
+# OpenROAD flow of the logic
+# ------------------------------------------------------------------------------
+# Each call runs the whole flow afresh under build/flow/.
+flow: $(LOGIC_RTL) flow/config.mk flow/constraint.sdc
+	@mkdir -p $(BUILD)/flow
+	SIGNOFF_DIR=$(abspath $(BUILD)/flow) $(PYTHON) -m papwin.flow
 
 # ------------------------------------------------------------------------------
 # Benches
