@@ -82,8 +82,9 @@ LVS.
 
 The supply current is that of the transistors (analog blocks and the logic
 boundary buffers) averaged over the 32 periods with the bridge at 27 C. The
-logic runs in the co-simulator and draws nothing in ngspice. Its share will
-come from the flow's power report, which is not built yet. `make corners`
+logic runs in the co-simulator and draws nothing in ngspice. Its share comes
+from the flow's power report at the typical library corner, which the `flow`
+bench writes to `flow_power.txt` in its run folder. `make corners`
 runs the crossed corners and the longer mismatch sweeps outside CI, and
 `doc/design_notes.rst` (section 5) gives their figures.
 
@@ -114,7 +115,8 @@ rows of the specification and of the project. Other targets:
 |---|---|
 | `make gmid` | gm/ID, ft and current-density tables of sg13_lv_nmos and sg13_lv_pmos in `build/gmid/` |
 | `make cosim` | the control logic built by Verilator for ngspice's d_cosim |
-| `make logic` | the self-checking Icarus bench of the control logic |
+| `make logic` | the self-checking Icarus benches of the control logic and of the sinc2 decimator |
+| `make flow` | the stock OpenROAD flow of `papwin_logic` on ihp-sg13g2, run afresh in `build/flow/`, with its slack, violations and power |
 | `make layout-gds` | the GDS of the drawn core, integrator1, in `build/layout/` |
 | `make layout` | the GDS, its picture `doc/integrator1_layout.png`, `signoff run signoff/integrator1.toml` (DRC, LVS, extraction and its row), then `zin` and `loop` at tt on the extracted core |
 | `make corners` | the crossed corners and the longer mismatch runs, outside CI, with every log in `build/corners/` (77 minutes on eight cores); it ends with an error, because its mismatch run of `convert` holds the saturation margin to its limit at ss_hot, where the specification does not judge it |
@@ -151,7 +153,8 @@ and every part of the specification not built yet, each with its reason.
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, and the top level `papwin.sp` |
-| `rtl/` | control logic and its d_cosim wrapper |
+| `rtl/` | control logic, sinc2 decimator, their top `papwin_logic` and the d_cosim wrapper |
+| `flow/` | OpenROAD flow settings, constraints and the script that runs the flow |
 | `benches/` | ngspice decks of the block rows, the converter testbench and the crossed corners |
 | `layout/` | the script that draws integrator1 from the kit's PCells, and its picture |
 | `papwin/` | gm/ID sweeps, the whole-converter benches and the measurement code |
