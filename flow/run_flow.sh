@@ -5,7 +5,7 @@
 set -euo pipefail
 
 flow=$(cd "$(dirname "$0")" && pwd)
-work=$(mkdir -p "${1:-$flow/../build/flow}" && cd "${1:-$flow/../build/flow}" && pwd)
+work=$(mkdir -p "${1:-$flow/../build/flow/flow}" && cd "${1:-$flow/../build/flow/flow}" && pwd)
 cores=${PAPWIN_FLOW_CORES:-1}
 
 if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then
