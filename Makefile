@@ -11,7 +11,7 @@ LOGIC_RTL     := $(RTL) rtl/papwin_sinc2.sv rtl/papwin_logic.sv
 LOGIC_BENCHES := papwin_ctrl_tb papwin_sinc2_tb
 NGSPICE_VLNGGEN := ngspice -- vlnggen
 
-.PHONY: all setup gmid cosim logic flow sim-typ corners layout layout-gds model datasheet test check clean
+.PHONY: all setup gmid cosim logic flow sim-typ corners layout layout-gds model transfer datasheet test check clean
 
 all: setup gmid cosim
 
@@ -107,8 +107,21 @@ corners: all layout-gds
 		--out $(CORNERS_OUT)/mismatch_blocks > $(CORNERS_OUT)/mismatch_blocks.log 2>&1 || status=1; \
 	cat $(CORNERS_OUT)/*.log; exit $$status
 
-model:
-	@echo "make $@: not built yet, see signoff/pending"; exit 1
+# ------------------------------------------------------------------------------
+# Error-and-noise model
+# ------------------------------------------------------------------------------
+MODEL_OUT := $(BUILD)/model
+
+model: all layout-gds
+	signoff sim signoff/papwin.toml model --corner tt --samples 0 --out $(MODEL_OUT)
+	$(PYTHON) -m papwin.model show $(MODEL_OUT)/spec/model/tt/model.json
+
+# The fixed polynomial: fitted once to the typical run without mismatch and
+# committed. The run ends in an error while papwin/transfer.json is missing, so
+# its status is ignored; the fit fails when the run left no means at tt.
+transfer: all layout-gds
+	-signoff sim signoff/papwin.toml model --corner tt --samples 0 --out $(BUILD)/transfer
+	$(PYTHON) -m papwin.model fit $(BUILD)/transfer/spec/model/tt/model.json
 
 # ------------------------------------------------------------------------------
 # Datasheet
