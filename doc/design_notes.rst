@@ -444,6 +444,59 @@ of the finger width, 0.9375 um, off the 5 nm grid, and DRC found 216
 off-grid shapes on Metal1 to Metal3 and Via1 to Via2. The layout script
 snaps strap heights to the grid.
 
+1.40 Opamp noise read at the outputs
+------------------------------------
+
+The first block run of the model read .noise at integrator1's outputs and
+referred it to a current source between the inputs. That gave 8.1 pA2/Hz at
+500 kHz, 98.6% of it from the opamp, and a resolution of about 9 mK. The
+opamp's voltage noise reaches the outputs directly through C1 (as v_n times
+omega C1), which the loop shapes like any noise after the first integrator,
+so that part is never integrated. The noise is now read as the differential
+voltage across C1, the integrated charge. At tt it is 0.148 pA2/Hz at
+500 kHz, 0.112 of it from the bridge resistors and 0.036 from the opamp and
+the rest (extracted core, the model's block run).
+
+1.41 Opamp low-frequency noise in the model
+-------------------------------------------
+
+The first model also added the opamp's input-referred noise at 100 Hz
+(643 nV/rtHz at tt) times the bridge's output conductance at the odd
+harmonics, as if the merged chopper turned it into a square wave at the
+island. That term alone gave 8.9 mK. It does not exist here, because the
+opamp's gates sit on the island, ahead of the merged chopper, so that noise
+stays a slow voltage at the island. The bridge has no DC path and draws
+almost nothing from it, and the charge that the chopper's parasitics take at
+each edge comes at even harmonics, which the square demodulation does not
+bring to DC. The model leaves the term out and prints the opamp's
+low-frequency noise in its report.
+
+1.42 Clock tree of the logic
+----------------------------
+
+With 100 um between clock buffers, the root buffer of the 200 um logic block
+drove 16 leaf buffers, past the Liberty fanout limit of 8.
+``CTS_BUF_DISTANCE = 50`` adds a level and no fanout violation is left. The
+tree builder then used sg13g2_buf_16 for all 21 clock buffers, 69.8 uW at
+typ. ``CTS_BUF_LIST`` now holds buf_1, buf_2 and buf_4, and the routed logic
+takes 49.1 uW at the same slack (``make flow``).
+
+1.43 New logic output in the co-simulation
+------------------------------------------
+
+The bit-select strobe ``take_bit``, a new output of papwin_ctrl for the
+decimator, stopped the Verilator build of ``papwin_ctrl_cosim``, where a
+missing pin is an error. The wrapper leaves the pin open by name and keeps
+its two vectors.
+
+1.44 Icarus crash in the decimator bench
+----------------------------------------
+
+vvp 13.0 crashed on bench tasks whose local declarations had initialisers
+that called functions, and it mis-compiled a ``case`` on a string variable.
+The bench declares and assigns separately and uses an enum for the kind of
+stream.
+
 2 Simulation cost
 =================
 
@@ -536,6 +589,26 @@ At ss_hot the saturation margin over a conversion is 37.7 mV (the bias
 block's XMrshunt) and falls to 14.4 mV in one of five mismatch samples (the
 CMFB tail XMkt2 of integrator2), against the 50 mV that the specification
 asks at ss_cold only (section 5.3). No row covers it.
+
+The routed logic takes 49.15 uW at 8 MHz at its typical corner (about
+41 uA at 1.2 V), against the 10 uA that the budget estimated. Registers take
+68% and the clock tree 24%, and the 55 decimator registers change only once
+every 16 clocks. Gating their clock on ``take_bit`` would bring the logic to
+about 15 uA, but the kit's clock-gate cells are on the platform's list of
+cells the flow must not use. Transistors and logic together take about
+120 uA, inside the 200 uA that the specification sets for the transistors.
+
+The kit's KLayout deck runs on the routed logic with its global density and
+fill-coverage rules switched off (``densityRules=false``). On the unfilled
+block they gave 15 markers, all rules of the finished chip, where the logic
+sits inside the analog top and is filled with it.
+
+The resolution meets 1.5 mK but misses the 0.8 mK stretch row (section 6).
+The opamp's share is about 0.56 mK against the 0.25 mK that the budget
+allowed it. Its density at the virtual ground rises with frequency, from
+0.036 pA2/Hz at 500 kHz to 0.15 pA2/Hz at 4.5 MHz at tt, as a voltage noise
+working into a capacitance would, so the folded harmonics add more of it
+than the budget counted.
 
 5 Crossed corners and mismatch
 ==============================
@@ -717,3 +790,93 @@ integrator2 part of the same run gives its figures. The case is listed in
 ``signoff/pending`` and its cause is not known yet. The highest a1_db,
 53.7 dB at ff_cold, puts the cross-coupled pair's share near 89%, by the
 gain against the nominal 50.3 dB at 83%.
+
+6 Error-and-noise model
+=======================
+
+The model (``papwin/model.py``) takes its parameters from block runs at the
+corner and mismatch sample of the sign-off run (``papwin/blocks.py``), with
+integrator1 extracted: the bridge's admittance and output admittance at the
+odd harmonics of 500 kHz up to the 99th, for every trim code and for bridge
+temperatures from -40 to 85 C in 5 C steps and at 27 C, integrator1's input
+impedance in both chopper states, the leak of integrator1 under chopping,
+integrator2's gain, proportional path and leak, the drive, trigger, chopper
+and comparator delays and the non-overlap, and the .noise densities across C1
+in both chopper states. A behavioural loop integrates the loaded bridge
+current, demodulated at the measured edges, through both leaky integrators
+and samples the comparator at the measured trigger phase. It starts from
+reset, as every conversion does, and its 2500-period sinc2 mean gives the
+transfer. A seventh-order polynomial from mean to temperature, fitted to the
+typical run without mismatch (``make transfer``, ``papwin/transfer.json``),
+and a two-point trim at -15 and 65 C then give the error.
+
+The table gives the model's figures from ``signoff sim signoff/papwin.toml
+model --corner tt,ss_cold --samples 8`` and ``--corner tt,ss_cold,ff_hot
+--samples 0`` (model, block runs on the extracted core; ff_hot's 8 samples
+from the run before the last change of the comparator's input, which moves
+no figure at tt or ss_cold by more than 0.001 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim code
+     - Resolution
+     - Error after trim
+     - Error before trim
+   * - tt, nominal and 8 samples
+     - 1
+     - 0.880 to 0.901 mK
+     - at most 0.0015 C
+     - at most 0.12 C
+   * - ss_cold, nominal and 8 samples
+     - 0
+     - 1.015 to 1.040 mK
+     - at most 0.032 C
+     - 38.4 to 39.1 C
+   * - ff_hot, nominal and 8 samples
+     - 3
+     - 0.757 to 0.766 mK
+     - at most 0.012 C
+     - 13.8 to 13.9 C
+
+The error before trim is large away from tt because the bridge's RC product
+moves with the process and the polynomial is fitted at tt. The trim takes out
+offset and gain, and what is left is the difference in curvature, largest at
+85 C. The spread over mismatch is small because every sample's trim code and
+transfer come from its own bridge. The drift of the opamp's offset with chip
+temperature is not in the model, because the blocks are held at the corner's
+temperature while the bridge sweeps.
+
+The resolution at tt splits into the bridge resistors' thermal noise
+(0.67 mK), the opamp and the rest of the island (0.56 mK), quantization
+(0.19 mK, the spread of the 2500-period mean over 64 starting states of the
+running loop) and the resistors' 1/f noise (0.06 mK, an estimate from the
+kit's flicker parameters and the drive current, since .noise leaves it out).
+It falls from 1.79 mK in 1 ms to 0.62 mK in 10 ms. Each figure is an estimate
+from .noise densities of a static chopper state.
+
+``agreement`` runs the transistor converter at tt as ``convert`` does and the
+behavioural loop over the same 32 periods from reset. The sinc2 means are
+0.3125, 0.5404 and 0.6875 on transistors and 0.3199, 0.5368 and 0.6838 in the
+model at -40, 27 and 85 C, so the largest difference is 0.0074 against 0.03
+(``signoff sim signoff/papwin.toml agreement --corner tt --samples 0``,
+extracted core). The bitstreams differ in a few decisions.
+
+The planted fault ``bridge_rppd`` draws the bridge resistors in rppd with the
+same resistance. With its 170 ppm/K the slope of the mean falls, and the
+model at tt reads 18.96 mK against the 1.5 mK limit of ``resolution`` (the
+model on a patched copy, ``signoff sim ... model --corner tt``).
+
+7 Logic and its flow
+====================
+
+The sinc2 decimator ``papwin_sinc2`` takes each bit on the strobe
+``take_bit`` of the control logic, so the chip keeps one phase counter. It
+weights the bits with a triangle that counts up to 1250, holds the top for two
+bits and counts down, and its 21-bit word equals the weighted sum that the
+measurement code computes. The stock OpenROAD flow places and routes
+``papwin_logic`` (control logic and decimator) at the slow and fast corners
+with a 5% derate (``make flow``): 581 cells, 8457 um2 of cells on a 200 um
+square, setup slack 97.44 ns at slow, hold slack 0.127 ns at fast, no
+violation, and 49.15 uW at 8 MHz at typ (the routed logic).

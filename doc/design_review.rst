@@ -97,7 +97,10 @@ is named, and the item stands in ``signoff/pending``.
        weighting and quantization.
      - degrades margin (stretch)
      - Budget corrected to 0.72 mK, the opamp's share held at 0.25 mK.
-     - The model step, with a pytest case of a known demodulated noise.
+     - The model's resolution estimate, 0.89 mK at tt (``model``, section 6
+       of the design notes), with the bridge's share 0.67 mK and the opamp's
+       0.56 mK, and pytest cases of the folded white noise and of the sinc2
+       variance in ``tests/test_model.py``.
    * - DR10
      - With C1 = 50 pF the follower swings ±0.15 V and devices leave
        saturation at ss_cold, while an operating-point headroom bench passes.
@@ -113,7 +116,9 @@ is named, and the item stands in ``signoff/pending``.
      - verification gap
      - The budget carries 10 uA for the logic. The datasheet adds the flow's
        power report and says which is which.
-     - The flow step.
+     - ``flow`` writes the routed logic's power at 8 MHz (49.15 uW at typ),
+       which ``make datasheet`` adds to ``convert.idd_ua``. It is four times
+       the estimate (design notes, section 4).
    * - DR12
      - A single drive input cannot carry the logic's drvp and drvn, and a
        series arm in the order drive, C, R swings its middle node from -0.8
@@ -153,7 +158,9 @@ The table gives each fault with the test or run that covers it.
        leaks and books the static error under inaccuracy.
      - ``loop`` prints ``a1_db`` and ``a2_db``, with the row
        ``integrator2_gain``. ``leak`` prints ``tau1_us``, with the row
-       ``integrator1_leak``. The model's inaccuracy sweep is not built yet.
+       ``integrator1_leak``. The model carries both leaks in its
+       behavioural loop, and the row ``inaccuracy`` judges the trimmed error
+       at tt, ss_cold and ff_hot with 8 samples each.
    * - DR14
      - The 1 pF hold capacitors on the chopped gm-stage outputs of
        integrator1 load each output like a switched-capacitor resistor of
@@ -179,7 +186,9 @@ The table gives each fault with the test or run that covers it.
      - The model takes the simulated bridge admittance at each odd
        harmonic, the complex input impedance, the measured delays, both
        leaks and the comparator delay.
-     - The ``agreement`` bench, not built yet.
+     - ``agreement`` at tt, 0.0074 against 0.03 (design notes, section 6),
+       and the pytest cases of the harmonic sum against the closed form in
+       ``tests/test_model.py``.
    * - DR17
      - At ss_cold and ss_hot the trim already picks code 0, the lowest.
        Slow passives against fast transistors, or mismatch, push further.

@@ -29,7 +29,8 @@ NOISE_TBRIDGE = 27
 NOMINAL_CODE = 1
 LF_FREQUENCIES = (100.0, 1000.0)
 FLICKER_OFFSET_HZ = 100.0
-COMPARATOR_INPUT_V = 0.01
+# well above the comparator's offset in any mismatch sample, so every edge resolves
+COMPARATOR_INPUT_V = 0.05
 WORKERS = 2
 
 # Leak window, as benches/leak.sp but 8 samples in place of 16
@@ -37,6 +38,10 @@ LEAK_FIRST_S = 11.9e-6
 LEAK_SAMPLES = 8
 LEAK_START_MIN_V = 0.02
 LEAK_RESIDUAL_MAX = 0.05
+# Mismatch moves integrator1's output common mode up to 31 mV off the replica's
+# reference at ss_cold, past the 20 mV that benches/leak.sp allows without
+# mismatch. This guard refuses a common-mode loop that does not regulate.
+LEAK_OUTPUT_CM_MAX_V = 0.05
 
 # Figures of the model's integrator2 are read where the integrating path
 # dominates and where the proportional path dominates.
@@ -385,28 +390,35 @@ def parse_bridge(text, temperatures, codes):
 # Flicker estimate of the bridge resistors
 # ------------------------------------------------------------------------------
 
-def kit_flicker(text):
-    """kfn, afn, bfn of the rsil model and the kappa and ps of its effective length."""
-    block = re.search(r"\.subckt\s+rsil\b(.*?)\.ends\s+rsil", text, re.S | re.I)
+def kit_flicker(text, device="rsil"):
+    """kfn, afn, bfn of a kit resistor, the kappa and ps of its effective length,
+    and the width it adds to the drawn one."""
+    block = re.search(rf"\.subckt\s+{device}\b(.*?)\.ends\s+{device}", text, re.S | re.I)
     if not block:
-        raise BenchError("the kit's resistor library holds no rsil")
+        raise BenchError(f"the kit's resistor library holds no {device}")
     values = {}
     for name in ("kfn", "afn", "bfn", "kappa", "ps"):
         found = re.findall(rf"\b{name}\s*=\s*([-+0-9.eE]+)", block.group(1))
         if len(found) != 1:
-            raise BenchError(f"rsil: {name} found {len(found)} times")
+            raise BenchError(f"{device}: {name} found {len(found)} times")
         values[name] = float(found[0])
+    found = re.findall(r"\bweff\s*=\s*w\s*\+\s*([0-9.eE+-]+)", block.group(1))
+    if len(found) != 1:
+        raise BenchError(f"{device}: effective width found {len(found)} times")
+    values["dw"] = float(found[0])
     return values
 
 
 def bridge_resistor(text):
-    """Drawn w, l and b of the bridge's resistors, which must all match."""
-    found = set(re.findall(r"^XR\w+\s+\S+\s+\S+\s+\S+\s+rsil\s+w=(\S+)\s+l=(\S+)\s+b=(\d+)", text, re.M | re.I))
+    """Kit device and drawn w, l and b of the bridge's resistors, which must all match."""
+    found = set(re.findall(r"^XR\w+\s+\S+\s+\S+\s+\S+\s+(rsil|rppd|rhigh)\s+w=(\S+)\s+l=(\S+)\s+b=(\d+)",
+                           text, re.M | re.I))
     if len(found) != 1:
-        raise BenchError(f"bridge resistors of {len(found)} sizes, expected one")
-    width, length, bends = found.pop()
+        raise BenchError(f"bridge resistors of {len(found)} kinds and sizes, expected one")
+    device, width, length, bends = found.pop()
     scale = {"u": 1e-6, "n": 1e-9}
-    return (float(width[:-1]) * scale[width[-1]], float(length[:-1]) * scale[length[-1]], int(bends))
+    return (device.lower(), float(width[:-1]) * scale[width[-1]], float(length[:-1]) * scale[length[-1]],
+            int(bends))
 
 
 def modulation_share(afn):
@@ -426,7 +438,7 @@ def flicker_density(kit, width_m, length_m, bends, vdd, arm, yout_side):
     voltage reaches the virtual ground through the admittance that a voltage in
     series with it sees. In the floating-source convention of noise_total, the
     two sides add in power and are divided by four."""
-    weff = width_m + 0.01e-6
+    weff = width_m + kit["dw"]
     leff = (bends + 1) * length_m + (2 / kit["kappa"] * weff + kit["ps"]) * bends
     w_um, l_um = weff * 1e6, leff * 1e6
     fundamental = 4 / math.pi * vdd / 2
@@ -712,7 +724,7 @@ let ripple = vecmax(vdiff[lastfrom, lastto]) - vecmin(vdiff[lastfrom, lastto])
 if incmworst > 0.01
   echo no figure: input common mode off vcmi by $&incmworst V
 else
-  if outcmworst > 0.02
+  if outcmworst > {LEAK_OUTPUT_CM_MAX_V}
     echo no figure: output common mode off the CMFB reference by $&outcmworst V
   else
     echo leak_samples $&samples
@@ -1085,10 +1097,10 @@ def simulate(corner, folder, temperatures, codes):
                  "v(outp, outn) over the gain from the differential input source")
 
     # flicker estimate
-    kit = kit_flicker(spice.kit_path(RESISTORS).read_text())
-    width, length, bends = bridge_resistor((ROOT / "spice/bridge.sp").read_text())
+    device, width, length, bends = bridge_resistor((ROOT / "spice/bridge.sp").read_text())
+    kit = kit_flicker(spice.kit_path(RESISTORS).read_text(), device)
     flicker, series_ohm, out_ohm = flicker_density(kit, width, length, bends, corner.vdd, arm, 2 * reference_yout[0])
-    notes.append(f"flicker_rsil: estimate, not from .noise; kit kfn {kit['kfn']:g} afn {kit['afn']:g} "
+    notes.append(f"flicker_rsil: estimate, not from .noise; kit {device} kfn {kit['kfn']:g} afn {kit['afn']:g} "
                  f"bfn {kit['bfn']:g}, fundamental of the square drive through each resistor "
                  f"({series_ohm / 1e3:.1f} and {out_ohm / 1e3:.1f} kohm at {NOISE_TBRIDGE} C, code {reference_code}), "
                  f"one sideband at {FLICKER_OFFSET_HZ:g} Hz from 500 kHz, floating-source convention of noise_total")

@@ -434,14 +434,17 @@ CONTROL_PINS = [
     ("trig", "output", "Comparator clock, 135 to 315 degrees after the release."),
     ("rst", "output", "Integrator reset, high from enable until the release."),
     ("bias_en", "output", "Bias enable, follows en."),
+    ("take_bit", "output", "One clock high on each edge at which bit_in is taken, for the decimator."),
 ]
 
 DECIMATOR_PINS = [
     ("clk", "input", "8 MHz clock."),
-    ("en", "input", "Enable. Low clears the filter."),
-    ("bit", "input", "Bitstream from the comparator."),
-    ("word", "output", f"sinc2-weighted sum of the bits of one conversion ({CONVERSION_PERIODS} periods)."),
-    ("valid", "output", "High for one clock when word holds a finished conversion."),
+    ("en", "input", "Enable. Low clears the filter, word and valid at once."),
+    ("take_bit", "input", "Strobe of the control logic, one clock high when a bit is taken."),
+    ("bit_in", "input", "Bitstream from the comparator."),
+    ("word", "output", f"sinc2-weighted sum of the bits of one conversion ({CONVERSION_PERIODS} periods), "
+                       "held until the next conversion ends."),
+    ("valid", "output", "High from the end of the first conversion until en falls."),
 ]
 
 
@@ -802,7 +805,7 @@ def build(signoff_dir, config_path, pending_path, out_dir):
     decimator_open = None
     if decimator.is_file():
         found = verilog_ports(decimator, "papwin_sinc2")
-        check_ports(["bit" if port == "bit_in" else port for port in found], DECIMATOR_PINS, str(decimator))
+        check_ports(found, DECIMATOR_PINS, str(decimator))
     elif pending.has("decimator"):
         decimator_open = dict(pending.entries)["decimator"]
     else:

@@ -119,7 +119,7 @@ def test_modulation_share_is_one_for_a_resistance_fluctuation():
 
 
 def test_flicker_density_known_answer():
-    kit = {"kfn": 1e-12, "afn": 2.0, "bfn": 1.0, "kappa": 1.85, "ps": 0.0}
+    kit = {"kfn": 1e-12, "afn": 2.0, "bfn": 1.0, "kappa": 1.85, "ps": 0.0, "dw": 0.01e-6}
     # one straight resistor of 0.99 x 999.99 um after weff = w + 0.01 um
     arm = {"drive": 0.5 / 50e3, "arm": 0.0 + 0j, "node": 0.5 + 0j, "out": 0.5 / 50e3 + 0j}
     density, series, out = blocks.flicker_density(kit, 0.98e-6, 999.99e-6, 0, 1.2, arm, 1 / 50e3)
@@ -132,28 +132,35 @@ def test_flicker_density_known_answer():
 
 
 def test_flicker_refuses_a_reactive_resistor():
-    kit = {"kfn": 1e-12, "afn": 2.0, "bfn": 1.0, "kappa": 1.85, "ps": 0.0}
+    kit = {"kfn": 1e-12, "afn": 2.0, "bfn": 1.0, "kappa": 1.85, "ps": 0.0, "dw": 0.01e-6}
     arm = {"drive": 0.5j / 50e3, "arm": 0.0 + 0j, "node": 0.5 + 0j, "out": 0.5 / 50e3 + 0j}
     with pytest.raises(BenchError, match="resistor"):
         blocks.flicker_density(kit, 0.5e-6, 100e-6, 0, 1.2, arm, 1 / 50e3)
 
 
 def test_kit_flicker_parameters():
-    text = (".subckt rsil 1 2 bn\n.param w=1 kappa=1.85\n+ps=0.18e-6\nNR1 1 bn 2 dt rmod\n"
+    text = (".subckt rsil 1 2 bn\n.param w=1 kappa=1.85\n+ps=0.18e-6\n+weff=w+0.01e-6\nNR1 1 bn 2 dt rmod\n"
             ".model rmod r3_cmc\n+kfn=2.812e-12\n+afn=1.607\n+bfn=1.267\n.ends rsil\n")
-    assert blocks.kit_flicker(text) == {"kfn": 2.812e-12, "afn": 1.607, "bfn": 1.267, "kappa": 1.85, "ps": 0.18e-6}
+    assert blocks.kit_flicker(text) == {"kfn": 2.812e-12, "afn": 1.607, "bfn": 1.267, "kappa": 1.85,
+                                        "ps": 0.18e-6, "dw": 0.01e-6}
+    assert blocks.kit_flicker(text.replace("rsil", "rppd"), "rppd")["kfn"] == 2.812e-12
     with pytest.raises(BenchError, match="bfn"):
         blocks.kit_flicker(text.replace("+bfn=1.267\n", ""))
+    with pytest.raises(BenchError, match="effective width"):
+        blocks.kit_flicker(text.replace("+weff=w+0.01e-6\n", ""))
     with pytest.raises(BenchError, match="no rsil"):
         blocks.kit_flicker(text.replace("rsil", "rppd"))
 
 
 def test_bridge_resistor_size():
     text = (Path(__file__).parent.parent / "spice/bridge.sp").read_text()
-    width, length, bends = blocks.bridge_resistor(text)
-    assert (width, length, bends) == (pytest.approx(0.5e-6), pytest.approx(184.95e-6), 19)
+    device, width, length, bends = blocks.bridge_resistor(text)
+    assert (device, width, length, bends) == ("rsil", pytest.approx(0.5e-6), pytest.approx(184.95e-6), 19)
+    assert blocks.bridge_resistor(text.replace(" rsil ", " rppd "))[0] == "rppd"
     with pytest.raises(BenchError, match="sizes"):
         blocks.bridge_resistor(text.replace("l=184.95u b=19", "l=184u b=19", 1))
+    with pytest.raises(BenchError, match="sizes"):
+        blocks.bridge_resistor(text.replace(" rsil ", " rppd ", 1))
 
 
 # ------------------------------------------------------------------------------

@@ -121,7 +121,8 @@ rows of the specification and of the project. Other targets:
 | `make layout` | the GDS, its picture `doc/integrator1_layout.png`, `signoff run signoff/integrator1.toml` (DRC, LVS, extraction and its row), then `zin` and `loop` at tt on the extracted core |
 | `make corners` | the crossed corners and the longer mismatch runs, outside CI, with every log in `build/corners/` (77 minutes on eight cores); it ends with an error, because its mismatch run of `convert` holds the saturation margin to its limit at ss_hot, where the specification does not judge it |
 | `make datasheet` | `doc/datasheet.rst` and its plots from the last `signoff run` of both configurations in `build/signoff/`; it stops with an error naming any missing input |
-| `make model` | not built yet; it stops with an error |
+| `make model` | the error-and-noise model at tt: block runs on the extracted core in `build/model/`, then the resolution against conversion time and the error before and after trim (about 2 minutes of CPU) |
+| `make transfer` | fits the fixed seventh-order polynomial to the model's typical run without mismatch and writes `papwin/transfer.json`, which is committed |
 
 The datasheet generator takes other inputs only in the tests, which run it on
 the fixture run in `tests/cases/datasheet_run/`:
@@ -157,7 +158,7 @@ and every part of the specification not built yet, each with its reason.
 | `flow/` | OpenROAD flow settings, constraints and the script that runs the flow |
 | `benches/` | ngspice decks of the block rows, the converter testbench and the crossed corners |
 | `layout/` | the script that draws integrator1 from the kit's PCells, and its picture |
-| `papwin/` | gm/ID sweeps, the whole-converter benches and the measurement code |
+| `papwin/` | gm/ID sweeps, the whole-converter benches, the measurement code, the model, its block runs and the datasheet generator |
 | `tests/` | pytest cases, the Icarus bench, planted faults, and test inputs in `tests/cases/` |
 | `signoff/` | the two configurations, the locked limits and the pending list |
 | `doc/` | design review, design notes, the generated datasheet and its plots |
