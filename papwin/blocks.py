@@ -665,22 +665,19 @@ def parse_opamp_noise(text):
 # integrator1 leak under chopping
 # ------------------------------------------------------------------------------
 
-def leak_deck(corner, sign, samples=LEAK_SAMPLES):
-    vdd = corner.vdd
-    stop = LEAK_FIRST_S + (samples - 1) * PERIOD_S + 0.05e-6
-    return converter.preamble(corner, f"integrator1 leak under chopping, charge sign {sign:+d}") + f"""
-.param tbridge={NOISE_TBRIDGE}
+def supplies(vdd):
+    """Bridge temperature, supply, vcmi, integrator1's bias and its reset held low."""
+    return f""".param tbridge={NOISE_TBRIDGE}
 vdd      vdd      0        {vdd}
 vcmi     vcmi     0        {VCMI}
 iib      ib       0        5u
-vrst     rst      0        0
+vrst     rst      0        0"""
 
-* chopper clocks, 500 kHz, dem rising at 1 us + k 2 us
-vdem     dem_src  0        pulse(0 {vdd} 1u 100p 100p 999.9n 2u)
-rdem     dem_src  dem      500
-xchopclk dem      ck       ckb      vdd      0        chopclk
 
-* bridge, drive ends held, trim code 1
+def held_integrator(vdd):
+    """integrator1 with its supplies, the bridge's drive ends held and trim code 1,
+    and the input island held at vcmi through 100 Mohm, as benches/leak.sp holds it."""
+    return f"""* integrator1 as the leak bench holds it, trim code 1
 vdrvp    drvp_src 0        {vdd / 2}
 vdrvn    drvn_src 0        {vdd / 2}
 rdrvp    drvp_src drvp     200
@@ -688,10 +685,23 @@ rdrvn    drvn_src drvn     200
 vtrim0   trim0    0        {vdd}
 vtrim1   trim1    0        0
 xbridge  drvp     drvn     inp      inn      trim0    trim1    0        bridge
-
 xint1    inp inn outp outn outp outn ck ckb rst ib vcmi vdd 0 integrator1
 rholdp   inp      vcmi     100meg
-rholdn   inn      vcmi     100meg
+rholdn   inn      vcmi     100meg"""
+
+
+def leak_deck(corner, sign, samples=LEAK_SAMPLES):
+    vdd = corner.vdd
+    stop = LEAK_FIRST_S + (samples - 1) * PERIOD_S + 0.05e-6
+    return converter.preamble(corner, f"integrator1 leak under chopping, charge sign {sign:+d}") + f"""
+{supplies(vdd)}
+
+* chopper clocks, 500 kHz, dem rising at 1 us + k 2 us
+vdem     dem_src  0        pulse(0 {vdd} 1u 100p 100p 999.9n 2u)
+rdem     dem_src  dem      500
+xchopclk dem      ck       ckb      vdd      0        chopclk
+
+{held_integrator(vdd)}
 
 * 4 pC on each C1 from 2 to 4 us
 iq       xint1.pa xint1.pb pulse(0 {sign * 2e-6} 2u 10n 10n 2u 1)
@@ -917,27 +927,13 @@ wrdata edges.txt {" ".join(f"v({name})" for name in EDGE_COLUMNS)}
 def chopper_deck(corner):
     vdd = corner.vdd
     return converter.preamble(corner, "chopper clock delays, loaded by integrator1") + f"""
-.param tbridge={NOISE_TBRIDGE}
-vdd      vdd      0        {vdd}
-vcmi     vcmi     0        {VCMI}
-iib      ib       0        5u
-vrst     rst      0        0
+{supplies(vdd)}
 
 {logic_source("dem", "p_dem", vdd, 1e-6, 1e-6)}
 xbuf_dem dem_b    p_dem    vdd      0        sg13g2_buf_2
 xchopclk dem_b    ck       ckb      vdd      0        chopclk
 
-* integrator1 as the leak bench holds it
-vdrvp    drvp_src 0        {vdd / 2}
-vdrvn    drvn_src 0        {vdd / 2}
-rdrvp    drvp_src drvp     200
-rdrvn    drvn_src drvn     200
-vtrim0   trim0    0        {vdd}
-vtrim1   trim1    0        0
-xbridge  drvp     drvn     inp      inn      trim0    trim1    0        bridge
-xint1    inp inn outp outn outp outn ck ckb rst ib vcmi vdd 0 integrator1
-rholdp   inp      vcmi     100meg
-rholdn   inn      vcmi     100meg
+{held_integrator(vdd)}
 
 .control
 save {" ".join(f"v({name})" for name in CHOPPER_COLUMNS)}
