@@ -328,13 +328,14 @@ def source(row, config, values):
         return "RTL, Icarus"
     if row.bench == "flow":
         return "routed logic"
+    # signoff labels the netlists of a models configuration "schematic" even where
+    # a cell's layout key puts its extracted netlist in place, so a bench that
+    # holds the drawn core reads the extracted core whatever the label.
     kinds = set()
     for label in sorted({item.netlist for item in values}):
         lowered = label.lower()
-        if "extract" in lowered or lowered == "configured":
+        if "extract" in lowered or "schematic" in lowered or lowered in ("configured", "layout"):
             kinds.add("extracted core" if row.bench in config.core_benches else "schematic")
-        elif "schematic" in lowered:
-            kinds.add("schematic")
         else:
             raise DatasheetError(f"row {row.name}: netlist '{label}' is neither extracted nor a schematic")
     return ", ".join(sorted(kinds))
@@ -778,7 +779,7 @@ def drawn_about(rows, item):
 
 def drawn_source(item):
     lowered = item.netlist.lower()
-    if "extract" in lowered or lowered == "configured":
+    if "extract" in lowered or lowered in ("configured", "layout"):
         return "extracted core"
     if "schematic" in lowered:
         return "schematic"
