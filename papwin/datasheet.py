@@ -380,7 +380,8 @@ def parameter(row):
 
 
 def status_word(status):
-    return re.sub(r" on the [a-z ]+", "", status).strip()
+    word = re.sub(r" on the [a-z ]+", "", status).strip()
+    return re.sub(r"\s*\((\w+)\)$", r", \1", word)
 
 
 def characteristic(row, config, values, table, pending):
@@ -603,8 +604,9 @@ CHANGES = [
     ("Drive amplitude",
      "The published bridge ran from 1.8 V. Here the inverter drivers run from the 1.2 V supply, and the drive "
      "is 0.6 V a side (0.76 V fundamental). Scaled by the lower drive and the higher resistance, the "
-     "published resolution of 410 uK becomes about 0.77 mK, in line with this design's budget of 0.72 mK "
-     "for a 5 ms conversion at 27 C."),
+     "published resolution of 410 uK becomes about 0.77 mK. This design's budget was 0.72 mK for a 5 ms "
+     "conversion at 27 C. The model's estimate in section 6.3 is higher, because the opamp's noise at the "
+     "folded harmonics is larger than the budget allowed."),
     ("Resistors and capacitors",
      "The published arms were 32 kohm and 10 pF. Each arm is now 50 kohm of rsil and 6.4 pF of cap_cmim, "
      "which keeps f0 at 497 kHz, next to the 500 kHz drive. The peak bridge current is about 5 uA at 27 C and "
