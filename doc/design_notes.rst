@@ -810,11 +810,9 @@ transfer. A seventh-order polynomial from mean to temperature, fitted to the
 typical run without mismatch (``make transfer``, ``papwin/transfer.json``),
 and a two-point trim at -15 and 65 C then give the error.
 
-The table gives the model's figures from ``signoff sim signoff/papwin.toml
-model --corner tt,ss_cold --samples 8`` and ``--corner tt,ss_cold,ff_hot
---samples 0`` (model, block runs on the extracted core; ff_hot's 8 samples
-from the run before the last change of the comparator's input, which moves
-no figure at tt or ss_cold by more than 0.001 C).
+The table gives the model's figures from the ``signoff run`` of
+``signoff/papwin.toml`` in a ``.ci/run`` on a clean clone (model, block runs
+on the extracted core, nominal and 8 mismatch samples at each corner).
 
 .. list-table::
    :header-rows: 1
@@ -824,17 +822,17 @@ no figure at tt or ss_cold by more than 0.001 C).
      - Resolution
      - Error after trim
      - Error before trim
-   * - tt, nominal and 8 samples
+   * - tt
      - 1
      - 0.880 to 0.901 mK
-     - at most 0.0015 C
+     - at most 0.0012 C
      - at most 0.12 C
-   * - ss_cold, nominal and 8 samples
+   * - ss_cold
      - 0
      - 1.015 to 1.040 mK
-     - at most 0.032 C
-     - 38.4 to 39.1 C
-   * - ff_hot, nominal and 8 samples
+     - at most 0.023 C
+     - 38.4 to 39.2 C
+   * - ff_hot
      - 3
      - 0.757 to 0.766 mK
      - at most 0.012 C
@@ -848,13 +846,15 @@ transfer come from its own bridge. The drift of the opamp's offset with chip
 temperature is not in the model, because the blocks are held at the corner's
 temperature while the bridge sweeps.
 
-The resolution at tt splits into the bridge resistors' thermal noise
-(0.67 mK), the opamp and the rest of the island (0.56 mK), quantization
-(0.19 mK, the spread of the 2500-period mean over 64 starting states of the
-running loop) and the resistors' 1/f noise (0.06 mK, an estimate from the
-kit's flicker parameters and the drive current, since .noise leaves it out).
-It falls from 1.79 mK in 1 ms to 0.62 mK in 10 ms. Each figure is an estimate
-from .noise densities of a static chopper state.
+The resolution at tt in the same run, 0.896 mK, splits into the bridge
+resistors' thermal noise (0.67 mK), the opamp and the rest of the island
+(0.56 mK), quantization (0.21 mK, the spread of the 2500-period mean over 64
+starting states of the running loop) and the resistors' 1/f noise (0.06 mK,
+an estimate from the kit's flicker parameters and the drive current, since
+.noise leaves it out). It falls from 1.72 mK in 2 ms to 0.62 mK in 10 ms.
+The noise figures are estimates from .noise densities of a static chopper
+state, and quantization comes from the behavioural loop, which dominates below
+about 1 ms (5.5 mK in 1 ms).
 
 ``agreement`` runs the transistor converter at tt as ``convert`` does and the
 behavioural loop over the same 32 periods from reset. The sinc2 means are

@@ -43,8 +43,10 @@ at 1.08 and 1.32 V, each at -40 and 85 C). integrator1 is drawn, and every
 converter bench simulates its extracted netlist (capacitance only) with the
 other blocks on their schematics, which `signoff` reports as "on the
 schematic". The figures come from a `.ci/run` on a clean clone of the
-committed design, which ended SIGNOFF OPEN with only the model's and the
-flow's rows open. Rows that are not met or not built stand in
+committed design, whose sign-off of both configurations ended SIGNOFF PASS.
+The model's figures are estimates built on block runs at each corner and
+mismatch sample, and `doc/datasheet.rst`, generated from the same run, gives
+the typical figures too. Rows and figures that are not met stand in
 `signoff/pending`.
 
 | Row | Limit | Worst figure | Where | Source |
@@ -60,12 +62,15 @@ flow's rows open. Rows that are not met or not built stand in
 | Bias start-up, within 5% of final | at most 10 us | 0.17 us | ss_hot | transistors, `startup` |
 | Wake-up, common modes within 20 mV | at most 20 us | 12.7 us | ff_cold | extracted core, `wakeup` |
 | Saturation margin over the conversion | at least 50 mV | 91.0 mV | ss_cold | extracted core, `convert` |
-| Resolution in 5 ms at 27 C | at most 1.5 mK | not built | tt | model |
-| Inaccuracy after a two-point trim | within ±0.2 C | not built | | model |
-| Model against transistors | at most 0.03 | not built | tt | model |
+| Resolution in 5 ms at 27 C | at most 1.5 mK | 0.896 mK | tt | model, estimate from .noise |
+| Resolution, stretch (reported only) | at most 0.8 mK | 0.896 mK, missed | tt | model, estimate from .noise |
+| Inaccuracy after a two-point trim, 8 samples | within ±0.2 C | 0.023 C | ss_cold | model |
+| Error before trim (reported only) | none | 38.7 C | ss_cold | model |
+| Model against transistors | at most 0.03 | 0.0074 | tt | model and extracted core, `agreement` |
 | Logic bench failures | 0 | 0 | | Icarus, `logic` |
 | Logic outputs unknown after reset | 0 | 0 | | Icarus, `logic` |
-| Routed logic: slack and violations | no negative slack, none | not built | | OpenROAD flow |
+| Routed logic: setup and hold slack, slow and fast, 5% derate | at least 0 ns | 97.44 ns, 0.127 ns | slow, fast | routed logic, `flow` |
+| Routed logic: violations | none | 0 | | routed logic, `flow` |
 | Input island drift in 5 ms (project) | at most 10 mV | 5.6 mV | ff_hot | extracted core, `drift` |
 | integrator1 leak time constant (project) | at least 500 us | 600 us | ff_cold | extracted core, `leak` |
 | integrator2 open-loop DC gain (project) | at least 54 dB | 58.4 dB | ss_hot | transistors, `loop` |
@@ -84,7 +89,8 @@ The supply current is that of the transistors (analog blocks and the logic
 boundary buffers) averaged over the 32 periods with the bridge at 27 C. The
 logic runs in the co-simulator and draws nothing in ngspice. Its share comes
 from the flow's power report at the typical library corner, which the `flow`
-bench writes to `flow_power.txt` in its run folder. `make corners`
+bench writes to `flow_power.txt` in its run folder: 49.15 uW at 8 MHz, about
+41 uA at 1.2 V, so transistors and logic take about 120 uA. `make corners`
 runs the crossed corners and the longer mismatch sweeps outside CI, and
 `doc/design_notes.rst` (section 5) gives their figures.
 
@@ -105,11 +111,15 @@ current, and leaves each run's decks and logs in
 that bench at tt, the saturation margin too, which the specification sets at
 ss_cold only. With the extracted core a `convert` transient takes about 6 s
 of CPU a simulated microsecond on its own, so `make sim-typ` takes about 10
-minutes. `.ci/run` runs `make check`, and on a clean clone it took 42
-minutes (2510 s) on eight cores, past the 30 minutes that CI aims at. Most
-of it is the 24 transients of `convert` (five corners and three mismatch
-samples, each at three bridge temperatures), whose corners and samples are
-rows of the specification and of the project. Other targets:
+minutes. `.ci/run` runs `make check`, then `make model` and `make
+datasheet`. On a clean clone it took about 63 minutes on eight cores, past
+the 30 minutes that CI aims at, of which the rows of `signoff/papwin.toml`
+took 55 minutes (3296 s). Most of it is the 27 transients of `convert` and
+`agreement` (five corners and three mismatch samples, each at three bridge
+temperatures, and the agreement at tt) and the 27 model runs of about 2
+minutes of CPU each (tt, ss_cold and ff_hot, nominal and 8 samples), whose
+corners and samples are rows of the specification and of the project. Other
+targets:
 
 | Target | What it does |
 |---|---|
