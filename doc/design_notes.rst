@@ -570,6 +570,16 @@ common mode.
 and every other output is gated by ``en``, so every output is defined from
 power-up, before any clock edge.
 
+3.4 Decimator strobe
+--------------------
+
+The decimator takes each bit on ``take_bit``, a one-clock strobe that the
+control logic raises at the edge where it takes the bit, in place of a phase
+counter of its own. The chip keeps one phase counter and one enable
+sequence, so the decimator cannot take a bit on another edge than the
+demodulation does. Its ports are therefore clk, en, take_bit, bit_in, word
+and valid, where the plan listed clk, en, bit, word and valid.
+
 4 Open points
 =============
 

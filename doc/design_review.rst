@@ -97,7 +97,7 @@ is named, and the item stands in ``signoff/pending``.
        weighting and quantization.
      - degrades margin (stretch)
      - Budget corrected to 0.72 mK, the opamp's share held at 0.25 mK.
-     - The model's resolution estimate, 0.89 mK at tt (``model``, section 6
+     - The model's resolution estimate, 0.896 mK at tt (``model``, section 6
        of the design notes), with the bridge's share 0.67 mK and the opamp's
        0.56 mK, and pytest cases of the folded white noise and of the sinc2
        variance in ``tests/test_model.py``.
