@@ -112,9 +112,9 @@ that bench at tt, the saturation margin too, which the specification sets at
 ss_cold only. With the extracted core a `convert` transient takes about 6 s
 of CPU a simulated microsecond on its own, so `make sim-typ` takes about 10
 minutes. `.ci/run` runs `make check`, then `make model` and `make
-datasheet`. On a clean clone it took about 63 minutes on eight cores, past
-the 30 minutes that CI aims at, of which the rows of `signoff/papwin.toml`
-took 55 minutes (3296 s). Most of it is the 27 transients of `convert` and
+datasheet`. On a clean clone it took 57 and 63 minutes in two runs on eight
+cores, past the 30 minutes that CI aims at, of which the rows of
+`signoff/papwin.toml` took 49 and 55 minutes (2926 and 3296 s). Most of it is the 27 transients of `convert` and
 `agreement` (five corners and three mismatch samples, each at three bridge
 temperatures, and the agreement at tt) and the 27 model runs of about 2
 minutes of CPU each (tt, ss_cold and ff_hot, nominal and 8 samples), whose
