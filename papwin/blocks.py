@@ -4,9 +4,6 @@
 import json
 import math
 import re
-import resource
-import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, fields
 from pathlib import Path
@@ -1140,33 +1137,3 @@ def simulate(corner, folder, temperatures, codes):
         noise_bridge=bridge_noise, noise_opamp=total - bridge_noise, opamp_vnoise_lf=vnoise,
         noise_lf_freqs=np.array(LF_FREQUENCIES), flicker_rsil=float(flicker), notes=notes,
     ).check()
-
-
-# ------------------------------------------------------------------------------
-# Entry
-# ------------------------------------------------------------------------------
-
-MODEL_TEMPERATURES = tuple(range(-40, 86, 5))
-MODEL_CODES = (0, 1, 2, 3)
-
-
-def main():
-    try:
-        corner = converter.Corner()
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        blocks = simulate(corner, corner.folder / "blocks", MODEL_TEMPERATURES, MODEL_CODES)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        blocks.to_json(corner.folder / "blocks.json")
-    except (BenchError, spice.SimulationError, measure.MeasureError, subprocess.TimeoutExpired) as error:
-        print(f"blocks: {error}", file=sys.stderr)
-        return 1
-    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    print(f"ngspice CPU {seconds:.1f} s")
-    print(f"tau1_us = {blocks.tau1_s * 1e6:.6g}")
-    print(f"nonoverlap_ns = {blocks.nonoverlap_s * 1e9:.6g}")
-    print(f"noise_500k_pa2 = {blocks.noise_total[0, 0] * 1e24:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

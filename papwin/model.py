@@ -116,6 +116,11 @@ class Loop:
     def rates(self):
         return 1 / self.tau1_s, 1 / self.tau2_s
 
+    @property
+    def shift_deg(self):
+        """Mean delay of the demodulation edges, for the closed-form balance."""
+        return 0.5 * (self.rise_shift_deg + self.fall_shift_deg)
+
     def transition(self, duration):
         """e^(A t) of the state equation."""
         l1, l2 = self.rates
@@ -354,8 +359,7 @@ def transfer(blocks, code, loop, periods=CONVERSION_PERIODS):
     closed-form balance of the same loaded currents."""
     currents = bridge_currents(blocks, code)
     bits, _, _ = Modulator(currents, blocks.harmonics, loop).run(periods)
-    shift = 0.5 * (loop.rise_shift_deg + loop.fall_shift_deg)
-    return sinc2_means(bits), balance_mean(currents, blocks.harmonics, shift)
+    return sinc2_means(bits), balance_mean(currents, blocks.harmonics, loop.shift_deg)
 
 
 def resolution(blocks, code, loop, vdd, ideal_means):
@@ -366,7 +370,7 @@ def resolution(blocks, code, loop, vdd, ideal_means):
     if abs(temperatures[row] - ROOM_C) > 0.01:
         raise ModelError("the sweep must hold 27 C")
     current = bridge_currents(blocks, code)[row:row + 1]
-    shift = 0.5 * (loop.rise_shift_deg + loop.fall_shift_deg)
+    shift = loop.shift_deg
     # The noise densities are referred to a floating source between the inputs,
     # which carries half of the differential bridge current.
     signal = vdd / 2 * abs(demodulated(current, blocks.harmonics, LEAD_DEG + shift)[0]
@@ -414,6 +418,11 @@ class Result:
     def resolution_mk(self):
         return next(total for periods, total, _ in self.resolution if periods == CONVERSION_PERIODS)
 
+    def trim(self, coefficients):
+        """Errors before and after the two-point trim through the fixed polynomial."""
+        self.untrimmed, self.trimmed = trimmed_errors(coefficients, self.means, self.temperatures)
+        return self
+
     def figures(self):
         return {"resolution_mk": self.resolution_mk, "inaccuracy_c": worst(self.trimmed),
                 "error_untrimmed_c": worst(self.untrimmed)}
@@ -440,13 +449,13 @@ class Result:
         }
 
 
-def evaluate(blocks, code, vdd, coefficients, corner="corner", sample=0):
+def evaluate(blocks, code, vdd, corner="corner", sample=0):
+    """The transfer and resolution at one corner; errors wait for Result.trim."""
     loop = loop_from_blocks(blocks)
     means, ideal = transfer(blocks, code, loop)
     temperatures = np.asarray(blocks.temperatures, dtype=float)
     table, slope = resolution(blocks, code, loop, vdd, ideal)
-    untrimmed, trimmed = trimmed_errors(coefficients, means, temperatures) if coefficients else (
-        np.full(temperatures.shape, np.nan), np.full(temperatures.shape, np.nan))
+    untrimmed = trimmed = np.full(temperatures.shape, np.nan)
     notes = [f"opamp input-referred noise {math.sqrt(density) * 1e9:.0f} nV/rtHz at {hertz:g} Hz, chopped away "
              "and not added" for hertz, density in zip(blocks.noise_lf_freqs, blocks.opamp_vnoise_lf)]
     notes += list(getattr(blocks, "notes", []))
@@ -466,11 +475,11 @@ def model_bench():
     corner = converter.Corner()
     code, _phases, _means = converter.trim(corner)
     blocks = block_runs.simulate(corner, corner.folder / "blocks", TEMPERATURES, [0, 1, 2, 3])
-    blocks.check()
+    blocks.to_json(corner.folder / "blocks.json")
     # the polynomial is read after the sweep, so a run without one still leaves its means
-    result = evaluate(blocks, code, corner.vdd, None, corner.name, _sample())
+    result = evaluate(blocks, code, corner.vdd, corner.name, _sample())
     (corner.folder / "model.json").write_text(json.dumps(result.to_json(), indent=1))
-    result = evaluate(blocks, code, corner.vdd, read_polynomial(), corner.name, _sample())
+    result.trim(read_polynomial())
     (corner.folder / "model.json").write_text(json.dumps(result.to_json(), indent=1))
     (corner.folder / "model_report.txt").write_text(report(result))
     return result.figures()
@@ -486,7 +495,6 @@ def agreement_bench():
     with ThreadPoolExecutor(len(temperatures)) as pool:
         runs = list(pool.map(lambda t: converter.conversion(corner, t, code, devices), temperatures))
     blocks = block_runs.simulate(corner, corner.folder / "blocks", temperatures, [code])
-    blocks.check()
     loop = loop_from_blocks(blocks)
     bits, _, _ = Modulator(bridge_currents(blocks, code), blocks.harmonics, loop).run(AGREEMENT_PERIODS)
     model_means = sinc2_means(bits)
