@@ -672,11 +672,7 @@ def write_rst(path, sheet):
     out += paragraph("The table lists the ports of the control logic (papwin_ctrl).")
     out += list_table(["Pin", "Direction", "Function"], CONTROL_PINS, [12, 12, 76])
     out += title("2.3 Decimator", "-")
-    if sheet["decimator_open"]:
-        out += paragraph("The decimator (papwin_sinc2) is an open item, and its ports are those planned:",
-                         f"{sheet['decimator_open']}.")
-    else:
-        out += paragraph("The table lists the ports of the decimator (papwin_sinc2).")
+    out += paragraph("The table lists the ports of the decimator (papwin_sinc2).")
     out += list_table(["Pin", "Direction", "Function"], DECIMATOR_PINS, [12, 12, 76])
 
     # Timing
@@ -804,15 +800,7 @@ def build(signoff_dir, config_path, pending_path, out_dir):
     # Ports and timing
     check_ports(spice_ports(ROOT / "spice/papwin.sp", NAME), TOP_PINS, "spice/papwin.sp")
     check_ports(verilog_ports(ROOT / "rtl/papwin_ctrl.sv", "papwin_ctrl"), CONTROL_PINS, "rtl/papwin_ctrl.sv")
-    decimator = ROOT / "rtl/papwin_sinc2.sv"
-    decimator_open = None
-    if decimator.is_file():
-        found = verilog_ports(decimator, "papwin_sinc2")
-        check_ports(found, DECIMATOR_PINS, str(decimator))
-    elif pending.has("decimator"):
-        decimator_open = dict(pending.entries)["decimator"]
-    else:
-        raise DatasheetError(f"{decimator} is missing and the decimator is not pending")
+    check_ports(verilog_ports(ROOT / "rtl/papwin_sinc2.sv", "papwin_sinc2"), DECIMATOR_PINS, "rtl/papwin_sinc2.sv")
 
     # Rows
     values = read_values(spec / "values.csv")
@@ -916,7 +904,7 @@ def build(signoff_dir, config_path, pending_path, out_dir):
 
     sheet = {
         "lines": lines, "verdict": verdict, "supply": supply, "plots": plots, "drawn_lines": drawn_lines,
-        "release_periods": release_periods(ROOT / "rtl/papwin_ctrl.sv"), "decimator_open": decimator_open,
+        "release_periods": release_periods(ROOT / "rtl/papwin_ctrl.sv"),
         "pending": pending.entries,
     }
     write_rst(out_dir / "datasheet.rst", sheet)
