@@ -497,6 +497,20 @@ that called functions, and it mis-compiled a ``case`` on a string variable.
 The bench declares and assigns separately and uses an enum for the kind of
 stream.
 
+1.45 Block runs of the model under mismatch
+-------------------------------------------
+
+The first run of the model with 8 mismatch samples at tt, ss_cold and ff_hot
+gave no figure in 9 of 24 samples. In 6 of them the comparator did not
+resolve its 10 mV test input, which the comparator's offset in those samples
+exceeds, and the delay run now drives it with 50 mV. In 3 samples at ss_cold
+integrator1's output common mode sat 25 to 31 mV off the replica's reference
+in the leak run, past the 20 mV that ``leak`` allows without mismatch. The
+model's leak run refuses only an offset above 50 mV, a common-mode loop that
+does not regulate, and ``leak`` keeps its 20 mV. The planted rppd bridge then
+stopped the block runs, whose flicker estimate read only rsil, so it now
+takes the flicker parameters of whichever kit resistor the bridge uses.
+
 2 Simulation cost
 =================
 
