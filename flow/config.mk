@@ -42,9 +42,10 @@ export MAKE_TRACKS        = $(PAPWIN_FLOW)/make_tracks.tcl
 export CTS_CLUSTER_SIZE       = 8
 export CTS_BUF_DISTANCE       = 50
 
-# Left to itself the tree builder takes buf_16 for every clock buffer, which
-# at 8 MHz adds 40% to the power of the block.
-export CTS_BUF_LIST           = sg13g2_buf_1 sg13g2_buf_2 sg13g2_buf_4
+# Left to itself the tree builder takes its largest buffer for every clock
+# buffer. Offered buf_4, it built the 8 MHz tree of buf_4 alone (2.8 uW at
+# typ), where buf_2 meets timing with 1.9 uW.
+export CTS_BUF_LIST           = sg13g2_buf_1 sg13g2_buf_2
 
 # Timing is repaired in post_cts.tcl, where the SDC is read again with the
 # tree built.

@@ -78,15 +78,20 @@ def _slack(lines, where):
 
 
 def _power(lines, where):
-    """Total power in W of a report_power section."""
+    """Total and leakage power in W of a report_power section."""
     totals = [line.split() for line in lines if line.startswith("Total")]
     if len(totals) != 1 or len(totals[0]) < 5:
         raise FlowError(f"{where}: no single Total line")
-    return _number(totals[0][4], where)
+    # Total, internal, switching, leakage, total, share
+    total = _number(totals[0][4], where)
+    leakage = _number(totals[0][3], where)
+    if not 0 <= leakage <= total:
+        raise FlowError(f"{where}: leakage {leakage} W against a total of {total} W")
+    return total, leakage
 
 
 def corner_figures(text, where="corner report"):
-    """{corner: {"setup", "hold", "power_w"}} from the flow's corner report."""
+    """{corner: {"setup", "hold", "power_w", "leakage_w"}} from the flow's corner report."""
     sections = {}
     title = None
     for line in text.splitlines():
@@ -104,14 +109,13 @@ def corner_figures(text, where="corner report"):
     corners = {}
     for (corner, kind), lines in sections.items():
         label = f"{where}, {corner} {kind}"
+        figures = corners.setdefault(corner, {})
         if kind in ("setup", "hold"):
-            value = _slack(lines, label)
+            figures[kind] = _slack(lines, label)
         elif kind == "power":
-            value = _power(lines, label)
-            kind = "power_w"
+            figures["power_w"], figures["leakage_w"] = _power(lines, label)
         else:
             raise FlowError(f"{label}: unknown section")
-        corners.setdefault(corner, {})[kind] = value
 
     for corner, figures in corners.items():
         missing = {"setup", "hold", "power_w"} - figures.keys()
@@ -195,6 +199,7 @@ def read_figures(work):
         "violations": sum(counts.values()),
         "counts": counts,
         "power_w": corners[POWER_CORNER]["power_w"],
+        "leakage_w": corners[POWER_CORNER]["leakage_w"],
         "cells": count_of(finish, "finish__design__instance__count", "6_report.json"),
         "cell_area_um2": finish.get("finish__design__instance__area"),
         "die_area_um2": finish.get("finish__design__die__area"),
@@ -236,18 +241,23 @@ def main():
         print(f"flow: {error}", file=sys.stderr)
         return 1
 
-    # The power goes to the datasheet beside the transistors' current, never
-    # among the figures.
+    # The datasheet reads the power from flow_power.txt, beside the
+    # transistors' current.
     power_uw = figures["power_w"] * 1e6
-    (folder / "flow_power.txt").write_text(f"power_uw = {power_uw:.4g}\ncorner = {POWER_CORNER}\n")
+    leakage_uw = figures["leakage_w"] * 1e6
+    (folder / "flow_power.txt").write_text(f"power_uw = {power_uw:.4g}\nleakage_uw = {leakage_uw:.4g}\n"
+                                           f"corner = {POWER_CORNER}\n")
     print(f"flow: {figures['cells']} cells, {figures['cell_area_um2']} um2 of cells on "
           f"{figures['die_area_um2']} um2, {wall:.0f} s wall, {cpu:.0f} s CPU", file=sys.stderr)
-    print(f"flow: power {power_uw:.4g} uW at 8 MHz, {POWER_CORNER} corner", file=sys.stderr)
+    print(f"flow: power {power_uw:.4g} uW at 8 MHz, leakage {leakage_uw:.4g} uW, {POWER_CORNER} corner",
+          file=sys.stderr)
     print("flow: " + ", ".join(f"{key} {value}" for key, value in figures["counts"].items()), file=sys.stderr)
 
     print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {figures['hold_slack_ns']:.4f}")
     print(f"violations = {figures['violations']}")
+    print(f"power_uw = {power_uw:.4f}")
+    print(f"leakage_uw = {leakage_uw:.4f}")
     return 0
 
 

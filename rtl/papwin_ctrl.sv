@@ -14,7 +14,7 @@ module papwin_ctrl #(
     output logic trig,
     output logic rst,
     output logic bias_en,
-    output logic take_bit                     // one clock, ends on the edge that takes bit_in
+    output logic bit_clk                      // decimator clock, rises where bit_in is taken
 );
 
     // Enable synchroniser
@@ -55,7 +55,7 @@ module papwin_ctrl #(
     // 180-degree edge, where both references are high, so dem cannot glitch.
     logic select;
 
-    assign take_bit = running && released && phase == 4'd7;
+    wire take_bit = running && released && phase == 4'd7;
 
     always_ff @(posedge clk or negedge en) begin
         if (!en)           select <= 1'b0;
@@ -72,32 +72,46 @@ module papwin_ctrl #(
     wire       trig_high     = next >= 4'd6 && next < 4'd14;      // 135 to 315
 
     // Registered outputs
-    logic drvp_q, drvn_q, dem_q, trig_q, rst_q;
+    // drvp is the inverted top bit of the phase and rst the inverted release
+    // flag, so neither takes a flop of its own at 8 MHz. Both still come
+    // straight from a flop and cannot glitch.
+    logic drvn_q, dem_q, trig_q;
 
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
-            drvp_q <= 1'b0;
             drvn_q <= 1'b0;
             dem_q  <= 1'b0;
             trig_q <= 1'b0;
-            rst_q  <= 1'b1;
         end else begin
-            drvp_q <= running && drive_high;
             drvn_q <= running && !drive_high;
             dem_q  <= running && (next_select ? lag_high : lead_high);
             trig_q <= running && next_released && trig_high;
-            rst_q  <= !next_released;
         end
     end
+
+    // Decimator clock, 500 kHz
+    // The top bit of the next phase rises on the 180-degree edge, where
+    // take_bit ends. It is held low until the release, so the first rising edge
+    // takes the first bit and no bit of the reset periods reaches the
+    // decimator. The flop output is the clock itself, with no gate after it,
+    // because the constraints define the generated clock on this pin.
+    logic bit_clk_q;
+
+    always_ff @(posedge clk or negedge en) begin
+        if (!en) bit_clk_q <= 1'b0;
+        else     bit_clk_q <= running && next_released && next[3];
+    end
+
+    assign bit_clk = bit_clk_q;
 
     // Outputs gated by en
     // en is static while running, so the gates cannot glitch. They define every
     // output from power-up, before any clock edge has cleared the registers.
-    assign drvp    = en && drvp_q;
+    assign drvp    = en && !phase[3];
     assign drvn    = en && drvn_q;
     assign dem     = en && dem_q;
     assign trig    = en && trig_q;
-    assign rst     = !en || rst_q;
+    assign rst     = !en || !released;
     assign bias_en = en;
 
 endmodule

@@ -19,7 +19,7 @@ module papwin_ctrl_cosim (
         .trig     (outputs[3]),
         .rst      (outputs[4]),
         .bias_en  (outputs[5]),
-        .take_bit ()                       // decimator strobe, not co-simulated
+        .bit_clk  ()                       // decimator clock, not co-simulated
     );
 
 endmodule

@@ -3,47 +3,72 @@
 // ==============================================================================
 
 module papwin_sinc2 #(
-    parameter  int CONVERSION_PERIODS = 2500,                          // even, 5 ms at 500 kHz
-    localparam int HALF               = CONVERSION_PERIODS / 2,
-    localparam int WEIGHT_BITS        = $clog2(HALF + 1),
-    localparam int WORD_BITS          = $clog2(HALF * (HALF + 1) + 1)   // all ones sum to HALF (HALF + 1)
+    localparam int WEIGHT_BITS = 12,                  // peak weight 2500
+    localparam int WORD_BITS   = 23                   // 2500 x 2501 for 5000 periods
 ) (
-    input  logic                 clk,
+    input  logic                 bit_clk,
     input  logic                 en,
-    input  logic                 take_bit,
+    input  logic [1:0]           length,
     input  logic                 bit_in,
     output logic [WORD_BITS-1:0] word,
     output logic                 valid
 );
 
-    // take_bit is the bit-select strobe of papwin_ctrl. Using it keeps one phase
-    // counter and one enable sequence in the chip, so the decimator can never
-    // take a bit on another edge than the demodulation does.
+    // Conversion length
+    // Code k selects 625 x 2^k periods. The length is taken on the first edge
+    // of bit_clk after the release and holds until en falls. That edge already
+    // weighs its bit with the reset code, which is exact because every length
+    // starts at weight 1 and none turns before weight 313.
+    logic [1:0] size;
+    logic       sized;
 
-    if (CONVERSION_PERIODS < 2 || CONVERSION_PERIODS % 2 != 0)
-        $error("papwin_sinc2: CONVERSION_PERIODS must be even and at least 2");
+    always_ff @(posedge bit_clk or negedge en) begin
+        if (!en) begin
+            size  <= 2'd0;
+            sized <= 1'b0;
+        end else if (!sized) begin
+            size  <= length;
+            sized <= 1'b1;
+        end
+    end
+
+    // Peak weight
+    // 625 periods are two boxcars of 313, so the peak is used once. Every
+    // even length uses its peak N/2 twice.
+    logic [WEIGHT_BITS-1:0] peak;
+
+    always_comb begin
+        case (size)
+            2'd0:    peak = WEIGHT_BITS'(313);
+            2'd1:    peak = WEIGHT_BITS'(625);
+            2'd2:    peak = WEIGHT_BITS'(1250);
+            default: peak = WEIGHT_BITS'(2500);
+        endcase
+    end
+
+    wire odd = size == 2'd0;
 
     // Triangular weight
-    // Sample i of a conversion weighs min(i + 1, N - i). The weight climbs from
-    // 1 to N/2, is used twice at the top, and falls back to 1 on the last bit.
     logic [WEIGHT_BITS-1:0] weight;
     logic                   falling;
 
     wire last = falling && weight == WEIGHT_BITS'(1);
 
-    always_ff @(posedge clk or negedge en) begin
+    always_ff @(posedge bit_clk or negedge en) begin
         if (!en) begin
             weight  <= WEIGHT_BITS'(1);
             falling <= 1'b0;
-        end else if (take_bit) begin
-            if (!falling) begin
-                if (weight == WEIGHT_BITS'(HALF)) falling <= 1'b1;
-                else                              weight  <= weight + 1'b1;
-            end else if (last) begin
-                falling <= 1'b0;
+        end else if (!falling) begin
+            if (weight == peak) begin
+                falling <= 1'b1;
+                if (odd) weight <= weight - 1'b1;
             end else begin
-                weight <= weight - 1'b1;
+                weight <= weight + 1'b1;
             end
+        end else if (last) begin
+            falling <= 1'b0;
+        end else begin
+            weight <= weight - 1'b1;
         end
     end
 
@@ -52,9 +77,9 @@ module papwin_sinc2 #(
 
     wire [WORD_BITS-1:0] next_sum = sum + (bit_in ? WORD_BITS'(weight) : WORD_BITS'(0));
 
-    always_ff @(posedge clk or negedge en) begin
-        if (!en)           sum <= '0;
-        else if (take_bit) sum <= last ? '0 : next_sum;
+    always_ff @(posedge bit_clk or negedge en) begin
+        if (!en) sum <= '0;
+        else     sum <= last ? '0 : next_sum;
     end
 
     // Result register
@@ -62,11 +87,11 @@ module papwin_sinc2 #(
     logic [WORD_BITS-1:0] word_q;
     logic                 valid_q;
 
-    always_ff @(posedge clk or negedge en) begin
+    always_ff @(posedge bit_clk or negedge en) begin
         if (!en) begin
             word_q  <= '0;
             valid_q <= 1'b0;
-        end else if (take_bit && last) begin
+        end else if (last) begin
             word_q  <= next_sum;
             valid_q <= 1'b1;
         end

@@ -51,6 +51,27 @@ def test_known_report_gives_known_slack():
     assert flow.worst_slacks(corners) == pytest.approx((97.4411, 0.1267))
 
 
+def test_leakage_of_each_corner():
+    # Leakage is the fourth column of the Total line, and differs by corner.
+    corners = corners_of("flow_corners.rpt")
+    assert corners["typ"]["leakage_w"] == pytest.approx(1.6259e-07)
+    assert corners["slow"]["leakage_w"] == pytest.approx(4.4290e-07)
+    assert corners["fast"]["power_w"] == pytest.approx(6.0207e-05)
+
+
+@pytest.mark.parametrize("name", ["flow_corners_leakage_garbled.rpt", "flow_corners_no_power.rpt"])
+def test_garbled_or_missing_power_fails(name):
+    with pytest.raises(FlowError):
+        corners_of(name)
+
+
+def test_leakage_above_total_fails():
+    text = ("== typ power\nGroup Internal Switching Leakage Total\n"
+            "Total 1.0e-06 1.0e-06 5.0e-06 2.0e-06 100.0%\n")
+    with pytest.raises(FlowError, match="leakage"):
+        flow.corner_figures(text)
+
+
 def test_worst_slack_whichever_corner_holds_it():
     # The same report with slow and fast swapped: the worst figures stay.
     corners = corners_of("flow_corners_swapped.rpt")
@@ -107,6 +128,28 @@ def test_clean_run_reads_all_figures(tmp_path):
     assert figures["hold_slack_ns"] == pytest.approx(0.1267)
     assert figures["violations"] == 0
     assert figures["power_w"] == pytest.approx(4.9149e-05)
+    assert figures["leakage_w"] == pytest.approx(1.6259e-07)
+
+
+def test_bench_prints_power_at_typ(tmp_path, monkeypatch, capsys):
+    lay_out_run(tmp_path / "flow")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(flow, "run_flow", lambda work: (1.0, 1.0))
+    assert flow.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["power_uw"]) == pytest.approx(49.149, abs=1e-3)
+    assert float(printed["leakage_uw"]) == pytest.approx(0.16259, abs=1e-4)
+    assert float(printed["setup_slack_ns"]) == pytest.approx(97.4411)
+    assert "power_uw = 49.15" in (tmp_path / "flow_power.txt").read_text()
+
+
+def test_bench_prints_nothing_without_power(tmp_path, monkeypatch, capsys):
+    lay_out_run(tmp_path / "flow", corners="flow_corners_no_power.rpt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(flow, "run_flow", lambda work: (1.0, 1.0))
+    assert flow.main() == 1
+    assert capsys.readouterr().out == ""
+    assert not (tmp_path / "flow_power.txt").exists()
 
 
 def test_violations_add_up(tmp_path):

@@ -12,7 +12,7 @@ module papwin_ctrl_tb;
     logic en;
     logic bit_in;
     logic drvp, drvn, dem, trig, rst, bias_en;
-    logic take_bit;
+    logic bit_clk;
 
     int failures = 0;
     int unknown_outputs = 0;
@@ -36,16 +36,16 @@ module papwin_ctrl_tb;
     endtask
 
     task automatic check_known(string when);
-        if ((^{drvp, drvn, dem, trig, rst, bias_en, take_bit}) === 1'bx) begin
+        if ((^{drvp, drvn, dem, trig, rst, bias_en, bit_clk}) === 1'bx) begin
             unknown_outputs++;
-            if (unknown_outputs <= 5) $display("UNKNOWN at %0t ns (%s): %b", $time, when, {drvp, drvn, dem, trig, rst, bias_en, take_bit});
+            if (unknown_outputs <= 5) $display("UNKNOWN at %0t ns (%s): %b", $time, when, {drvp, drvn, dem, trig, rst, bias_en, bit_clk});
         end
     endtask
 
     task automatic check_off(string when);
         check_known(when);
-        if ({drvp, drvn, dem, trig, bias_en} !== 5'b0 || rst !== 1'b1)
-            fail($sformatf("%s: outputs %b, expected all low and rst high", when, {drvp, drvn, dem, trig, rst, bias_en}));
+        if ({drvp, drvn, dem, trig, bias_en, bit_clk} !== 6'b0 || rst !== 1'b1)
+            fail($sformatf("%s: outputs %b, expected all low and rst high", when, {drvp, drvn, dem, trig, rst, bias_en, bit_clk}));
     endtask
 
     // Check one step, just before the next rising edge
@@ -61,12 +61,14 @@ module papwin_ctrl_tb;
             fail($sformatf("trig %b at phase %0d", trig, phase));
         if (dem !== want_dem)                     fail($sformatf("dem %b at phase %0d, select %b", dem, phase, expect_select));
         if (bias_en !== 1'b1)                     fail("bias_en low while running");
-        if (take_bit !== (released && phase == 7)) fail($sformatf("take_bit %b at phase %0d", take_bit, phase));
+        if (bit_clk !== (released && phase >= 8)) fail($sformatf("bit_clk %b at phase %0d", bit_clk, phase));
     endtask
 
-    // dem edges, counted for the glitch check
+    // dem and bit_clk edges, counted for the glitch check
     int dem_edges = 0;
+    int bit_clk_rises = 0;
     always @(dem) if (started) dem_edges++;
+    always @(posedge bit_clk) bit_clk_rises++;
 
     always @(posedge clk) begin
         if (started) begin
@@ -121,6 +123,8 @@ module papwin_ctrl_tb;
         // Glitch check: two dem edges a period after the first
         if (dem_edges != 2 * 18)
             fail($sformatf("dem made %0d edges in 18 periods, expected %0d", dem_edges, 2 * 18));
+        if (bit_clk_rises != 12)
+            fail($sformatf("bit_clk rose %0d times in 12 periods after the release", bit_clk_rises));
 
         // Enable dropped mid-period clears at once
         @(negedge clk);

@@ -7,15 +7,15 @@ module papwin_sinc2_tb;
 
     localparam real PERIOD_NS       = 125.0;
     localparam int  RELEASE_PERIODS = 6;
-    localparam int  SHORT           = 16;
-    localparam int  LONG            = 2500;
-    localparam int  SHORT_BITS      = $clog2(SHORT / 2 * (SHORT / 2 + 1) + 1);
-    localparam int  LONG_BITS       = $clog2(LONG / 2 * (LONG / 2 + 1) + 1);
+    localparam int  TOPS            = 5;                 // lengths 0 to 3, then one that moves
+    localparam int  WORD_BITS       = 23;
+    localparam int  LONGEST         = 5000;
     localparam int  RANDOM_SEED     = 20260;
 
     logic clk = 1'b0;
     logic en;
     logic bit_in;
+    logic [1:0] moving_length;
 
     int failures = 0;
     int unknown_outputs = 0;
@@ -23,43 +23,55 @@ module papwin_sinc2_tb;
     always #(PERIOD_NS / 2) clk = ~clk;
 
     // ------------------------------------------------------------------------------
-    // Two tops on one bitstream
+    // Five tops on one bitstream
     // ------------------------------------------------------------------------------
-    // The short conversion runs many times inside one long conversion.
-    logic [5:0]            short_control, long_control;       // drvp, drvn, dem, trig, rst, bias_en
-    logic [SHORT_BITS-1:0] short_word;
-    logic [LONG_BITS-1:0]  long_word;
-    logic                  short_valid, long_valid;
+    // Tops 0 to 3 hold their length code. The length of top 4 changes before
+    // and after the release of each session.
+    logic [1:0]           lengths [TOPS];
+    logic [5:0]           control [TOPS];                // drvp, drvn, dem, trig, rst, bias_en
+    logic [WORD_BITS-1:0] words   [TOPS];
+    logic                 valids  [TOPS];
 
-    papwin_logic #(.CONVERSION_PERIODS(SHORT)) short_top (
-        .clk (clk), .en (en), .bit_in (bit_in),
-        .drvp (short_control[5]), .drvn (short_control[4]), .dem (short_control[3]),
-        .trig (short_control[2]), .rst (short_control[1]), .bias_en (short_control[0]),
-        .word (short_word), .valid (short_valid)
-    );
+    assign lengths[0] = 2'd0;
+    assign lengths[1] = 2'd1;
+    assign lengths[2] = 2'd2;
+    assign lengths[3] = 2'd3;
+    assign lengths[4] = moving_length;
 
-    papwin_logic #(.CONVERSION_PERIODS(LONG)) long_top (
-        .clk (clk), .en (en), .bit_in (bit_in),
-        .drvp (long_control[5]), .drvn (long_control[4]), .dem (long_control[3]),
-        .trig (long_control[2]), .rst (long_control[1]), .bias_en (long_control[0]),
-        .word (long_word), .valid (long_valid)
-    );
+    for (genvar index = 0; index < TOPS; index++) begin : tops
+        papwin_logic top (
+            .clk (clk), .en (en), .bit_in (bit_in), .length (lengths[index]),
+            .drvp (control[index][5]), .drvn (control[index][4]), .dem (control[index][3]),
+            .trig (control[index][2]), .rst (control[index][1]), .bias_en (control[index][0]),
+            .word (words[index]), .valid (valids[index])
+        );
+    end
 
     // ------------------------------------------------------------------------------
     // Reference model
     // ------------------------------------------------------------------------------
-    int     sizes [2] = '{SHORT, LONG};
-    string  names [2] = '{"short", "long"};
-    longint expected_word [2];
-    bit     expected_valid [2];
+    int     sizes [TOPS];          // periods of a conversion, taken at the first bit
+    longint expected_word [TOPS];
+    bit     expected_valid [TOPS];
 
     bit     stream [$];            // bits taken since enable
-    typedef enum {POWER_UP, ZEROS, ALTERNATING, IMPULSES, ONES, RANDOM} kind_t;
+    typedef enum {POWER_UP, ZEROS, ONES, ALTERNATING, SPARSE, RANDOM} kind_t;
     kind_t  kind;
     int     seed;
     int     step;
     bit     offered;               // a bit waits for its taking edge
 
+    function automatic int periods_of(logic [1:0] code);
+        case (code)
+            2'd0:    return 625;
+            2'd1:    return 1250;
+            2'd2:    return 2500;
+            2'd3:    return 5000;
+            default: return -1;
+        endcase
+    endfunction
+
+    // Two boxcars of n/2, or of (n + 1)/2 for odd n
     function automatic int weight(int n, int i);
         return (i + 1 < n - i) ? i + 1 : n - i;
     endfunction
@@ -74,13 +86,18 @@ module papwin_sinc2_tb;
 
     // Answer of a whole conversion known without the stream, or -1
     function automatic longint closed_form(int n, int conversion);
-        longint half;
-        half = n / 2;
+        longint half, all_ones;
+        half = (n + 1) / 2;
+        all_ones = (n % 2 == 0) ? half * (half + 1) : half * half;
         case (kind)
             ZEROS:       return 0;
-            ONES:        return half * (half + 1);
-            ALTERNATING: return half * (half + 1) / 2;
-            IMPULSES:    return conversion < SHORT ? weight(n, conversion % n) : -1;
+            ONES:        return all_ones;
+            ALTERNATING: begin
+                // An odd length holds one more even place than odd places.
+                if (n % 2 == 0)                 return all_ones / 2;
+                else if ((conversion * n) % 2 == 0) return (all_ones + 1) / 2;
+                else                            return (all_ones - 1) / 2;
+            end
             default:     return -1;
         endcase
     endfunction
@@ -91,7 +108,7 @@ module papwin_sinc2_tb;
             ZEROS:       return 1'b0;
             ONES:        return 1'b1;
             ALTERNATING: return index % 2 == 0;
-            IMPULSES:    return index % SHORT == (index / SHORT) % SHORT;
+            SPARSE:      return index % 97 == 5;
             default:     return ($random(seed) & 1023) < 307;     // mean near 0.3
         endcase
     endfunction
@@ -105,35 +122,35 @@ module papwin_sinc2_tb;
     endtask
 
     task automatic check_known(string when);
-        if ((^{short_control, short_word, short_valid, long_control, long_word, long_valid}) === 1'bx) begin
-            unknown_outputs++;
-            if (unknown_outputs <= 5)
-                $display("UNKNOWN at %0t ns (%s): short %b %b %b, long %b %b %b", $time, when,
-                         short_control, short_word, short_valid, long_control, long_word, long_valid);
-        end
-    endtask
-
-    task automatic check_decimator(int index, logic [31:0] word, logic valid);
-        if (valid !== expected_valid[index])
-            fail($sformatf("%s valid %b, expected %b after %0d bits", names[index], valid,
-                           expected_valid[index], stream.size()));
-        if (word !== 32'(expected_word[index]))
-            fail($sformatf("%s word %0d, expected %0d after %0d bits", names[index], word,
-                           expected_word[index], stream.size()));
+        for (int index = 0; index < TOPS; index++)
+            if ((^{control[index], words[index], valids[index]}) === 1'bx) begin
+                unknown_outputs++;
+                if (unknown_outputs <= 5)
+                    $display("UNKNOWN at %0t ns (%s): top %0d, length %b, %b %b %b", $time, when, index,
+                             lengths[index], control[index], words[index], valids[index]);
+            end
     endtask
 
     task automatic check_running(string when);
         check_known(when);
-        check_decimator(0, 32'(short_word), short_valid);
-        check_decimator(1, 32'(long_word), long_valid);
+        for (int index = 0; index < TOPS; index++) begin
+            if (valids[index] !== expected_valid[index])
+                fail($sformatf("top %0d valid %b, expected %b after %0d bits", index, valids[index],
+                               expected_valid[index], stream.size()));
+            if (words[index] !== WORD_BITS'(expected_word[index]))
+                fail($sformatf("top %0d word %0d, expected %0d after %0d bits", index, words[index],
+                               expected_word[index], stream.size()));
+        end
     endtask
 
     task automatic check_off(string when);
         check_known(when);
-        if ({short_control, long_control} !== 12'b000010_000010)
-            fail($sformatf("%s: control %b %b, expected all low and rst high", when, short_control, long_control));
-        if (short_word !== '0 || short_valid !== 1'b0 || long_word !== '0 || long_valid !== 1'b0)
-            fail($sformatf("%s: word and valid not cleared", when));
+        for (int index = 0; index < TOPS; index++) begin
+            if (control[index] !== 6'b000010)
+                fail($sformatf("%s: top %0d control %b, expected all low and rst high", when, index, control[index]));
+            if (words[index] !== '0 || valids[index] !== 1'b0)
+                fail($sformatf("%s: top %0d word and valid not cleared", when, index));
+        end
     endtask
 
     // A finished conversion updates the expected word and raises valid
@@ -145,7 +162,7 @@ module papwin_sinc2_tb;
         answer = reference(n, conversion * n);
         known = closed_form(n, conversion);
         if (known >= 0 && known != answer)
-            fail($sformatf("%s reference %0d against closed form %0d", names[index], answer, known));
+            fail($sformatf("top %0d reference %0d against closed form %0d", index, answer, known));
         expected_word[index]  = answer;
         expected_valid[index] = 1'b1;
     endtask
@@ -154,10 +171,13 @@ module papwin_sinc2_tb;
     // One enable session
     // ------------------------------------------------------------------------------
     // Each bit is on bit_in only for the clock that ends on its taking edge, and
-    // its complement is there the rest of the period, so a strobe on any other
-    // phase takes a wrong bit. en drops mid-conversion at the end, so the next
-    // session also shows that the partial sum was cleared.
-    task automatic run_session(kind_t session, int bits);
+    // its complement is there the rest of the period, so a clock edge on any
+    // other phase takes a wrong bit. The moving length changes once during the
+    // reset periods, which counts, and once after the first bit, which must not.
+    // en drops mid-conversion at the end, so the next session also shows that
+    // the partial sum was cleared.
+    task automatic run_session(kind_t session, int bits, logic [1:0] first_length,
+                               logic [1:0] taken_length, logic [1:0] late_length);
         kind = session;
         seed = RANDOM_SEED;
         stream.delete();
@@ -166,6 +186,7 @@ module papwin_sinc2_tb;
             expected_word[index]  = 0;
             expected_valid[index] = 1'b0;
         end
+        moving_length = first_length;
 
         @(negedge clk);
         en = 1'b1;
@@ -175,6 +196,7 @@ module papwin_sinc2_tb;
 
         while (stream.size() < bits || step % 16 != 12) begin
             @(negedge clk);
+            if (step == 3 * 16) moving_length = taken_length;
             if (step / 16 >= RELEASE_PERIODS && step % 16 == 7 && stream.size() < bits) begin
                 bit_in = next_bit(stream.size());
                 stream.push_back(bit_in);
@@ -183,6 +205,9 @@ module papwin_sinc2_tb;
             if (step % 16 == 8 && offered) begin
                 bit_in = !stream[$];
                 offered = 1'b0;
+                if (stream.size() == 1)
+                    foreach (sizes[index]) sizes[index] = periods_of(lengths[index]);
+                if (stream.size() == 2) moving_length = late_length;
                 foreach (sizes[index])
                     if (stream.size() % sizes[index] == 0) conversion_done(index);
             end
@@ -204,19 +229,20 @@ module papwin_sinc2_tb;
     initial begin
         en = 1'b0;
         bit_in = 1'b1;
+        moving_length = 2'd3;
         kind = POWER_UP;
 
-        // Reset test: defined from power-up, before any clock edge
+        // Reset test: defined from power-up, before any clock edge, at every length
         #1;
         check_off("power-up");
         repeat (3) @(negedge clk) check_off("enable low");
 
-        // Ones before release must never be taken, so the streams of zeros show it
-        run_session(ZEROS,       3 * SHORT + 5);
-        run_session(ALTERNATING, 3 * SHORT + 5);
-        run_session(IMPULSES,    SHORT * SHORT + 3);
-        run_session(ONES,        LONG + 5);
-        run_session(RANDOM,      LONG + 2 * SHORT + 5);
+        // Ones before release must never be taken, so the stream of zeros shows it
+        run_session(ZEROS,       LONGEST / 2 + 5,      2'd3, 2'd0, 2'd2);
+        run_session(ONES,        LONGEST + 5,          2'd0, 2'd1, 2'd3);
+        run_session(ALTERNATING, LONGEST + 5,          2'd1, 2'd2, 2'd0);
+        run_session(SPARSE,      LONGEST + 5,          2'd2, 2'd3, 2'd1);
+        run_session(RANDOM,      2 * LONGEST + 700,    2'd1, 2'd0, 2'd3);
 
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
