@@ -2,6 +2,7 @@ papwin integrator1 input island drift over a conversion
 * ==============================================================================
 * drift.sp  --  input island leakage over one 5 ms conversion
 * ==============================================================================
+.include spice/bias.sp
 .include spice/bridge.sp
 .include spice/integrator1.sp
 
@@ -13,8 +14,14 @@ papwin integrator1 input island drift over a conversion
 * Supply, bias and clocks
 * ------------------------------------------------------------------------------
 Vdd      vdd      0        {vdd}
-Vcmi     vcmi     0        0.25
-Iib      ib       0        5u
+Ven      en_src   0        {vdd}
+Ren      en_src   en_pad   200
+xbufen   en       en_pad   vdd      0        sg13g2_buf_2
+xbias    en       ib       ib2      0        vcmi     vdd      0        bias
+* the constant-gm core also rests at zero current
+.nodeset v(xbias.ngate)=0.3
+* ib2 into a diode in place of integrator2
+XMload2  ib2      ib2      vdd      vdd      sg13_lv_pmos w=4u l=1u
 Vck      ck       0        {ckhigh * vdd}
 Vckb     ckb      0        {(1 - ckhigh) * vdd}
 Vrst     rst      0        0

@@ -2,6 +2,7 @@ papwin integrator1 leak time constant under chopping
 * ==============================================================================
 * leak.sp  --  integrator1 leak with both choppers running
 * ==============================================================================
+.include spice/bias.sp
 .include spice/bridge.sp
 .include spice/integrator1.sp
 .include spice/chopclk.sp
@@ -14,8 +15,14 @@ papwin integrator1 leak time constant under chopping
 * Supply and bias
 * ------------------------------------------------------------------------------
 Vdd      vdd      0        {vdd}
-Vcmi     vcmi     0        0.25
-Iib      ib       0        5u
+Ven      en_src   0        {vdd}
+Ren      en_src   en_pad   200
+xbufen   en       en_pad   vdd      0        sg13g2_buf_2
+xbias    en       ib       ib2      0        vcmi     vdd      0        bias
+* the constant-gm core also rests at zero current
+.nodeset v(xbias.ngate)=0.3
+* ib2 into a diode in place of integrator2
+XMload2  ib2      ib2      vdd      vdd      sg13_lv_pmos w=4u l=1u
 Vrst     rst      0        0
 
 * ------------------------------------------------------------------------------

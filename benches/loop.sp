@@ -2,6 +2,7 @@ papwin loop gains and phase margins
 * ==============================================================================
 * loop.sp  --  loop gains of the integrator and CMFB loops
 * ==============================================================================
+.include spice/bias.sp
 .include spice/bridge.sp
 .include spice/integrator1.sp
 .include spice/integrator2.sp
@@ -14,8 +15,12 @@ papwin loop gains and phase margins
 * Supply, bias and clocks
 * ------------------------------------------------------------------------------
 Vdd      vdd      0        {vdd}
-Vcmi     vcmi     0        0.25
-Iib      ib       0        5u
+Ven      en_src   0        {vdd}
+Ren      en_src   en_pad   200
+xbufen   en       en_pad   vdd      0        sg13g2_buf_2
+xbias    en       ib       ib2      0        vcmi     vdd      0        bias
+* the constant-gm core also rests at zero current
+.nodeset v(xbias.ngate)=0.3
 Vck      ck       0        {ckhigh * vdd}
 Vckb     ckb      0        {(1 - ckhigh) * vdd}
 Vrst     rst      0        0
@@ -58,8 +63,15 @@ Cservo   servo    0        1
 Eholdp   holdp    vcmi     servo    0        {ckhigh - 0.5}
 Eholdn   holdn    vcmi     servo    0        {0.5 - ckhigh}
 
-* start the servo at rest, or the operating point can settle with it railed
-.nodeset v(servo)=0 v(inp)=0.25 v(inn)=0.25
+* Servo loop seeded at rest all the way round
+* Left to start with the outputs at 0 V, the unbounded servo can rail and the
+* operating point fails under mismatch. Every node it passes is seeded at its
+* resting level, the gm-stage outputs 0.1 V above vcmi, the followers 0.8 V.
+.nodeset v(servo)=0      v(error)=0
+.nodeset v(holdp)=0.25   v(holdn)=0.25   v(inp)=0.25      v(inn)=0.25
+.nodeset v(xint1.pa)=0.25 v(xint1.pb)=0.25
+.nodeset v(xint1.o1p)=0.35 v(xint1.o1n)=0.35 v(xint1.gp)=0.35 v(xint1.gn)=0.35
+.nodeset v(outp)=0.8     v(outn)=0.8     v(fbp)=0.8       v(fbn)=0.8
 
 * ------------------------------------------------------------------------------
 * integrator2 and its common-mode probe
@@ -81,7 +93,6 @@ Rservo2  error2   servo2   1g
 Cservo2  servo2   0        1000
 .nodeset v(servo2)=0
 Vrst2    rst2     0        0
-Iib2     ib2      0        2u
 xint2    in2p in2n out2p out2n rst2 ib2 vdd 0 integrator2
 Cload2p  out2p    0        20f
 Cload2n  out2n    0        20f

@@ -2,6 +2,7 @@ papwin integrator1 input impedance at 500 kHz
 * ==============================================================================
 * zin.sp  --  first-integrator input impedance from the bridge
 * ==============================================================================
+.include spice/bias.sp
 .include spice/bridge.sp
 .include spice/integrator1.sp
 
@@ -13,8 +14,14 @@ papwin integrator1 input impedance at 500 kHz
 * Supply, bias and clocks
 * ------------------------------------------------------------------------------
 Vdd      vdd      0        {vdd}
-Vcmi     vcmi     0        0.25
-Iib      ib       0        5u
+Ven      en_src   0        {vdd}
+Ren      en_src   en_pad   200
+xbufen   en       en_pad   vdd      0        sg13g2_buf_2
+xbias    en       ib       ib2      0        vcmi     vdd      0        bias
+* the constant-gm core also rests at zero current
+.nodeset v(xbias.ngate)=0.3
+* ib2 into a diode in place of integrator2
+XMload2  ib2      ib2      vdd      vdd      sg13_lv_pmos w=4u l=1u
 Vck      ck       0        {ckhigh * vdd}
 Vckb     ckb      0        {(1 - ckhigh) * vdd}
 Vrst     rst      0        0
@@ -53,8 +60,15 @@ Cservo   servo    0        1
 Eholdp   holdp    vcmi     servo    0        {ckhigh - 0.5}
 Eholdn   holdn    vcmi     servo    0        {0.5 - ckhigh}
 
-* start the servo at rest, or the operating point can settle with it railed
-.nodeset v(servo)=0 v(inp)=0.25 v(inn)=0.25
+* Servo loop seeded at rest all the way round
+* Left to start with the outputs at 0 V, the unbounded servo can rail and the
+* operating point fails under mismatch. Every node it passes is seeded at its
+* resting level, the gm-stage outputs 0.1 V above vcmi, the followers 0.8 V.
+.nodeset v(servo)=0      v(error)=0
+.nodeset v(holdp)=0.25   v(holdn)=0.25   v(inp)=0.25      v(inn)=0.25
+.nodeset v(xint1.pa)=0.25 v(xint1.pb)=0.25
+.nodeset v(xint1.o1p)=0.35 v(xint1.o1n)=0.35 v(xint1.gp)=0.35 v(xint1.gn)=0.35
+.nodeset v(outp)=0.8     v(outn)=0.8
 
 .save v(inp) v(inn) v(outp) v(outn) v(vcmi) i(Vsensep) i(Vsensen)
 

@@ -21,7 +21,6 @@ PERIOD_S = measure.PERIOD_S
 HARMONICS = np.arange(1, 100, 2)
 FREQUENCIES = HARMONICS * DRIVE_HZ
 SWEEP = "lin 50 500k 49.5meg"
-VCMI = 0.25
 NOISE_TBRIDGE = 27
 NOMINAL_CODE = 1
 LF_FREQUENCIES = (100.0, 1000.0)
@@ -47,8 +46,16 @@ INTEGRATOR2_ALPHA2_HZ = 100e3
 INTEGRATOR2_SWEEP = "dec 20 1k 10meg"
 INTEGRATOR2_POINTS = 81
 
+# Resting levels that seed integrator1's offset servo loop
+SEED_VCMI_V = 0.25
+SEED_GM_OUT_V = 0.35
+SEED_OUT_V = 0.8
+
 # Bounds of a believable result
 DRIVER_OHM = (20.0, 5e3)
+BIAS_IB1_A = (2e-6, 10e-6)
+BIAS_IB2_SHARE = (0.3, 0.5)
+BIAS_VCMI_V = (0.15, 0.4)
 BRIDGE_NYQUIST_SHARE = (0.5, 1.02)
 
 
@@ -272,6 +279,69 @@ def parse_driver(text):
 
 
 # ------------------------------------------------------------------------------
+# Bias block
+# ------------------------------------------------------------------------------
+
+def bias_block(vdd, ib1="ib", ib2="ib2"):
+    """The bias block with en held high through a kit buffer, ib3 tied low as in
+    the top level."""
+    return f"""* bias block, en held high through a kit buffer
+ven      en_src   0        {vdd}
+ren      en_src   en_pad   200
+xbuf_en  en       en_pad   vdd      0        sg13g2_buf_2
+xbias    en       {ib1:<8} {ib2:<8} 0        vcmi     vdd      0        bias
+.nodeset v(xbias.ngate)=0.3"""
+
+
+def bias_load(node):
+    """A diode in place of the input mirror of an integrator that the deck leaves out."""
+    return f"xmload_{node:<3} {node:<8} {node:<8} vdd      vdd      sg13_lv_pmos w=4u l=1u"
+
+
+def servo_seeds():
+    """Nodesets of every node that integrator1's offset servo loop passes."""
+    return f""".nodeset v(servo)=0 v(error)=0 v(holdp)={SEED_VCMI_V} v(holdn)={SEED_VCMI_V}
+.nodeset v(inp)={SEED_VCMI_V} v(inn)={SEED_VCMI_V} v(xint1.pa)={SEED_VCMI_V} v(xint1.pb)={SEED_VCMI_V}
+.nodeset v(xint1.o1p)={SEED_GM_OUT_V} v(xint1.o1n)={SEED_GM_OUT_V} v(xint1.gp)={SEED_GM_OUT_V} v(xint1.gn)={SEED_GM_OUT_V}
+.nodeset v(outp)={SEED_OUT_V} v(outn)={SEED_OUT_V}"""
+
+
+def bias_deck(corner):
+    vdd = corner.vdd
+    return converter.preamble(corner, "bias block operating point, outputs on diode loads") + f"""
+.param tbridge={NOISE_TBRIDGE}
+vdd      vdd      0        {vdd}
+{bias_block(vdd, "ib1", "ib2")}
+vsense1  load1    ib1      0
+vsense2  load2    ib2      0
+{bias_load("load1")}
+{bias_load("load2")}
+.control
+op
+let values = vector(3)
+let values[0] = i(vsense1)
+let values[1] = i(vsense2)
+let values[2] = v(vcmi)
+echo bias_op $&values
+.endc
+.end
+"""
+
+
+def parse_bias(text):
+    """ib1, ib2 and vcmi of the bias block. Both currents flow from the diode
+    loads into the bias block's sinks, and ib2 is 2/5 of ib1 by the mirror ratio."""
+    ib1, ib2, vcmi = scalar_row(text, "bias_op", 3)
+    if not BIAS_IB1_A[0] <= ib1 <= BIAS_IB1_A[1]:
+        raise BenchError(f"bias: ib1 of {ib1 * 1e6:.3g} uA outside {BIAS_IB1_A[0] * 1e6:g} to {BIAS_IB1_A[1] * 1e6:g} uA")
+    if not BIAS_IB2_SHARE[0] <= ib2 / ib1 <= BIAS_IB2_SHARE[1]:
+        raise BenchError(f"bias: ib2 is {ib2 / ib1:.3g} of ib1, outside {BIAS_IB2_SHARE}")
+    if not BIAS_VCMI_V[0] <= vcmi <= BIAS_VCMI_V[1]:
+        raise BenchError(f"bias: vcmi of {vcmi:.3g} V outside {BIAS_VCMI_V}")
+    return float(ib1), float(ib2), float(vcmi)
+
+
+# ------------------------------------------------------------------------------
 # Bridge admittances
 # ------------------------------------------------------------------------------
 
@@ -279,7 +349,7 @@ def code_bits(code):
     return code & 1, (code >> 1) & 1
 
 
-def bridge_deck(corner, temperatures, codes, drive_ohm, reference_code):
+def bridge_deck(corner, temperatures, codes, drive_ohm, reference_code, vcmi):
     vdd = corner.vdd
     loops = []
     for code in codes:
@@ -317,8 +387,8 @@ vdp     src_p    0        dc {vdd / 2} ac 0.5 0
 vdn     src_n    0        dc {vdd / 2} ac 0.5 180
 rdp     src_p    drv_p    {drive_ohm}
 rdn     src_n    drv_n    {drive_ohm}
-vop     out_p    0        dc {VCMI}
-von     out_n    0        dc {VCMI}
+vop     out_p    0        dc {vcmi}
+von     out_n    0        dc {vcmi}
 vt0     t0       0        dc {{trim0 * {vdd}}}
 vt1     t1       0        dc {{trim1 * {vdd}}}
 xy      drv_p    drv_n    out_p    out_n    t0       t1       0        bridge
@@ -328,8 +398,8 @@ vgp     ground_p 0        dc {vdd / 2}
 vgn     ground_n 0        dc {vdd / 2}
 rgp     ground_p ends_p   {drive_ohm}
 rgn     ground_n ends_n   {drive_ohm}
-vyp     yo_p     0        dc {VCMI} ac 0.5 0
-vyn     yo_n     0        dc {VCMI} ac 0.5 180
+vyp     yo_p     0        dc {vcmi} ac 0.5 0
+vyn     yo_n     0        dc {vcmi} ac 0.5 180
 xo      ends_p   ends_n   yo_p     yo_n     t0       t1       0        bridge
 
 .control
@@ -472,8 +542,8 @@ def island_deck(corner, drive_ohm, code):
 
 * supply, bias and clocks
 vdd      vdd      0        {vdd}
-vcmi     vcmi     0        {VCMI}
-iib      ib       0        5u
+{bias_block(vdd)}
+{bias_load("ib2")}
 vck      ck       0        {{ckhigh * {vdd}}}
 vckb     ckb      0        {{(1 - ckhigh) * {vdd}}}
 vrst     rst      0        0
@@ -507,7 +577,7 @@ rservo   error    servo    1meg
 cservo   servo    0        1
 eholdp   holdp    vcmi     servo    0        {{ckhigh - 0.5}}
 eholdn   holdn    vcmi     servo    0        {{0.5 - ckhigh}}
-.nodeset v(servo)=0 v(inp)={VCMI} v(inn)={VCMI}
+{servo_seeds()}
 
 .control
 foreach state 1 0
@@ -606,8 +676,8 @@ def opamp_noise_deck(corner):
     return converter.preamble(corner, "integrator1 opamp input-referred voltage noise, inputs driven") + f"""
 .param tbridge={NOISE_TBRIDGE}
 vdd      vdd      0        {vdd}
-vcmi     vcmi     0        {VCMI}
-iib      ib       0        5u
+{bias_block(vdd)}
+{bias_load("ib2")}
 vck      ck       0        {vdd}
 vckb     ckb      0        0
 vrst     rst      0        0
@@ -622,7 +692,9 @@ xint1    inp inn outp outn outp outn ck ckb rst ib vcmi vdd 0 integrator1
 eerror   error    0        outp     outn     100
 rservo   error    servo    1meg
 cservo   servo    0        1
-.nodeset v(servo)=0
+.nodeset v(servo)=0 v(error)=0
+.nodeset v(xint1.o1p)={SEED_GM_OUT_V} v(xint1.o1n)={SEED_GM_OUT_V} v(xint1.gp)={SEED_GM_OUT_V} v(xint1.gn)={SEED_GM_OUT_V}
+.nodeset v(outp)={SEED_OUT_V} v(outn)={SEED_OUT_V}
 
 .control
 op
@@ -663,11 +735,11 @@ def parse_opamp_noise(text):
 # ------------------------------------------------------------------------------
 
 def supplies(vdd):
-    """Bridge temperature, supply, vcmi, integrator1's bias and its reset held low."""
+    """Bridge temperature, supply, the bias block and integrator1's reset held low."""
     return f""".param tbridge={NOISE_TBRIDGE}
 vdd      vdd      0        {vdd}
-vcmi     vcmi     0        {VCMI}
-iib      ib       0        5u
+{bias_block(vdd)}
+{bias_load("ib2")}
 vrst     rst      0        0"""
 
 
@@ -792,7 +864,8 @@ rservo2  error2   servo2   1g
 cservo2  servo2   0        1000
 .nodeset v(servo2)=0
 vrst2    rst2     0        0
-iib2     ib2      0        2u
+{bias_block(vdd)}
+{bias_load("ib")}
 xint2    in2p in2n out2p out2n rst2 ib2 vdd 0 integrator2
 cload2p  out2p    0        20f
 cload2n  out2n    0        20f
@@ -878,7 +951,7 @@ def logic_source(name, node, vdd, start_s, high_s):
             f"r{name:<7} l_{name:<6} {node:<8} 200")
 
 
-def edges_deck(corner):
+def edges_deck(corner, vcmi):
     vdd = corner.vdd
     half = COMPARATOR_INPUT_V / 2
     return converter.preamble(corner, "drive, trigger and comparator delays") + f"""
@@ -897,8 +970,8 @@ xdriver  drvp_b   drvn_b   bridge_p bridge_n vdd      0        driver
 vtrim0   trim0    0        {vdd}
 vtrim1   trim1    0        0
 xbridge  bridge_p bridge_n in_p     in_n     trim0    trim1    0        bridge
-vinp     in_p     0        {VCMI}
-vinn     in_n     0        {VCMI}
+vinp     in_p     0        {vcmi}
+vinn     in_n     0        {vcmi}
 
 * comparator, input of alternating sign through the gm-C output impedance
 xbuf_trig trig_b  p_trig   vdd      0        sg13g2_buf_2
@@ -1039,20 +1112,26 @@ def simulate(corner, folder, temperatures, codes):
     reference_code = NOMINAL_CODE if NOMINAL_CODE in codes else codes[0]
     notes = []
 
-    # driver first, since the bridge and island decks take its resistance
+    # driver and bias first, since the bridge decks take the driver's resistance and vcmi
     text, _ = run_deck(folder, "driver", driver_deck(corner))
     pull_up, pull_down = parse_driver(text)
     drive_ohm = (pull_up + pull_down) / 2
     notes.append(f"driver output resistance {pull_up:.0f} ohm up, {pull_down:.0f} ohm down (op, outputs 10 mV "
                  f"off their rails); both drive ends take the mean, {drive_ohm:.0f} ohm")
+    text, _ = run_deck(folder, "bias", bias_deck(corner))
+    ib1, ib2, vcmi = parse_bias(text)
+    notes.append(f"bias block: ib1 {ib1 * 1e6:.3f} uA, ib2 {ib2 * 1e6:.3f} uA into diode loads, vcmi {vcmi:.4f} V "
+                 "(op, en high through sg13g2_buf_2); it biases every integrator deck, and vcmi holds the bridge "
+                 "outputs in the bridge and edge decks")
 
     jobs = {
         "leak_pos": lambda: run_deck(folder, "leak_pos", leak_deck(corner, 1)),
         "leak_neg": lambda: run_deck(folder, "leak_neg", leak_deck(corner, -1)),
         "island": lambda: run_deck(folder, "island", island_deck(corner, drive_ohm, reference_code)),
-        "bridge": lambda: run_deck(folder, "bridge", bridge_deck(corner, temperatures, codes, drive_ohm, reference_code)),
+        "bridge": lambda: run_deck(folder, "bridge", bridge_deck(corner, temperatures, codes, drive_ohm, reference_code,
+                                                              vcmi)),
         "chopper": lambda: run_deck(folder, "chopper", chopper_deck(corner)),
-        "edges": lambda: run_deck(folder, "edges", edges_deck(corner)),
+        "edges": lambda: run_deck(folder, "edges", edges_deck(corner, vcmi)),
         "integrator2": lambda: run_deck(folder, "integrator2", integrator2_deck(corner)),
         "opamp": lambda: run_deck(folder, "opamp", opamp_noise_deck(corner)),
     }
@@ -1062,7 +1141,7 @@ def simulate(corner, folder, temperatures, codes):
 
     # bridge
     y, yout, reference_yout, arm = parse_bridge(done["bridge"][0], temperatures, codes)
-    notes.append(f"bridge_y: AC, drive ac 0.5 and -0.5 V behind {drive_ohm:.0f} ohm, outputs held at 0.25 V, "
+    notes.append(f"bridge_y: AC, drive ac 0.5 and -0.5 V behind {drive_ohm:.0f} ohm, outputs held at {vcmi:.4f} V, "
                  "i(out_p) - i(out_n) (current out of the bridge into the held node) per volt of the differential "
                  "source; trise = tbridge - tchip")
     notes.append(f"bridge_yout: AC, outputs driven by +-0.5 V, drive ends at AC ground through {drive_ohm:.0f} ohm, "

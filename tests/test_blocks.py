@@ -66,6 +66,51 @@ def test_driver_refuses_bad_output(name):
 
 
 # ------------------------------------------------------------------------------
+# Bias block
+# ------------------------------------------------------------------------------
+
+def test_bias_parser_reads_both_currents_and_vcmi():
+    ib1, ib2, vcmi = blocks.parse_bias(case("blocks_bias.log"))
+    assert ib1 == pytest.approx(5.09e-6)
+    assert ib2 == pytest.approx(2.03e-6)
+    assert vcmi == pytest.approx(0.2552)
+
+
+@pytest.mark.parametrize("name", ["blocks_bias_swapped.log", "blocks_bias_missing.log", "blocks_bias_garbled.log"])
+def test_bias_parser_refuses_bad_output(name):
+    with pytest.raises(BenchError):
+        blocks.parse_bias(case(name))
+
+
+@pytest.mark.parametrize("values", ["1.5e-06 0.6e-06 0.2552", "5.09e-06 2.03e-06 0.5", "-5.09e-06 -2.03e-06 0.2552"])
+def test_bias_parser_refuses_values_out_of_range(values):
+    with pytest.raises(BenchError):
+        blocks.parse_bias(f"bias_op {values}\n")
+
+
+INTEGRATOR_DECKS = {
+    "island": lambda corner: blocks.island_deck(corner, 400.0, 1),
+    "opamp": blocks.opamp_noise_deck,
+    "leak": lambda corner: blocks.leak_deck(corner, 1),
+    "chopper": blocks.chopper_deck,
+    "integrator2": blocks.integrator2_deck,
+}
+
+
+@pytest.mark.parametrize("name", sorted(INTEGRATOR_DECKS))
+def test_integrator_decks_take_the_bias_block(name):
+    corner = SimpleNamespace(header=CASES / "ideal_header.sp", netlist=CASES / "ideal_bridge.sp", vdd=1.08)
+    lines = [line.split() for line in INTEGRATOR_DECKS[name](corner).lower().splitlines()]
+    instances = [words for words in lines if words and words[-1] == "bias"]
+    assert len(instances) == 1 and instances[0][:2] == ["xbias", "en"]
+    assert any(words[:1] == ["xbuf_en"] and words[-1] == "sg13g2_buf_2" for words in lines)
+    # no ideal source from a bias output to ground
+    outputs = set(instances[0][2:6]) - {"0"}
+    assert not [words for words in lines if words and words[0][0] in "iv" and "0" in words[1:3]
+                and outputs & set(words[1:3])]
+
+
+# ------------------------------------------------------------------------------
 # Bridge deck on ideal arms
 # ------------------------------------------------------------------------------
 
@@ -83,7 +128,7 @@ def ideal_arm(omega, drive_ohm=0.0):
 def test_bridge_deck_gives_the_admittances_of_ideal_arms(tmp_path):
     corner = SimpleNamespace(header=CASES / "ideal_header.sp", netlist=CASES / "ideal_bridge.sp", vdd=1.2)
     temperatures, codes = [-40, 85], [1, 2]
-    text, _ = blocks.run_deck(tmp_path, "bridge", blocks.bridge_deck(corner, temperatures, codes, 400.0, 1))
+    text, _ = blocks.run_deck(tmp_path, "bridge", blocks.bridge_deck(corner, temperatures, codes, 400.0, 1, 0.25))
     y, yout, reference, arm = blocks.parse_bridge(text, temperatures, codes)
     current, output = ideal_arm(2 * math.pi * FREQUENCIES, 400.0)
     assert y.shape == (2, 2, 50)
