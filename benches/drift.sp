@@ -51,6 +51,13 @@ xint1    inp inn outp outn outp outn ck ckb rst ib vcmi vdd 0 integrator1
 Vholdp   vcmi     inp      0 ac 1
 Vholdn   vcmi     inn      0 ac 1
 
+* Seeds at the resting levels
+* The gm stage runs open loop here. Unseeded, the operating point failed at
+* ss_cold_fastrc, and ngspice fell back to an unsettled transient whose
+* charging currents read as 15 nA of leakage.
+.nodeset v(xint1.o1p)=0.35 v(xint1.o1n)=0.35 v(xint1.gp)=0.35 v(xint1.gn)=0.35
+.nodeset v(outp)=0.8     v(outn)=0.8
+
 .save v(inp) v(inn) v(outp) v(outn) i(Vholdp) i(Vholdn) i(Vsensep) i(Vsensen)
 
 .control
