@@ -2,6 +2,7 @@ papwin integrator1 input island drift over a conversion
 * ==============================================================================
 * drift.sp  --  input island leakage over one 5 ms conversion
 * ==============================================================================
+.include spice/bias.sp
 .include spice/bridge.sp
 .include spice/integrator1.sp
 
@@ -13,8 +14,14 @@ papwin integrator1 input island drift over a conversion
 * Supply, bias and clocks
 * ------------------------------------------------------------------------------
 Vdd      vdd      0        {vdd}
-Vcmi     vcmi     0        0.25
-Iib      ib       0        5u
+Ven      en_src   0        {vdd}
+Ren      en_src   en_pad   200
+xbufen   en       en_pad   vdd      0        sg13g2_buf_2
+xbias    en       ib       ib2      0        vcmi     vdd      0        bias
+* the constant-gm core also rests at zero current
+.nodeset v(xbias.ngate)=0.3
+* ib2 into a diode in place of integrator2
+XMload2  ib2      ib2      vdd      vdd      sg13_lv_pmos w=4u l=1u
 Vck      ck       0        {ckhigh * vdd}
 Vckb     ckb      0        {(1 - ckhigh) * vdd}
 Vrst     rst      0        0
@@ -43,6 +50,13 @@ xint1    inp inn outp outn outp outn ck ckb rst ib vcmi vdd 0 integrator1
 * on them gives the island capacitance with the outputs held by the CMFB.
 Vholdp   vcmi     inp      0 ac 1
 Vholdn   vcmi     inn      0 ac 1
+
+* Seeds at the resting levels
+* The gm stage runs open loop here. Unseeded, the operating point failed at
+* ss_cold_fastrc, and ngspice fell back to an unsettled transient whose
+* charging currents read as 15 nA of leakage.
+.nodeset v(xint1.o1p)=0.35 v(xint1.o1n)=0.35 v(xint1.gp)=0.35 v(xint1.gn)=0.35
+.nodeset v(outp)=0.8     v(outn)=0.8
 
 .save v(inp) v(inn) v(outp) v(outn) i(Vholdp) i(Vholdn) i(Vsensep) i(Vsensen)
 
