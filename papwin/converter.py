@@ -34,7 +34,7 @@ MARGIN_BLOCKS = ("bias", "integrator1", "integrator2")
 EXCLUDED_GATES = {
     "bias": {"en", "enb", "kick"},
     "integrator1": {"ck", "ckb", "rst", "cmtp", "cmtn", "cmtr"},
-    "integrator2": {"rst", "rstb"},
+    "integrator2": {"rst", "rstb", "en"},
 }
 # The spare mirror output ib3 is tied low at the top level and carries no current.
 EXCLUDED_CHANNELS = {
@@ -311,7 +311,7 @@ def reference_deck(corner):
 vsup    vdd 0 dc {vdd}
 xbias   vdd ib1 ib2 0 vcmi vdd 0 bias
 xint1   in_p in_n o1_p o1_n o1_p o1_n vdd 0 vdd ib1 vcmi vdd 0 integrator1
-xint2   o1_p o1_n o2_p o2_n vdd ib2 vdd 0 integrator2
+xint2   o1_p o1_n o2_p o2_n vdd vdd ib2 vdd 0 integrator2
 .control
 op
 let in_cm = (v(in_p) + v(in_n)) / 2

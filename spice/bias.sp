@@ -52,6 +52,12 @@ XMib1    ib1      ngate    vss      vss      sg13_lv_nmos w=1.72u l=2u    m=5
 XMib2    ib2      ngate    vss      vss      sg13_lv_nmos w=1.68u l=2u    m=2
 XMib3    ib3      ngate    vss      vss      sg13_lv_nmos w=1.68u l=2u    m=2
 
+* Hold the integrators' mirror gates at vdd while en is low. Left floating, ib1
+* settles about 0.1 V below vdd on the sinks' leakage, and integrator1's 1:10
+* mirrors turn that into close to 1 uA at ff_hot.
+XMib1off ib1      en       vdd      vdd      sg13_lv_pmos w=0.5u  l=0.13u
+XMib2off ib2      en       vdd      vdd      sg13_lv_pmos w=0.5u  l=0.13u
+
 * ------------------------------------------------------------------------------
 * vcmi reference
 * ------------------------------------------------------------------------------
@@ -86,7 +92,8 @@ XMlevel  vdd      fdrain   sgate    vss      sg13_lv_nmos w=0.6u  l=4u
 XMlsink  sgate    ngate    vss      vss      sg13_lv_nmos w=1u    l=2u    m=2
 * weak inversion at rest, sinks 0.3 mA with its gate at 0.6 V
 XMshunt  vcmi     sgate    vss      vss      sg13_lv_nmos w=10u   l=0.5u
-XMdoff   fdrain   en       vdd      vdd      sg13_lv_pmos w=0.5u  l=0.13u
+* fdrain is held low, not high, so XMcmpa is off while XMtoff grounds ctail
+XMdoff   fdrain   enb      vss      vss      sg13_lv_nmos w=0.3u  l=0.13u
 XMvoff   vcmi     enb      vss      vss      sg13_lv_nmos w=0.5u  l=0.13u
 
 * source assist

@@ -2,7 +2,7 @@
 * integrator2.sp  --  two-stage gm-C second integrator with Rff
 * ==============================================================================
 
-.subckt integrator2 inp inn outp outn rst ib vdd vss
+.subckt integrator2 inp inn outp outn rst en ib vdd vss
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -114,5 +114,16 @@ XMs3   ap    rst   an    vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1
 XMs4   ap    rstb  an    vdd   sg13_lv_pmos w=0.5u  l=0.13u ng=1
 XMs5   xp    rst   xn    vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ Miller nodes at 0.6 to 0.95 V
 XMs6   xp    rstb  xn    vdd   sg13_lv_pmos w=0.5u  l=0.13u ng=1
+
+* ------------------------------------------------------------------------------
+* Power-down
+* ------------------------------------------------------------------------------
+* The bias block holds ib at vdd while en is low, but the tails still leak at
+* ff_hot and would pull these PMOS gates 0.1 to 0.25 V below vdd. Long devices
+* keep their own leakage off the Miller nodes in operation.
+XMoffk km    en    vdd   vdd   sg13_lv_pmos w=0.3u  l=1u   ng=1   $ CMFB mirror
+XMoffc cmfb  en    vdd   vdd   sg13_lv_pmos w=0.3u  l=1u   ng=1   $ CMFB output, XCk back at vdd as after power-up
+XMoffp xp    en    vdd   vdd   sg13_lv_pmos w=0.3u  l=1u   ng=1   $ output stage gates
+XMoffn xn    en    vdd   vdd   sg13_lv_pmos w=0.3u  l=1u   ng=1
 
 .ends integrator2

@@ -33,7 +33,7 @@ xbridge     bridge_p bridge_n in_p in_n trim0_b trim1_b vss    bridge
 * ------------------------------------------------------------------------------
 xchopclk    dem_b ck ckb vdd vss                               chopclk
 xint1       in_p in_n o1_p o1_n o1_p o1_n ck ckb rst_b ib1 vcmi vdd vss integrator1
-xint2       o1_p o1_n o2_p o2_n rst_b ib2 vdd vss              integrator2
+xint2       o1_p o1_n o2_p o2_n rst_b en_b ib2 vdd vss         integrator2
 xcomp       o2_n o2_p trig_b bit bit_n vdd vss                 comparator
 
 .ends papwin
