@@ -3,7 +3,8 @@
 * ==============================================================================
 * Included after the models, the cells, the top level, the standard cells, the
 * d_cosim model "control" and the parameters vdd, tbridge, trim0 and trim1
-* (0 or 1), ramp (supply ramp), enable (time of the enable edge) and tclk.
+* (0 or 1), ramp (supply ramp), enable, disable and reenable (times of the en
+* edges) and tclk.
 
 * ------------------------------------------------------------------------------
 * Supply, ramped from zero, measured
@@ -16,7 +17,8 @@ vsup    vdd        0          pwl(0 0 {ramp} {vdd})
 vclk    clk_src    0          pulse(0 {vdd} {tclk / 2} 1n 1n {tclk / 2 - 1n} {tclk})
 rclk    clk_src    clk        50
 cclk    clk        0          10f
-ven     en_src     0          pwl(0 0 {enable} 0 {enable + 1n} {vdd})
+ven     en_src     0          pwl(0 0 {enable} 0 {enable + 1n} {vdd} {disable} {vdd} {disable + 1n} 0
++                             {reenable} 0 {reenable + 1n} {vdd})
 ren     en_src     en         1k
 cen     en         0          10f
 

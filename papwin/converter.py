@@ -24,6 +24,11 @@ CLOCK_S = 125e-9
 RELEASE_S = 12e-6
 WAKE_LIMIT_S = 20e-6
 WAKE_TOLERANCE_V = 0.02
+# en stays high this long after the last run of a deck that never drops it
+NEVER_S = 1.0
+# rewake: conversion periods before en falls, and the shortest off time promised
+REWAKE_PERIODS = 4
+OFF_S = 1e-6
 VCMI_NOMINAL = 0.25
 # as long as the bench's own limit in signoff/papwin.toml
 RUN_MINUTES = 90
@@ -143,12 +148,16 @@ def parse_trim(text):
 # Whole converter in transient
 # ------------------------------------------------------------------------------
 
-def converter_deck(corner, title, tbridge, code, stop_s, saves, after=""):
-    """The testbench of benches/converter.sp at one bridge temperature and trim code."""
+def converter_deck(corner, title, tbridge, code, stop_s, saves, after="", disable_s=NEVER_S, off_s=NEVER_S):
+    """The testbench of benches/converter.sp at one bridge temperature and trim code.
+    en rises at ENABLE_S, falls at disable_s and rises again off_s later."""
+    if not (ENABLE_S < disable_s and off_s > 0):
+        raise BenchError(f"en cannot fall at {disable_s:g} s and stay low for {off_s:g} s")
     return preamble(corner, title) + f"""
 .model control d_cosim simulation="{COSIM}"
 .param tbridge={tbridge} trim0={code & 1} trim1={(code >> 1) & 1}
 .param ramp={SUPPLY_RAMP_S} enable={ENABLE_S} tclk={CLOCK_S}
+.param disable={disable_s:.9g} reenable={disable_s + off_s:.9g}
 .include "{ROOT / "benches/converter.sp"}"
 .control
 save {" ".join(saves)}
@@ -324,42 +333,106 @@ echo "target $&in_cm $&out1_cm $&out2_cm"
 
 
 WAKE_COLUMNS = ("in_cm", "out1_cm", "out2_cm")
+WAKE_SAVES = ["v(xdut.in_p)", "v(xdut.in_n)", "v(xdut.o1_p)", "v(xdut.o1_n)", "v(xdut.o2_p)", "v(xdut.o2_n)"]
+WAKE_WAVES = ("(v(xdut.in_p)+v(xdut.in_n))/2 (v(xdut.o1_p)+v(xdut.o1_n))/2 "
+              "(v(xdut.o2_p)+v(xdut.o2_n))/2")
+
+
+def parse_targets(text):
+    lines = [line.split()[1:] for line in text.splitlines() if line.startswith("target ")]
+    if len(lines) != 1 or len(lines[0]) != len(WAKE_COLUMNS):
+        raise BenchError("the reference run gave no targets")
+    try:
+        return [float(value) for value in lines[0]]
+    except ValueError:
+        raise BenchError(f"unreadable targets: {lines[0]}") from None
+
+
+def wake_targets(corner, folder):
+    deck = folder / "reference.sp"
+    deck.write_text(reference_deck(corner))
+    return parse_targets(spice.run(deck))
+
+
+def wake_times(waves, targets, start_s):
+    """Settling time of each common mode from start_s, None where the end misses its target."""
+    return [measure.settling_time(waves["time"], waves[name], target, WAKE_TOLERANCE_V, start_s)
+            for name, target in zip(WAKE_COLUMNS, targets)]
+
+
+def wake_figure(times):
+    # A common mode that misses its target at the end gives no figure at all.
+    if not times or None in times:
+        return {}
+    return {"wake_us": max(times) * 1e6}
+
+
+def write_wake_report(path, targets, times):
+    with path.open("w") as out:
+        for name, target, settled in zip(WAKE_COLUMNS, targets, times):
+            out.write(f"{name} target {target:.4f} V settled {settled}\n")
 
 
 def wakeup(corner):
     folder = corner.folder / "wakeup"
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "reference.sp"
-    deck.write_text(reference_deck(corner))
-    lines = [line.split()[1:] for line in spice.run(deck).splitlines() if line.startswith("target ")]
-    if len(lines) != 1 or len(lines[0]) != 3:
-        raise BenchError("the reference run gave no targets")
-    targets = [float(value) for value in lines[0]]
+    targets = wake_targets(corner, folder)
     stop_s = ENABLE_S + 2 * WAKE_LIMIT_S
-    saves = ["v(xdut.in_p)", "v(xdut.in_n)", "v(xdut.o1_p)", "v(xdut.o1_n)", "v(xdut.o2_p)", "v(xdut.o2_n)"]
-    after = ("wrdata waves.txt (v(xdut.in_p)+v(xdut.in_n))/2 (v(xdut.o1_p)+v(xdut.o1_n))/2 "
-             "(v(xdut.o2_p)+v(xdut.o2_n))/2")
     deck = folder / "wakeup.sp"
     code, _phases, _means = trim(corner)
-    deck.write_text(converter_deck(corner, "papwin wake-up from enable, bias at zero", corner.tchip, code, stop_s, saves, after))
+    deck.write_text(converter_deck(corner, "papwin wake-up from enable, bias at zero", corner.tchip, code, stop_s,
+                                   WAKE_SAVES, "wrdata waves.txt " + WAKE_WAVES))
     spice.run(deck, RUN_MINUTES)
     waves = read_table(folder / "waves.txt", WAKE_COLUMNS)
-    times = [measure.settling_time(waves["time"], waves[name], target, WAKE_TOLERANCE_V, ENABLE_S)
-             for name, target in zip(WAKE_COLUMNS, targets)]
-    with (folder / "wakeup_report.txt").open("w") as out:
-        for name, target, settled in zip(WAKE_COLUMNS, targets, times):
-            out.write(f"{name} target {target:.4f} V settled {settled}\n")
-    # A common mode that misses its target at the end gives no figure at all.
-    if None in times:
-        return {}
-    return {"wake_us": max(times) * 1e6}
+    times = wake_times(waves, targets, ENABLE_S)
+    write_wake_report(folder / "wakeup_report.txt", targets, times)
+    return wake_figure(times)
+
+
+# ------------------------------------------------------------------------------
+# rewake
+# ------------------------------------------------------------------------------
+
+REWAKE_COLUMNS = WAKE_COLUMNS + ("p_rst",)
+
+
+def check_off_cycle(waves, vdd, disable_s, reenable_s):
+    """The reset must have been released before en fell, and be held again when en rises."""
+    release = measure.falling_edge(waves["time"], waves["p_rst"], vdd / 2)
+    if not ENABLE_S < release < disable_s:
+        raise BenchError(f"the reset was released at {release * 1e6:.3f} us, not between the first enable "
+                         f"and the fall of en at {disable_s * 1e6:.3f} us")
+    held = measure.sample(waves["time"], waves["p_rst"], [reenable_s])[0]
+    if held < 0.8 * vdd:
+        raise BenchError(f"rst is at {held:.3f} V when en rises again, so the logic never saw en low")
+    return release
+
+
+def rewake(corner):
+    folder = corner.folder / "rewake"
+    folder.mkdir(parents=True, exist_ok=True)
+    targets = wake_targets(corner, folder)
+    disable_s = ENABLE_S + RELEASE_S + REWAKE_PERIODS * measure.PERIOD_S
+    reenable_s = disable_s + OFF_S
+    stop_s = reenable_s + 2 * WAKE_LIMIT_S
+    deck = folder / "rewake.sp"
+    code, _phases, _means = trim(corner)
+    deck.write_text(converter_deck(corner, f"papwin wake-up after {OFF_S * 1e6:g} us with en low", corner.tchip, code,
+                                   stop_s, WAKE_SAVES + ["v(p_rst)"], "wrdata waves.txt " + WAKE_WAVES + " v(p_rst)",
+                                   disable_s, OFF_S))
+    spice.run(deck, RUN_MINUTES)
+    waves = read_table(folder / "waves.txt", REWAKE_COLUMNS)
+    check_off_cycle(waves, corner.vdd, disable_s, reenable_s)
+    times = wake_times(waves, targets, reenable_s)
+    write_wake_report(folder / "rewake_report.txt", targets, times)
+    return wake_figure(times)
 
 
 # ------------------------------------------------------------------------------
 # Entry
 # ------------------------------------------------------------------------------
 
-BENCHES = {"convert": convert, "wakeup": wakeup}
+BENCHES = {"convert": convert, "wakeup": wakeup, "rewake": rewake}
 
 
 def main(argv=None):

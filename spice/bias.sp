@@ -36,7 +36,8 @@ XMoffn   ngate    enb      vss      vss      sg13_lv_nmos w=0.5u  l=0.13u
 * kick is charged to vdd while en is low. After en rises, XMkick pulls the
 * PMOS gates down until XMsense, a copy of M1, discharges kick, so no current
 * stays in the start-up path once the core runs. The core needs this kick at
-* the cold corners, so en must be low for a while before each start.
+* the cold corners. kick and the clamped gates settle within 2 ns of en falling
+* at every corner, and en must be low for at least 1 us before each start.
 XMcharge kick     en       vdd      vdd      sg13_lv_pmos w=0.5u  l=0.13u
 * weak pull-down, bounded overshoot
 XMkick   pgate    kick     kickgnd  vss      sg13_lv_nmos w=0.5u  l=0.5u

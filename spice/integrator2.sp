@@ -118,9 +118,10 @@ XMs6   xp    rstb  xn    vdd   sg13_lv_pmos w=0.5u  l=0.13u ng=1
 * ------------------------------------------------------------------------------
 * Power-down
 * ------------------------------------------------------------------------------
-* The bias block holds ib at vdd while en is low, but the tails still leak at
-* ff_hot and would pull these PMOS gates 0.1 to 0.25 V below vdd. Long devices
-* keep their own leakage off the Miller nodes in operation.
+* The bias block holds ib at vdd while en is low, but leakage alone would leave
+* these PMOS gates 0.1 to 0.25 V below vdd at ff_hot, where the output stage
+* then draws 0.18 uA. Long devices keep their own leakage off the Miller nodes
+* in operation.
 XMoffk km    en    vdd   vdd   sg13_lv_pmos w=0.3u  l=1u   ng=1   $ CMFB mirror
 XMoffc cmfb  en    vdd   vdd   sg13_lv_pmos w=0.3u  l=1u   ng=1   $ CMFB output, XCk back at vdd as after power-up
 XMoffp xp    en    vdd   vdd   sg13_lv_pmos w=0.3u  l=1u   ng=1   $ output stage gates

@@ -1,0 +1,122 @@
+# ==============================================================================
+# test_converter.py  --  known answers of the wake-up benches
+# ==============================================================================
+import math
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from papwin import converter, measure
+from papwin.converter import BenchError
+
+CASES = Path(__file__).parent / "cases"
+
+DISABLE_S = 22e-6
+REENABLE_S = 23e-6
+TARGETS = [0.25, 0.35, 0.80]
+
+
+# ------------------------------------------------------------------------------
+# Targets
+# ------------------------------------------------------------------------------
+
+def test_targets_from_the_reference_run():
+    text = (CASES / "wake_reference.log").read_text()
+    assert converter.parse_targets(text) == pytest.approx([0.2493107, 0.3516522, 0.8004410])
+
+
+def test_targets_refused_when_garbled_or_missing():
+    with pytest.raises(BenchError):
+        converter.parse_targets((CASES / "wake_reference_garbled.log").read_text())
+    with pytest.raises(BenchError):
+        converter.parse_targets("Note: Simulation executed from .control section\n")
+    with pytest.raises(BenchError):
+        converter.parse_targets("target 0.25 0.35 0.80\ntarget 0.25 0.35 0.80\n")
+
+
+# ------------------------------------------------------------------------------
+# Wake-up after an off time
+# ------------------------------------------------------------------------------
+
+def off_cycle(taus, ends=TARGETS):
+    """Common modes at their targets while converting, at zero with en low, then
+    first-order steps to the end values after en rises again; rst as the logic drives it."""
+    time = np.linspace(0, 70e-6, 70001)
+    waves = {"time": time}
+    for name, target, end, tau in zip(converter.WAKE_COLUMNS, TARGETS, ends, taus):
+        after = (time - REENABLE_S).clip(0)
+        value = np.where(time < DISABLE_S, target, end * (1 - np.exp(-after / tau)))
+        waves[name] = value
+    released = (time > 14e-6) & (time < DISABLE_S) | (time > REENABLE_S + 12e-6)
+    waves["p_rst"] = np.where(released, 0.0, 1.2)
+    return waves
+
+
+def expected_us(tau, target):
+    # within 20 mV once target exp(-t / tau) < 20 mV, counted from the second enable
+    return tau * math.log(target / converter.WAKE_TOLERANCE_V) * 1e6
+
+
+def test_wake_time_counts_from_the_second_enable():
+    taus = [1e-6, 3e-6, 2e-6]
+    times = converter.wake_times(off_cycle(taus), TARGETS, REENABLE_S)
+    for settled, tau, target in zip(times, taus, TARGETS):
+        assert settled * 1e6 == pytest.approx(expected_us(tau, target), abs=0.002)
+    figure = converter.wake_figure(times)["wake_us"]
+    assert figure == pytest.approx(expected_us(3e-6, 0.35), abs=0.002)
+
+
+def test_wake_figure_is_the_slowest_in_either_order():
+    assert converter.wake_figure([1e-6, 5e-6, 3e-6])["wake_us"] == pytest.approx(5.0)
+    assert converter.wake_figure([5e-6, 3e-6, 1e-6])["wake_us"] == pytest.approx(5.0)
+    assert converter.wake_figure([1e-6, 3e-6, 5e-6])["wake_us"] == pytest.approx(5.0)
+
+
+def test_no_figure_when_a_common_mode_ends_off_target():
+    waves = off_cycle([1e-6, 1e-6, 1e-6], ends=[0.25, 0.40, 0.80])
+    times = converter.wake_times(waves, TARGETS, REENABLE_S)
+    assert times[1] is None
+    assert converter.wake_figure(times) == {}
+    assert converter.wake_figure([]) == {}
+
+
+def test_off_cycle_is_checked():
+    waves = off_cycle([1e-6, 1e-6, 1e-6])
+    assert converter.check_off_cycle(waves, 1.2, DISABLE_S, REENABLE_S) == pytest.approx(14e-6, abs=2e-9)
+
+    never_released = dict(waves, p_rst=np.full_like(waves["time"], 1.2))
+    with pytest.raises(measure.MeasureError):
+        converter.check_off_cycle(never_released, 1.2, DISABLE_S, REENABLE_S)
+
+    released_late = dict(waves, p_rst=np.where(waves["time"] > 30e-6, 0.0, 1.2))
+    with pytest.raises(BenchError):
+        converter.check_off_cycle(released_late, 1.2, DISABLE_S, REENABLE_S)
+
+    rst_low_at_reenable = dict(waves, p_rst=np.where(waves["time"] > 14e-6, 0.0, 1.2))
+    with pytest.raises(BenchError):
+        converter.check_off_cycle(rst_low_at_reenable, 1.2, DISABLE_S, REENABLE_S)
+
+
+# ------------------------------------------------------------------------------
+# en waveform of the testbench
+# ------------------------------------------------------------------------------
+
+def deck_parameters(text):
+    lines = [line for line in text.splitlines() if line.startswith(".param disable=")]
+    assert len(lines) == 1
+    return {word.split("=")[0]: float(word.split("=")[1]) for word in lines[0].split()[1:]}
+
+
+def test_en_stays_high_unless_a_deck_drops_it():
+    corner = SimpleNamespace(header=CASES / "ideal_header.sp", netlist=CASES / "ideal_bridge.sp", vdd=1.2)
+    plain = deck_parameters(converter.converter_deck(corner, "t", 27, 0, 50e-6, ["v(bit)"]))
+    assert plain["disable"] > 1e-3 and plain["reenable"] > plain["disable"]
+
+    dropped = deck_parameters(converter.converter_deck(corner, "t", 27, 0, 70e-6, ["v(bit)"], "", DISABLE_S, 1e-6))
+    assert dropped == pytest.approx({"disable": 22e-6, "reenable": 23e-6})
+
+    for disable_s, off_s in ((1e-6, 1e-6), (DISABLE_S, 0.0), (DISABLE_S, -1e-6)):
+        with pytest.raises(BenchError):
+            converter.converter_deck(corner, "t", 27, 0, 70e-6, ["v(bit)"], "", disable_s, off_s)

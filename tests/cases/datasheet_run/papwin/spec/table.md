@@ -27,6 +27,8 @@
 | Drift of integrator1's input common mode over a 5 ms conversion (transistors) | at most 10 | 5.6 | mV | ff_hot | 5.6 | 5.6 | met |
 | Leak time constant of integrator1 with both choppers at 500 kHz (extracted core) | at least 500 | 780 | us | tt | 600.4 | 780 | met |
 | vcmi buffer, second-order equivalent phase margin from the ringing after load steps both ways (transistors) | at least 55 | 63.7 | deg | tt | 57.7 | 63.7 | met |
+| Supply current with en low, settled (transistors) | at most 1 | 0.71 | uA | ff_hot | 0.0011 | 0.71 | met |
+| Wake-up after the shortest off time, common modes within 20 mV (extracted core) | at most 20 | 4.07 | us | ss_cold | 1.08 | 4.07 | met |
 | Open-loop DC gain of integrator2 (transistors) | at least 54 | 61.8 | dB | tt | 58.4 | 61.8 | met |
 | Lowest sinc2 mean over 32 periods, mismatch samples (extracted core) | at least 0.1 | 0.312 |  | tt sample 1 | 0.309 | 0.312 | met |
 | Highest sinc2 mean over 32 periods, mismatch samples (extracted core) | at most 0.9 | 0.695 |  | tt sample 1 | 0.691 | 0.695 | met |
