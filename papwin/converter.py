@@ -24,10 +24,11 @@ CLOCK_S = 125e-9
 RELEASE_S = 12e-6
 WAKE_LIMIT_S = 20e-6
 WAKE_TOLERANCE_V = 0.02
-# en stays high this long after the last run of a deck that never drops it
+# en edges later than the end of any run, for decks that keep en high
 NEVER_S = 1.0
-# rewake: conversion periods before en falls, and the shortest off time promised
 REWAKE_PERIODS = 4
+# The shortest off time that the datasheet promises. The bias restarts after
+# 0.1 ns with en low and its clamps settle within 2 ns at every corner.
 OFF_S = 1e-6
 VCMI_NOMINAL = 0.25
 # as long as the bench's own limit in signoff/papwin.toml
