@@ -54,8 +54,8 @@ XMib2    ib2      ngate    vss      vss      sg13_lv_nmos w=1.68u l=2u    m=2
 XMib3    ib3      ngate    vss      vss      sg13_lv_nmos w=1.68u l=2u    m=2
 
 * Hold the integrators' mirror gates at vdd while en is low. Left floating, ib1
-* settles about 0.1 V below vdd on the sinks' leakage, and integrator1's 1:10
-* mirrors turn that into close to 1 uA at ff_hot.
+* settles about 0.14 V below vdd on the sinks' leakage, and integrator1's 1:10
+* mirrors turn that into 0.8 uA at ff_hot.
 XMib1off ib1      en       vdd      vdd      sg13_lv_pmos w=0.5u  l=0.13u
 XMib2off ib2      en       vdd      vdd      sg13_lv_pmos w=0.5u  l=0.13u
 
