@@ -36,7 +36,8 @@ XMoffn   ngate    enb      vss      vss      sg13_lv_nmos w=0.5u  l=0.13u
 * kick is charged to vdd while en is low. After en rises, XMkick pulls the
 * PMOS gates down until XMsense, a copy of M1, discharges kick, so no current
 * stays in the start-up path once the core runs. The core needs this kick at
-* the cold corners, so en must be low for a while before each start.
+* the cold corners. kick and the clamped gates settle within 2 ns of en falling
+* at every corner, and en must be low for at least 1 us before each start.
 XMcharge kick     en       vdd      vdd      sg13_lv_pmos w=0.5u  l=0.13u
 * weak pull-down, bounded overshoot
 XMkick   pgate    kick     kickgnd  vss      sg13_lv_nmos w=0.5u  l=0.5u
@@ -51,6 +52,12 @@ XMsense  kick     ngate    vss      vss      sg13_lv_nmos w=1u    l=2u
 XMib1    ib1      ngate    vss      vss      sg13_lv_nmos w=1.72u l=2u    m=5
 XMib2    ib2      ngate    vss      vss      sg13_lv_nmos w=1.68u l=2u    m=2
 XMib3    ib3      ngate    vss      vss      sg13_lv_nmos w=1.68u l=2u    m=2
+
+* Hold the integrators' mirror gates at vdd while en is low. Left floating, ib1
+* settles about 0.14 V below vdd on the sinks' leakage, and integrator1's 1:10
+* mirrors turn that into 0.8 uA at ff_hot.
+XMib1off ib1      en       vdd      vdd      sg13_lv_pmos w=0.5u  l=0.13u
+XMib2off ib2      en       vdd      vdd      sg13_lv_pmos w=0.5u  l=0.13u
 
 * ------------------------------------------------------------------------------
 * vcmi reference
@@ -86,7 +93,8 @@ XMlevel  vdd      fdrain   sgate    vss      sg13_lv_nmos w=0.6u  l=4u
 XMlsink  sgate    ngate    vss      vss      sg13_lv_nmos w=1u    l=2u    m=2
 * weak inversion at rest, sinks 0.3 mA with its gate at 0.6 V
 XMshunt  vcmi     sgate    vss      vss      sg13_lv_nmos w=10u   l=0.5u
-XMdoff   fdrain   en       vdd      vdd      sg13_lv_pmos w=0.5u  l=0.13u
+* fdrain is held low, not high, so XMcmpa is off while XMtoff grounds ctail
+XMdoff   fdrain   enb      vss      vss      sg13_lv_nmos w=0.3u  l=0.13u
 XMvoff   vcmi     enb      vss      vss      sg13_lv_nmos w=0.5u  l=0.13u
 
 * source assist
