@@ -93,7 +93,7 @@ Rservo2  error2   servo2   1g
 Cservo2  servo2   0        1000
 .nodeset v(servo2)=0
 Vrst2    rst2     0        0
-xint2    in2p in2n out2p out2n rst2 ib2 vdd 0 integrator2
+xint2    in2p in2n out2p out2n rst2 en ib2 vdd 0 integrator2
 Cload2p  out2p    0        20f
 Cload2n  out2n    0        20f
 Vinj2    inj2     0        dc 0 ac 1

@@ -866,7 +866,7 @@ cservo2  servo2   0        1000
 vrst2    rst2     0        0
 {bias_block(vdd)}
 {bias_load("ib")}
-xint2    in2p in2n out2p out2n rst2 ib2 vdd 0 integrator2
+xint2    in2p in2n out2p out2n rst2 en ib2 vdd 0 integrator2
 cload2p  out2p    0        20f
 cload2n  out2n    0        20f
 

@@ -19,6 +19,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.ticker import FormatStrFormatter, NullFormatter  # noqa: E402
 
+from papwin import converter  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 NAME = "papwin"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
@@ -29,6 +31,7 @@ STEPS = 16
 CONVERSION_PERIODS = 2500
 FUNCTION_PERIODS = 32
 TRIM_TEMPERATURES = (-15, 65)
+OFF_TIME_US = converter.OFF_S * 1e6
 MODEL_BENCHES = {"model", "agreement"}
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 MODEL_LISTS = ("mean", "mean_ideal", "error_untrimmed_c", "error_trimmed_c")
@@ -280,12 +283,13 @@ def read_flow_power(folder):
             fields[key] = text
     try:
         power = float(fields["power_uw"])
+        leakage = float(fields["leakage_uw"])
         corner = fields["corner"]
     except (KeyError, ValueError):
-        raise DatasheetError(f"{found[0]}: no power_uw or corner line") from None
-    if not math.isfinite(power) or power < 0 or not corner:
-        raise DatasheetError(f"{found[0]}: unreadable power {fields['power_uw']}")
-    return power, corner, found[0]
+        raise DatasheetError(f"{found[0]}: no power_uw, leakage_uw or corner line") from None
+    if not (math.isfinite(power) and math.isfinite(leakage)) or not 0 <= leakage <= power or not corner:
+        raise DatasheetError(f"{found[0]}: unreadable power {fields['power_uw']} or leakage {fields['leakage_uw']}")
+    return power, leakage, corner, found[0]
 
 
 def read_verdict(path):
@@ -436,18 +440,34 @@ CONTROL_PINS = [
     ("trig", "output", "Comparator clock, 135 to 315 degrees after the release."),
     ("rst", "output", "Integrator reset, high from enable until the release."),
     ("bias_en", "output", "Bias enable, follows en."),
-    ("take_bit", "output", "One clock high on each edge at which bit_in is taken, for the decimator."),
+    ("bit_clk", "output", "Decimator clock, 500 kHz, low until the release. It rises at 180 degrees, on the "
+                          "edge at which bit_in is taken."),
 ]
 
 DECIMATOR_PINS = [
-    ("clk", "input", "8 MHz clock."),
+    ("bit_clk", "input", "Decimator clock from the control logic, 500 kHz after the release."),
     ("en", "input", "Enable. Low clears the filter, word and valid at once."),
-    ("take_bit", "input", "Strobe of the control logic, one clock high when a bit is taken."),
+    ("length", "input", "Conversion length code (table below), taken on the first bit after the release and "
+                        "held until en falls."),
     ("bit_in", "input", "Bitstream from the comparator."),
-    ("word", "output", f"sinc2-weighted sum of the bits of one conversion ({CONVERSION_PERIODS} periods), "
-                       "held until the next conversion ends."),
+    ("word", "output", "sinc2-weighted sum of the bits of one conversion, held until the next conversion ends."),
     ("valid", "output", "High from the end of the first conversion until en falls."),
 ]
+
+# code, periods, weights
+LENGTHS = [
+    (0, 625, "1 to 313 and back to 1, peak once"),
+    (1, 1250, "1 to 625, twice 625, back to 1"),
+    (2, 2500, "1 to 1250, twice 1250, back to 1"),
+    (3, 5000, "1 to 2500, twice 2500, back to 1"),
+]
+
+
+def full_scale(periods):
+    """Sum of the sinc2 weights: two boxcars of N/2 and N/2 + 1, or two of (N + 1)/2 for odd N."""
+    if periods % 2:
+        return ((periods + 1) // 2) ** 2
+    return periods // 2 * (periods // 2 + 1)
 
 
 def spice_ports(path, subckt):
@@ -579,7 +599,8 @@ DESCRIPTION = (
     "A continuous-time second-order phase-domain delta-sigma modulator with a merged chopper turns the",
     "bridge's temperature-dependent phase shift into a bitstream, whose sinc2-weighted mean rises with",
     "temperature.",
-    f"A conversion takes {CONVERSION_PERIODS} drive periods (5 ms) from an 8 MHz clock.",
+    f"A conversion takes {CONVERSION_PERIODS} drive periods (5 ms) from an 8 MHz clock, and the host can",
+    "choose 625, 1250 or 5000 periods instead to trade resolution for update rate.",
     "The host wakes the converter for each conversion and powers it down in between.",
     "A 2-bit capacitor trim, set once from a reading of the bridge at room temperature, keeps the mean",
     "inside its range over the process spread.",
@@ -674,6 +695,12 @@ def write_rst(path, sheet):
     out += title("2.3 Decimator", "-")
     out += paragraph("The table lists the ports of the decimator (papwin_sinc2).")
     out += list_table(["Pin", "Direction", "Function"], DECIMATOR_PINS, [12, 12, 76])
+    out += paragraph("The table gives the conversion length that each code of length selects. The sinc2",
+                     "weights are the convolution of two boxcars, and word reaches the sum of the weights when",
+                     "every bit is a one.")
+    lengths = [(str(code), str(periods), f"{periods * 2 / 1000:g}", weights, str(full_scale(periods)))
+               for code, periods, weights in LENGTHS]
+    out += list_table(["Code", "Periods", "Time, ms", "Weights", "Full scale"], lengths, [10, 12, 12, 46, 20])
 
     # Timing
     out += title("3 Timing", "=")
@@ -693,10 +720,14 @@ def write_rst(path, sheet):
     out += paragraph("Enable starts the bias and the drive together and holds both integrators in reset.",
                      f"rst is released on a period boundary {release * 2} us ({release * STEPS} clocks) after",
                      "the enable is synchronised, after the slowest allowed bias start-up.",
-                     f"The function rows count the {FUNCTION_PERIODS} periods after the release, and a",
-                     f"conversion is {CONVERSION_PERIODS} periods (5 ms) weighted by a sinc2 filter.",
-                     "Enable must be low for a while before each conversion, because the bias start-up",
-                     "circuit is charged while en is low.")
+                     f"The function rows count the {FUNCTION_PERIODS} periods after the release.",
+                     "A conversion of N periods (section 2.3) takes its first bit 1 us after the release, and",
+                     "word and valid change on the bit_clk edge that takes its last bit, 2N + 11 us after the",
+                     f"drive starts ({2 * CONVERSION_PERIODS + 11} us for {CONVERSION_PERIODS} periods), then every N periods.",
+                     f"en must be low for at least {OFF_TIME_US:g} us before each enable, because the bias",
+                     "start-up circuit is charged and every power-down clamp is set while en is low.",
+                     f"The ``rewake`` bench holds en low for exactly {OFF_TIME_US:g} us after a conversion and",
+                     "times the wake-up from the next enable at every corner.")
 
     # Characteristics
     out += title("4 Characteristics", "=")
@@ -732,6 +763,13 @@ def write_rst(path, sheet):
                      "the routed logic's power report at 8 MHz, divided by 1.2 V.",
                      "The specification's limit of 200 uA applies to the transistors.")
     out += list_table(["Part", "Current", "Source"], supply, [45, 15, 40])
+    out += paragraph("With en low every bias current is off and every mirror gate sits at its rail, so only",
+                     "leakage remains. The table gives the supply current once it has settled, the transistors'",
+                     "at 1.2 V and 27 C (typical) and at the corner with the most (worst), and the routed",
+                     "logic's leakage from its power report. The three diodes that set integrator2's output",
+                     "common mode stay on, because vref would need about 20 us to recover from their",
+                     "tens of nA.")
+    out += list_table(["Part, en low", "Current", "Source"], sheet["off"], [45, 15, 40])
 
     # Plots
     out += title("6 Plots", "=")
@@ -821,18 +859,30 @@ def build(signoff_dir, config_path, pending_path, out_dir):
     supply = [("Transistors: analog blocks and logic boundary buffers", number(idd.value, "uA"),
                f"{idd_source}, ``convert`` at tt")]
     flow_open = open_reason(pending, "flow_setup", "flow_hold", "flow_violations")
+    off_values = [item for item in values if item.row == "off_current"]
+    off_typical = typical(off_values)
+    if off_typical is None:
+        raise DatasheetError(f"{spec / 'values.csv'}: no off_current at tt")
+    off_worst = worst(rows["off_current"], off_values)
+    off_source = f"{source(rows['off_current'], config, off_values)}, ``off``"
+    off = [("Transistors, typical", number(off_typical.value, "uA"), f"{off_source} at tt"),
+           ("Transistors, worst", number(off_worst.value, "uA"), f"{off_source} at {off_worst.where}")]
     try:
-        power_uw, flow_corner, _path = read_flow_power(spec / "flow")
+        power_uw, leakage_uw, flow_corner, _path = read_flow_power(spec / "flow")
     except DatasheetError:
         if flow_open is None:
             raise
         supply.append(("Control logic and decimator at 8 MHz", "open", flow_open))
         supply.append(("Total", "open", ""))
+        off.append(("Routed logic, leakage", "open", flow_open))
     else:
         logic_ua = power_uw / SUPPLY_V
+        flow_text = f"routed logic, flow power report at {flow_corner}"
         supply.append(("Control logic and decimator at 8 MHz", number(logic_ua, "uA"),
-                       f"routed logic, flow power report at {flow_corner} ({number(power_uw, 'uW')})"))
+                       f"{flow_text} ({number(power_uw, 'uW')})"))
         supply.append(("Total", number(idd.value + logic_ua, "uA"), "sum of the two"))
+        off.append(("Routed logic, leakage", number(leakage_uw / SUPPLY_V, "uA"),
+                    f"{flow_text} ({number(leakage_uw, 'uW')})"))
 
     # Plot inputs
     converts = {corner: read_convert_report(spec / "convert" / corner / "convert_report.txt") for corner in CORNERS}
@@ -903,7 +953,7 @@ def build(signoff_dir, config_path, pending_path, out_dir):
                                 drawn_source(item)) for item in drawn_values], [45, 20, 15, 20])
 
     sheet = {
-        "lines": lines, "verdict": verdict, "supply": supply, "plots": plots, "drawn_lines": drawn_lines,
+        "lines": lines, "verdict": verdict, "supply": supply, "off": off, "plots": plots, "drawn_lines": drawn_lines,
         "release_periods": release_periods(ROOT / "rtl/papwin_ctrl.sv"),
         "pending": pending.entries,
     }

@@ -66,6 +66,22 @@ def test_fixture_supply_adds_the_logic(run, tmp_path):
     assert [part[1] for part in supply] == ["79.2 uA", "9 uA", "88.2 uA"]
 
 
+def test_fixture_off_current_and_logic_leakage(run, tmp_path):
+    off = build(run, tmp_path / "out")["off"]
+    # 0.0587 uA at tt, 0.71 uA at ff_hot, and 0.12 uW of leakage at 1.2 V is 0.1 uA
+    assert [part[1] for part in off] == ["0.0587 uA", "0.71 uA", "0.1 uA"]
+    assert off[1][2].endswith("at ff_hot")
+
+
+@pytest.mark.parametrize("text", ["power_uw = 10.8\ncorner = tt\n",
+                                  "power_uw = 10.8\nleakage_uw = 12.5\ncorner = tt\n",
+                                  "power_uw = 10.8\nleakage_uw = lots\ncorner = tt\n"])
+def test_flow_power_without_a_sound_leakage_fails(run, tmp_path, text):
+    (run / "papwin/spec/flow/tt/flow_power.txt").write_text(text)
+    with pytest.raises(DatasheetError, match="flow_power.txt"):
+        build(run, tmp_path / "out")
+
+
 def test_fixture_writes_sheet_and_small_plots(run, tmp_path):
     out = tmp_path / "out"
     build(run, out)

@@ -24,6 +24,7 @@
 | Worst setup slack, slow and fast, 5% derate (routed logic) | at least 0 | 42.1 | ns | tt | 42.1 | 42.1 | met |
 | Worst hold slack, slow and fast, 5% derate (routed logic) | at least 0 | 0.08 | ns | tt | 0.08 | 0.08 | met |
 | Routing, design-rule and antenna violations (routed logic) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routed logic power at typ, 8 MHz (routed logic) | at most 18 | 10.8 | uW | tt | 10.8 | 10.8 | met |
 | Drift of integrator1's input common mode over a 5 ms conversion (transistors) | at most 10 | 5.6 | mV | ff_hot | 5.6 | 5.6 | met |
 | Leak time constant of integrator1 with both choppers at 500 kHz (extracted core) | at least 500 | 780 | us | tt | 600.4 | 780 | met |
 | vcmi buffer, second-order equivalent phase margin from the ringing after load steps both ways (transistors) | at least 55 | 63.7 | deg | tt | 57.7 | 63.7 | met |
