@@ -90,7 +90,7 @@ sim-typ: all layout-gds
 # Crossed corners and longer mismatch runs, outside CI
 # ------------------------------------------------------------------------------
 CROSSINGS        := ss_cold_fastrc,ff_hot_lowvdd,ff_cold_slowrc,sf_cold,sf_hot,fs_cold,fs_hot
-CROSSING_BENCHES := startup vcmi bridge_phase comparator zin loop leak drift
+CROSSING_BENCHES := startup vcmi bridge_phase comparator zin loop leak drift off
 CORNERS_OUT      := $(BUILD)/corners
 
 # Each run keeps its log, misses too, and make fails at the end if any run failed.

@@ -40,13 +40,13 @@ cbit     bit      0        10f
 .save i(vsup)
 
 .control
-tran 100n 1m 0 5u uic
+tran 100n 3m 0 5u uic
 
-* Nodes that only leakage moves take a few hundred us at ff_hot, so the
+* Nodes that only leakage moves take about 1 ms to settle at sf_hot, so the
 * current is judged settled when two late windows agree within 1 % or 2 nA.
 let supply = 0 - i(vsup)
-meas tran early avg supply from=600u to=800u
-meas tran late avg supply from=800u to=1m
+meas tran early avg supply from=2m to=2.5m
+meas tran late avg supply from=2.5m to=3m
 let change = abs(late - early)
 let off = late * 1e6
 if change < 0.01 * abs(late) | change < 2n

@@ -511,6 +511,99 @@ does not regulate, and ``leak`` keeps its 20 mV. The planted rppd bridge then
 stopped the block runs, whose flicker estimate read only rsil, so it now
 takes the flicker parameters of whichever kit resistor the bridge uses.
 
+1.46 Supply path in power-down
+------------------------------
+
+With en low the converter drew 65.2 uA at tt (``off``, schematic blocks with
+the extracted integrator1). In the bias block XMdoff held fdrain at vdd while
+XMtoff grounded ctail, so XMcmpa of the source assist conducted from vdd to
+vss. XMdoff is now an NMOS that holds fdrain at vss, and the current fell to
+0.062 uA at tt.
+
+1.47 Floating mirror gates in power-down
+----------------------------------------
+
+With the path of 1.46 cut, ib1 still settled at 1.06 V at tt, held only by
+the leakage of the bias sinks, and integrator1's mirrors, ten times its
+diode, multiplied that leakage. integrator2's PMOS gates floated too (km
+0.23 V, xp and xn 0.17 V and cmfb 0.10 V below vdd at ff_hot), so its output
+stage carried 0.18 uA. Two PMOS clamps in the bias block now hold ib1 and ib2
+at vdd while en is low, and integrator2 takes en and holds km, cmfb, xp and xn
+at vdd through long PMOS devices. Settled at ff_hot the converter draws
+0.888 uA without the integrator2 clamps and 0.710 uA with them. The rest is
+leakage of off devices: 72 and 28 nA through the new clamps into the sinks,
+60 nA through XMoffp, 116 nA in integrator2's CMFB tails, 72 nA in the logic
+boundary buffers, 39 nA in the driver and 37 nA in the chopper clocks. The
+three diodes that set integrator2's common-mode reference stay on (188 nA at
+ff_hot), because switched off, vref would need about 20 us to recover on its
+1.8 pF from their tens of nA.
+
+1.48 Settling of the off current
+--------------------------------
+
+The first ``off`` deck ran 60 us and called the current settled when two
+windows agreed. integrator2's outputs were still discharging through leakage
+at an almost constant current, which looks settled. A run of 1 ms with the
+windows 600 to 800 us and 800 us to 1 ms (within 1% or 2 nA) then gave no
+figure at the crossing sf_hot, where the current fell from 0.210 uA to
+0.205 uA between the windows and settled at 0.182 uA only after about 2 ms.
+The deck now runs 3 ms and compares 2 to 2.5 ms with 2.5 to 3 ms, about 7 s of
+CPU a run.
+
+1.49 Wake-up with integrator2's nodes at vdd
+--------------------------------------------
+
+With km, cmfb, xp and xn held at vdd in power-down, integrator2 starts from
+vdd at each enable. The wake-up moved from 8.56 to 12.80 us at ss_cold, where
+out2 is now the slowest common mode, and from 12.71 to 3.91 us at ff_cold, so
+the worst corner stays near 12.8 us against 20 us (``wakeup``, before the
+change of 1.51).
+
+1.50 Operating point of the block benches
+-----------------------------------------
+
+With the bias block in ``zin`` and ``loop``, mismatch sample 14 of 30 of
+``loop`` at ss_cold still gave no operating point. The offset servo (gain 100
+through 100 Mohm) started with the outputs at 0 V, and the nodeset held only
+the servo and the island. Every node that the servo loop passes is now seeded
+(servo and error at 0 V, hold nodes, inputs and C1 plates at 0.25 V, gm-stage
+outputs and follower gates at 0.35 V, outputs at 0.8 V), and sample 14 gives
+111.8, 103.8 and 80.5 degrees. ``drift`` read 674.3 mV at ss_cold_fastrc
+(trim code 0, ck low). Its operating point had failed and ngspice had fallen
+back to an unsettled transient, whose charging current read as leakage. The
+same seeds give 0.27 mV there. Setting the fallback's time to zero does not
+help, because ngspice still runs it. A deck cannot see the fallback, so the
+seeds are what guards it.
+
+1.51 integrator2's CMFB on the real bias
+----------------------------------------
+
+Fed from the bias block, integrator2 takes 2.76 uA at ff_cold where its
+ideal source gave 2 uA, and its common-mode phase margin at ff_cold fell from
+72.6 to 64.6 degrees. Mismatch sample 17 of 30 there gave 54.4 degrees
+against the row's 55. With XCk raised from 4.5 to 6.3 pF the 30 samples at
+ff_cold gave at least 70.6 degrees, but the wake-up at ss_cold grew from 12.8
+to 17.4 us. cmfb now starts at vdd (1.47) and slews about 0.43 V down. In
+reset the output common mode barely moves with cmfb, so the loop integrates a
+few mV of error into XCk and cmfb creeps at about 0.025 V/us until the
+release. XCk is 5.4 pF as a compromise: at least 64.6 degrees over the 30
+samples at ff_cold (``signoff sim ... loop --corner ff_cold --samples 30``)
+and a wake-up of 15.6 us at ss_cold, 4.5 us after a 1 us off time
+(``wakeup`` and ``rewake`` at ss_cold).
+
+1.52 Power of the routed logic
+------------------------------
+
+With the decimator on bit_clk the first routed cut took 19.94 uW at typ,
+past the 18 uW of its row. The 17 registers at 8 MHz took 10.7 uW, and the
+tree builder had made every 8 MHz clock buffer a buf_4. Two of those
+registers copied ``!phase[3]`` and ``!released`` exactly, so drvp and rst now
+come from those registers, and ``CTS_BUF_LIST`` holds buf_1 and buf_2 only.
+The routed logic takes 17.30 uW (``make flow``). A counter of the six reset
+periods on a slower derived clock would have saved about 1.5 uW, but it is
+cleared only by an en edge and came up unknown in simulation, where the
+8 MHz registers are cleared by any clock edge while en is low.
+
 2 Simulation cost
 =================
 
@@ -584,15 +677,28 @@ common mode.
 and every other output is gated by ``en``, so every output is defined from
 power-up, before any clock edge.
 
-3.4 Decimator strobe
---------------------
+3.4 Decimator clock and conversion length
+-----------------------------------------
 
-The decimator takes each bit on ``take_bit``, a one-clock strobe that the
-control logic raises at the edge where it takes the bit, in place of a phase
-counter of its own. The chip keeps one phase counter and one enable
-sequence, so the decimator cannot take a bit on another edge than the
-demodulation does. Its ports are therefore clk, en, take_bit, bit_in, word
-and valid, where the plan listed clk, en, bit, word and valid.
+The decimator is clocked by ``bit_clk`` of the control logic in place of a
+phase counter of its own, so the chip keeps one phase counter and one enable
+sequence, and the decimator cannot take a bit on another edge than the
+demodulation does. Its ports are therefore bit_clk, en, length, bit_in, word
+and valid, where the plan listed clk, en, bit, length, word and valid.
+``length`` is taken on the first edge of ``bit_clk`` after the release and
+holds until en falls, so a new length takes effect at the next enable. The
+host wakes the converter for each conversion, and the constraints can treat
+the input as static. Code k selects 625 times 2 to the k periods, which
+doubles at each step. The odd length of 625 periods is two boxcars of 313,
+whose peak weight is used once.
+
+3.5 Enable of integrator2
+-------------------------
+
+integrator2 takes en as a port of its own, after rst. Its rst is high both in
+power-down and in the 12 us reset after enable, when the block must run, and
+its ib cannot tell power-down from operation, so no existing port could hold
+its gates at vdd while en is low.
 
 4 Open points
 =============
@@ -602,10 +708,18 @@ output conductance at ff_cold, which leaves 17 points to the latch. ``make
 corners`` runs 30 mismatch samples of ``loop`` at ff_cold for it too.
 
 The saturation margin row is judged at ss_cold only, as the specification
-sets it. At ff_hot several devices run below zero in a conversion on the
-schematic, among them the replica diode and the level-shift sink of the vcmi
-buffer (-36 and -32 mV) and the integrator1 cascodes (-30 and -21 mV, before
-the drawn core). No row covers it.
+sets it. A ``convert`` run at ff_hot on the current design (integrator1
+extracted, ``signoff sim ... convert --corner ff_hot``) gives 34 devices below
+zero. XMrshunt, the diode of the vcmi buffer's source assist, reads -36.2 mV.
+Its vds equals its vgs, so it cannot leave saturation, and the figure only
+says that the kit model's vdss of a diode at that bias exceeds its vgs. The
+other diodes read positive (XMnb of integrator2 18.0 mV, XMpd 27.9 mV). The
+level-shift sink XMlsink of the vcmi buffer reads -32.7 mV and is in triode
+at ff_hot, because the shunt gate that it sinks sits low there. The vcmi rows
+are met at ff_hot all the same (``vcmi`` 60.4 degrees). The NMOS cascodes of
+integrator1 read -11.8 mV (the 16 fingers of XMCN) and -3.7 mV (the 16 of
+XMCP), while the leak time constant there stays at 616 us against 500 us. No
+row covers ff_hot.
 
 The proportional path of integrator2 lags 12 to 16 degrees at 500 kHz.
 
@@ -614,13 +728,14 @@ block's XMrshunt) and falls to 14.4 mV in one of five mismatch samples (the
 CMFB tail XMkt2 of integrator2), against the 50 mV that the specification
 asks at ss_cold only (section 5.3). No row covers it.
 
-The routed logic takes 49.15 uW at 8 MHz at its typical corner (about
-41 uA at 1.2 V), against the 10 uA that the budget estimated. Registers take
-68% and the clock tree 24%, and the 55 decimator registers change only once
-every 16 clocks. Gating their clock on ``take_bit`` would bring the logic to
-about 15 uA, but the kit's clock-gate cells are on the platform's list of
-cells the flow must not use. Transistors and logic together take about
-120 uA, inside the 200 uA that the specification sets for the transistors.
+With the decimator on ``bit_clk`` (section 7) the routed logic takes
+17.30 uW at 8 MHz at its typical corner (14.4 uA at 1.2 V), inside its
+budget of 15 uA with 0.6 uA to spare. Transistors and logic together take
+about 94 uA at tt.
+
+While en is low, integrator2's three reference diodes still conduct (1.47),
+188 nA at ff_hot, so not every path from vdd to vss is cut. The powered-down
+current stays under the 1 uA of its row at every corner and crossing.
 
 The kit's KLayout deck runs on the routed logic with its global density and
 fill-coverage rules switched off (``densityRules=false``). On the unfilled
@@ -895,12 +1010,18 @@ model on a patched copy, ``signoff sim ... model --corner tt``).
 7 Logic and its flow
 ====================
 
-The sinc2 decimator ``papwin_sinc2`` takes each bit on the strobe
-``take_bit`` of the control logic, so the chip keeps one phase counter. It
-weights the bits with a triangle that counts up to 1250, holds the top for two
-bits and counts down, and its 21-bit word equals the weighted sum that the
-measurement code computes. The stock OpenROAD flow places and routes
-``papwin_logic`` (control logic and decimator) at the slow and fast corners
-with a 5% derate (``make flow``): 581 cells, 8457 um2 of cells on a 200 um
-square, setup slack 97.44 ns at slow, hold slack 0.127 ns at fast, no
-violation, and 49.15 uW at 8 MHz at typ (the routed logic).
+The control logic drives the decimator with ``bit_clk``, a registered 500 kHz
+clock that stays low until the release and rises at 180 degrees, on the edge
+at which the control logic takes the bit. Only the phase counter and the
+phase registers run at 8 MHz. The constraints define ``bit_clk`` as a clock
+generated by division by 16 at that register's output, and no clock-gate cell
+is used. ``papwin_sinc2`` weights the bits of a conversion of 625, 1250, 2500
+or 5000 periods, chosen by ``length``, and its 23-bit word equals the
+weighted sum that the bench computes from its own bits. The stock OpenROAD
+flow places and routes ``papwin_logic`` (control logic and decimator) at the
+slow and fast corners with a 5% derate (``make flow``): 560 cells, 8326 um2 of
+cells on a 200 um square, setup slack 97.42 ns at slow, hold slack 0.128 ns
+at fast, no violation, and 17.30 uW at 8 MHz at typ, 0.16 uW of it leakage
+(the routed logic). The 15 registers at 8 MHz take 9.5 uW and their clock
+tree 1.9 uW, the 63 decimator registers 2.0 uW and the tree of ``bit_clk``
+0.4 uW.

@@ -220,3 +220,156 @@ The table gives each fault with the test or run that covers it.
        equivalent phase margin of 50 degrees at ff_cold, which was mended
        (design notes, section 1.28).
      - ``vcmi``, with the row ``vcmi_phase_margin`` (at least 55 degrees).
+
+3 Review of the signed-off design
+=================================
+
+The signed-off design (integrator1 drawn and extracted, the model, the
+decimator and its flow) was read with its netlists, benches, model and block
+runs, a whole-converter waveform at the typical corner and the sign-off
+tables, and single benches were rerun to settle each point. Each fault below
+was shown with numbers. No limit was eased.
+
+The table gives each fault with the test or run that covers it. A fault whose
+repair is not built yet names the open item in ``signoff/pending`` that holds
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR20
+     - With en low the converter drew 65.9 uA at tt. In the bias block XMdoff
+       held fdrain at vdd while XMtoff clamped ctail to vss, so XMcmpa
+       conducted from vdd to vss. No row saw it, because ``convert``
+       averages the current only after the release.
+     - defeats the duty-cycled operation
+     - XMdoff holds fdrain at vss, so XMcmpa is off while ctail is clamped.
+       Every other clamp was checked for a path through the device that it
+       clamps.
+     - ``off`` at every corner, with the row ``off_current`` (at most 1 uA).
+   * - DR21
+     - ``zin``, ``loop``, ``leak`` and ``drift`` biased integrator1 from an
+       ideal 5 uA and an ideal vcmi of 0.25 V, where the bias block gives
+       3.5 to 7 uA and 0.23 to 0.27 V. With the ss_hot values zin reads
+       4.25 kohm, not 3.49 kohm.
+     - costs margin on the input impedance, verification gap
+     - Each of these benches, and each block run of the model that biases an
+       integrator, instantiates the bias block and takes ib1, ib2 and vcmi
+       from it.
+     - ``zin``, ``loop``, ``leak`` and ``drift`` at every corner with their
+       samples, and the block benches of ``make corners`` at the crossings.
+   * - DR22
+     - The model runs every block at the corner's temperature and sweeps
+       only the bridge. The input impedance moves from 1568 to 2422 ohm
+       between -40 and 85 C chip temperature, which alone leaves 0.093 C
+       after the two-point trim.
+     - inaccuracy figure unfounded
+     - Block runs at the chip temperatures -40, -15, 27, 65 and 85 C,
+       interpolated by the model.
+     - Not built yet; open item ``model_chip_temperature``.
+   * - DR23
+     - The seventh-order polynomial is fitted on the tt run that is then
+       judged, so its error there is the fit residual. The kit gives rsil
+       one TC at every corner and sample.
+     - misleads a reader
+     - Fit on a batch of runs that the sign-off does not judge. The
+       datasheet gives the error per unit of TC1 and TC2.
+     - Not built yet; open item ``model_fit_batch``.
+   * - DR24
+     - The opamp's share of the resolution is set by where the harmonic sum
+       stops, and sources after the output chopper are read as integrated
+       charge.
+     - resolution figure uncertain
+     - Those sources referred through the loop, the sum bounded by the real
+       bandwidth with its convergence printed, and a time-domain check of
+       the folding.
+     - Not built yet; open item ``model_noise_bound``.
+   * - DR25
+     - At each dem edge the island steps by 40 to 47 mV, because the merged
+       chopper's on-resistance carries the bridge current. The plan said a
+       few mV.
+     - costs accuracy
+     - The model carries the on-resistance in each state, and ``convert``
+       prints the peak island error.
+     - Not built yet; open item ``model_chopper_resistance``.
+   * - DR26
+     - Mismatch sample 14 of ``loop`` at ss_cold gave no operating point,
+       because the servo started with the outputs at 0 V and the nodeset held
+       only the servo and the island.
+     - verification gap
+     - Every node that the servo loop passes is seeded in ``loop`` and
+       ``zin``.
+     - The 30 samples of ``zin`` and ``loop`` at ss_cold in ``make
+       corners``.
+
+4 Review of the plan after sign-off
+===================================
+
+The plan's changes after sign-off were checked by hand calculation, short
+scripts and one operating-point run. Each fault below was shown with numbers,
+and the plan was fixed. No limit was eased.
+
+The table gives each fault with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR27
+     - A voltage readout of the bridge cannot work as budgeted at 1.2 V. A
+       transconductor at G near 1/R adds at least as much noise as the
+       output resistor it replaces, and a linear pair needs a tail of 25 to
+       45 uA.
+     - the variant's premise is wrong
+     - The voltage readout is not built, and the datasheet gives the
+       analysis as the reason for the current readout.
+     - Not written yet; open item ``datasheet_readout_choice``.
+   * - DR28
+     - With the DR20 path cut, the powered-down converter still drew 1.84 uA
+       at ff_hot. ib1 floated 135 mV below vdd and integrator1's 1:10
+       mirrors multiplied the leakage, and integrator2's PMOS gates floated
+       0.1 to 0.23 V below vdd.
+     - blocks the off-current row
+     - The bias block holds ib1 and ib2 at vdd while en is low.
+       integrator2 takes en and holds its own PMOS gates (km, cmfb, xp, xn)
+       at vdd.
+     - ``off`` at ff_hot, with the row ``off_current``.
+   * - DR29
+     - A single-point trim correlated against the raw reading jumps at every
+       trim-code boundary, and a batch of corners and samples holds only
+       three RC values, so the row could not fail.
+     - the row cannot fail
+     - Correlation against the trimmed RC position, fitted on a continuous
+       RC sweep and judged at RC values outside it.
+     - Not built yet; open item ``single_point_trim``.
+   * - DR30
+     - The planned work would take CI past its 120-minute limit.
+     - blocks CI
+     - The variant is dropped, the chip-temperature block runs are made for
+       the nominal die, ``off`` is a short plain deck, and every drawn block
+       comes with a measured transient cost.
+     - The README's table of CPU time for each bench from the clean-clone
+       run, and ``.ci/run`` under 75 minutes on eight cores.
+   * - DR31
+     - The decimator's registers ran at 8 MHz although they change once a
+       period, and a 500 kHz clock taken from the counter's top bit rises on
+       the same edge as the bit strobe, so it is exact only if it starts with
+       the release.
+     - budget wrong, a first-conversion slip
+     - The control logic drives bit_clk, a registered 500 kHz clock that
+       stays low until the release, as a generated clock in the
+       constraints. The logic budget is 15 uA.
+     - ``flow`` with the row ``logic_power`` (at most 18 uW), and the
+       decimator bench, which checks every length's first word after the
+       release exactly.

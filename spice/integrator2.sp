@@ -81,7 +81,7 @@ XCcn   xp    outn  cap_cmim    w=4u     l=4u
 * Common-mode feedback
 * ------------------------------------------------------------------------------
 * The loop runs through both stages, so the sense inputs are swapped against a
-* one-stage CMFB. 6.3 pF on cmfb puts its crossover well below the output stage.
+* one-stage CMFB. 5.4 pF on cmfb puts its crossover well below the output stage.
 XMka   km    vref  kp    vss   sg13_lv_nmos w=0.5u  l=8u   ng=1   $ weak inversion, loop gain covers full swing
 XMkb   cmfb  outp  kp    vss   sg13_lv_nmos w=0.5u  l=8u   ng=1
 XMkc   km    vref  kn    vss   sg13_lv_nmos w=0.5u  l=8u   ng=1
@@ -100,7 +100,7 @@ XMkg1  nb    rst   nbr   vss   sg13_lv_nmos w=1u    l=0.13u ng=1  $ passes nb du
 XMkg2  nbr   rstb  vss   vss   sg13_lv_nmos w=1u    l=0.13u ng=1  $ holds the boost off afterwards
 XMkm   km    km    vdd   vdd   sg13_lv_pmos w=1u    l=1u   ng=1   $ short, keeps the mirror pole high
 XMkn   cmfb  km    vdd   vdd   sg13_lv_pmos w=1u    l=1u   ng=1
-XCk    cmfb  vdd   cap_cmim    w=64.8u  l=64.8u                   $ 6.3 pF dominant pole for ib2 up to 2.8 uA at ff, bottom plate on vdd
+XCk    cmfb  vdd   cap_cmim    w=60u    l=60u                     $ 5.4 pF dominant pole for ib2 up to 2.8 uA at ff, bottom plate on vdd
 Cwk    cmfb  vss   10f                                            $ wiring
 
 * ------------------------------------------------------------------------------
