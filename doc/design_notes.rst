@@ -756,9 +756,13 @@ than the budget counted.
 passives and supply within the specification's ranges (``benches/crossings.toml``):
 ss at 1.08 V and -40 C with the fast passives (ss_cold_fastrc), ff at 1.08 V
 and 85 C (ff_hot_lowvdd), ff at 1.32 V and -40 C with the slow passives
-(ff_cold_slowrc), and sf and fs at 1.08 V, -40 and 85 C. The figures below
-come from one ``make corners`` run on the design as committed with these
-notes, integrator1 extracted and every other block on its schematic. Each
+(ff_cold_slowrc), and sf and fs at 1.08 V, -40 and 85 C. Sections 5.1 and the
+last table of 5.3 come from the first and the last command of the target,
+run on the design as committed with these notes (the block benches on the
+bias block, integrator1 extracted and every other block on its schematic).
+The two ``convert`` commands of the target were not run again on this design
+(the power-down, the bias block in the block benches and the larger XCk), and
+their figures in 5.2 and 5.3 come from the design before these changes. Each
 run's log is kept in ``build/corners/``.
 
 5.1 Block benches
@@ -766,8 +770,8 @@ run's log is kept in ``build/corners/``.
 
 The first command of the target runs every block bench once at the seven
 crossings (``signoff sim benches/crossings.toml startup vcmi bridge_phase
-comparator zin loop leak drift --corner ... --samples 0``). The table gives
-the worst figure of each. Every row is met.
+comparator zin loop leak drift off --corner ... --samples 0``). The table
+gives the worst figure of each. Every row is met.
 
 .. list-table::
    :header-rows: 1
@@ -776,8 +780,8 @@ the worst figure of each. Every row is met.
      - Worst figure at the crossings
      - Where
    * - ``startup``
-     - 0.163 us
-     - fs_hot
+     - 0.160 us
+     - sf_hot
    * - ``vcmi``
      - 58.2 deg
      - ss_cold_fastrc
@@ -785,22 +789,27 @@ the worst figure of each. Every row is met.
      - 0 errors, 1.59 ns
      - ss_cold_fastrc
    * - ``zin``
-     - 3.02 kohm
+     - 3.05 kohm
      - sf_hot
    * - ``loop``
-     - 105.4 deg, 92.9 deg, 69.6 deg, a2_db 58.2 dB
-     - ff_hot_lowvdd, ff_hot_lowvdd, ff_cold_slowrc, fs_hot
+     - 107.7 deg, 92.2 deg, 73.9 deg, a2_db 57.5 dB
+     - sf_hot, ff_hot_lowvdd, ff_cold_slowrc, ff_hot_lowvdd
    * - ``drift``
-     - 5.07 mV
+     - 4.49 mV
      - ff_hot_lowvdd
    * - ``leak``
-     - 514.5 us
+     - 520.6 us
+     - ff_hot_lowvdd
+   * - ``off``
+     - 0.544 uA
      - ff_hot_lowvdd
 
-Before the change of note 1.38 the leak read 452.7 us at ff_hot_lowvdd and
-488.4 us at ss_cold_fastrc, and gave no figure at fs_cold, where the output
-common mode sat 28 mV off cmtr. The bridge phase at code 1 spans -10.8 to
-+7.7 degrees over the crossings, from the slow passives to the fast ones.
+``off`` ran at the five sign-off corners in the same way, 0.710 uA at ff_hot
+the worst of all twelve. Before the change of note 1.38 the leak read
+452.7 us at ff_hot_lowvdd and 488.4 us at ss_cold_fastrc, and gave no figure
+at fs_cold, where the output common mode sat 28 mV off cmtr. The bridge phase
+at code 1 spans -10.8 to +7.7 degrees over the crossings, from the slow
+passives to the fast ones.
 
 5.2 Whole converter where the trim has the least room
 -----------------------------------------------------
@@ -883,11 +892,11 @@ the means over the samples is 0.002 to 0.004, one or two bits of the
 32-period bitstream.
 
 Thirty fixed-seed samples of ``zin`` and ``loop`` run at ss_cold, ff_hot and
-ff_cold (``signoff sim signoff/papwin.toml zin loop --corner
-ss_cold,ff_hot,ff_cold --samples 30``). ff_cold is added for the
+ff_cold, on the bias block (``signoff sim signoff/papwin.toml zin loop
+--corner ss_cold,ff_hot,ff_cold --samples 30``). ff_cold is added for the
 cross-coupled pair of integrator1, whose share of the output conductance is
-highest there. The table gives the range over the samples that gave a
-figure.
+highest there, and for integrator2's CMFB, whose bias current is highest
+there. The table gives the range over the samples.
 
 .. list-table::
    :header-rows: 1
@@ -897,38 +906,28 @@ figure.
      - ff_hot
      - ff_cold
    * - zin
-     - 2.37 to 2.80 kohm
-     - 2.01 to 2.10 kohm
-     - 1.27 to 1.34 kohm
+     - 2.67 to 4.18 kohm
+     - 1.37 to 1.72 kohm
+     - 0.89 to 1.21 kohm
    * - pm_deg
-     - 117.7 to 120.0 deg
-     - 107.1 to 107.8 deg
-     - 116.1 to 117.3 deg
+     - 107.2 to 117.0 deg
+     - 110.8 to 116.6 deg
+     - 118.6 to 126.0 deg
    * - pm_cmfb1_deg
-     - 101.1 to 103.0 deg
-     - 92.7 to 93.3 deg
-     - 98.3 to 100.2 deg
+     - 101.6 to 106.7 deg
+     - 92.5 to 93.0 deg
+     - 97.0 to 99.3 deg
    * - pm_cmfb2_deg
-     - 76.0 to 79.8 deg
-     - 75.9 to 77.5 deg
-     - 70.3 to 75.7 deg
-   * - a1_db
-     - 45.6 to 49.5 dB
-     - 44.7 to 50.0 dB
-     - 47.1 to 53.7 dB
-   * - a2_db
-     - 59.1 to 59.7 dB
-     - 60.8 to 61.2 dB
-     - 61.5 to 62.1 dB
+     - 79.6 to 80.9 deg
+     - 75.5 to 77.7 deg
+     - 64.6 to 75.7 deg
 
-Every figure meets its row. Sample 14 of ``loop`` at ss_cold gives no figure
-for integrator1: its first operating point does not converge, every node
-ends as NaN after gmin and source stepping, and a rerun of the deck with 1000
-iterations and 100 gmin and source steps failed the same way. The
-integrator2 part of the same run gives its figures. The case is listed in
-``signoff/pending`` and its cause is not known yet. The highest a1_db,
-53.7 dB at ff_cold, puts the cross-coupled pair's share near 89%, by the
-gain against the nominal 50.3 dB at 83%.
+Every sample gives its figures and every figure meets its row. Sample 14 of
+``loop`` at ss_cold, which gave no operating point before note 1.50, gives
+111.6, 104.8 and 80.5 degrees, 47.4 dB and 61.4 dB, and its ``zin`` sample
+3.33 kohm. On the bias block zin at ss_cold rises from 2.37 to 2.80 kohm over
+the samples with the ideal 5 uA to 2.67 to 4.18 kohm, because the bias block
+gives 3.54 uA there.
 
 6 Error-and-noise model
 =======================

@@ -441,7 +441,9 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     args = parser.parse_args(argv)
     try:
-        figures = BENCHES[args.bench](Corner())
+        corner = Corner()
+        figures = BENCHES[args.bench](corner)
+        spice.record_cpu(corner.folder)
     except (BenchError, spice.SimulationError, measure.MeasureError, subprocess.TimeoutExpired) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1

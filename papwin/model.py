@@ -561,6 +561,7 @@ def main(argv=None):
             figures = {}
         else:
             figures = {"model": model_bench, "agreement": agreement_bench}[args.bench]()
+            spice.record_cpu(os.environ["SIGNOFF_DIR"])
     except errors as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1

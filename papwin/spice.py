@@ -3,6 +3,7 @@
 # ==============================================================================
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -58,3 +59,12 @@ def run(deck_path, minutes=30):
     if done.returncode != 0 or bad:
         raise SimulationError(f"{deck_path}: {bad[0] if bad else f'exit code {done.returncode}'}")
     return text
+
+
+def record_cpu(folder):
+    """Writes the CPU seconds of every ngspice run that this process has waited for.
+    The README's table of CPU time for each bench is summed from these files."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = usage.ru_utime + usage.ru_stime
+    Path(folder, "cpu_seconds.txt").write_text(f"{seconds:.1f}\n")
+    return seconds

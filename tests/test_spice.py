@@ -1,6 +1,8 @@
 # ==============================================================================
 # test_spice.py  --  kit path and ngspice run diagnostics
 # ==============================================================================
+import subprocess
+
 import pytest
 
 from papwin import spice
@@ -39,3 +41,11 @@ def test_run_passes_a_clean_log(tmp_path):
     deck = tmp_path / "clean.sp"
     deck.write_text("clean run\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"figure = 1\"\n.endc\n.end\n")
     assert "figure = 1" in spice.run(deck, 1)
+
+
+def test_record_cpu_counts_finished_children(tmp_path):
+    before = spice.record_cpu(tmp_path)
+    subprocess.run(["python3", "-c", "sum(range(3_000_000))"], check=True)
+    after = spice.record_cpu(tmp_path)
+    assert after > before
+    assert float((tmp_path / "cpu_seconds.txt").read_text()) == pytest.approx(after, abs=0.06)
