@@ -1005,6 +1005,11 @@ xchopclk dem_b    ck       ckb      vdd      0        chopclk
 
 {held_integrator(vdd)}
 
+* With the bias block in place the first Newton solve of this operating point
+* fails at ss_cold and every gmin and source step after it, and ngspice falls
+* back to a transient one. Going straight to gmin stepping converges.
+.option noopiter
+
 .control
 save {" ".join(f"v({name})" for name in CHOPPER_COLUMNS)}
 tran 10p 2.5u 0 1n
