@@ -604,6 +604,20 @@ periods on a slower derived clock would have saved about 1.5 uW, but it is
 cleared only by an en edge and came up unknown in simulation, where the
 8 MHz registers are cleared by any clock edge while en is low.
 
+1.53 Operating point of the model's chopper run
+-----------------------------------------------
+
+With the bias block in the model's block runs, the chopper-delay run (chopper
+clocks from a kit buffer, integrator1 held as in ``leak``) found no operating
+point at ss_cold in 4 of its 9 runs: the first Newton solve, the gmin steps
+and the source steps all failed, and ngspice fell back to a transient
+operating point, which the project's runs refuse. The same deck converged with
+an ideal 3.5 uA and 0.24 V in place of the bias block, and seeding
+integrator1's nodes did not help. ``.option noopiter``, which goes straight to
+gmin stepping, converges in all nine runs at ss_cold, and the model there
+meets its inaccuracy row with 0.024 C (``signoff sim ... model --corner
+ss_cold --samples 8``).
+
 2 Simulation cost
 =================
 
@@ -648,6 +662,13 @@ project rows, so nothing more moves to ``make corners``. A single
 ``convert`` transient now costs about 6 s of CPU a simulated microsecond
 (115 s for the first 20 us at tt, four runs side by side).
 
+
+With the power-down, ``off`` and ``rewake`` at five corners, and the bias
+block in the block benches and the model's block runs, the clean-clone run
+and the CPU time of each bench are given in the README (section 3). A
+``convert`` run of three transients at tt took 2194 s of CPU and 31 minutes
+of wall time beside the other benches of that run, and ``rewake`` adds five
+transients of 63 us.
 
 3 Choices where the plan is silent
 ==================================

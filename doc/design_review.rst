@@ -97,9 +97,9 @@ is named, and the item stands in ``signoff/pending``.
        weighting and quantization.
      - degrades margin (stretch)
      - Budget corrected to 0.72 mK, the opamp's share held at 0.25 mK.
-     - The model's resolution estimate, 0.896 mK at tt (``model``, section 6
-       of the design notes), with the bridge's share 0.67 mK and the opamp's
-       0.56 mK, and pytest cases of the folded white noise and of the sinc2
+     - The model's resolution estimate, 0.887 mK at tt (``model``, section 6
+       of the design notes), with the bridge's share about 0.67 mK and the
+       opamp's about 0.56 mK, and pytest cases of the folded white noise and of the sinc2
        variance in ``tests/test_model.py``.
    * - DR10
      - With C1 = 50 pF the follower swings ±0.15 V and devices leave
@@ -116,9 +116,10 @@ is named, and the item stands in ``signoff/pending``.
      - verification gap
      - The budget carries 10 uA for the logic. The datasheet adds the flow's
        power report and says which is which.
-     - ``flow`` writes the routed logic's power at 8 MHz (49.15 uW at typ),
-       which ``make datasheet`` adds to ``convert.idd_ua``. It is four times
-       the estimate (design notes, section 4).
+     - ``flow`` prints the routed logic's power at 8 MHz (17.30 uW at typ,
+       with the decimator on its 500 kHz clock), which ``make datasheet``
+       adds to ``convert.idd_ua``. The first routed logic took 49.15 uW, and
+       the budget is now 15 uA (DR31).
    * - DR12
      - A single drive input cannot carry the logic's drvp and drvn, and a
        series arm in the order drive, C, R swings its middle node from -0.8
