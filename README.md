@@ -30,10 +30,16 @@ co-simulated in ngspice through d_cosim and Verilator.
  en ---------> [ bias: constant gm, start-up ] --- ib1, ib2, vcmi
 
  clk 8 MHz, en, bit --> [ papwin_ctrl: divide by 16, phases, bit select, enable sequence ] --> drvp drvn dem trig rst en
+                                                                        |
+                                                                   bit_clk 500 kHz
+                                                                        v
+ length, bit ------------------------------------------> [ papwin_sinc2: 625 to 5000 periods ] --> word valid
 ```
 
 The logic drives every analog input through a kit standard-cell buffer
 (`sg13g2_buf_1`, `sg13g2_buf_2`) placed in the top level `spice/papwin.sp`.
+While en is low every bias current is off and every mirror gate is held at
+its rail, and en must be low for at least 1 us before the next enable.
 
 ## 2 Results
 
@@ -42,8 +48,9 @@ with the worst figure over the corners where the row is judged (tt; ss and ff
 at 1.08 and 1.32 V, each at -40 and 85 C). integrator1 is drawn, and every
 converter bench simulates its extracted netlist (capacitance only) with the
 other blocks on their schematics, which `signoff` reports as "on the
-schematic". The figures come from a `.ci/run` on a clean clone of the
-committed design, whose sign-off of both configurations ended SIGNOFF PASS.
+schematic". Every block bench of integrator1 takes its bias current and vcmi
+from the bias block. The figures come from a `.ci/run` on a clean clone of
+commit 5880c2c, whose sign-off of both configurations ended SIGNOFF PASS.
 The model's figures are estimates built on block runs at each corner and
 mismatch sample, and `doc/datasheet.rst`, generated from the same run, gives
 the typical figures too. Rows and figures that are not met stand in
@@ -53,31 +60,34 @@ the typical figures too. Rows and figures that are not met stand in
 |---|---|---|---|---|
 | Sinc2 mean over 32 periods, lowest | at least 0.1 | 0.268 | ff_cold | extracted core, `convert` |
 | Sinc2 mean over 32 periods, highest | at most 0.9 | 0.798 | ss_hot | extracted core, `convert` |
-| Smallest rise of the mean | at least 0.01 | 0.147 | tt | extracted core, `convert` |
+| Smallest rise of the mean | at least 0.01 | 0.151 | tt | extracted core, `convert` |
 | Supply current while converting | at most 200 uA | 79.2 uA | tt | extracted core, `convert` |
-| First-integrator input impedance at 500 kHz | at most 5 kohm | 3.49 kohm | ss_hot | extracted core, `zin` |
-| Opamp phase margin in the integrator loop | at least 55 deg | 107.3 deg | ff_hot | extracted core, `loop` |
-| integrator1 common-mode loop phase margin | at least 55 deg | 92.9 deg | ff_hot | extracted core, `loop` |
-| integrator2 common-mode loop phase margin | at least 55 deg | 72.6 deg | ff_cold | transistors, `loop` |
+| First-integrator input impedance at 500 kHz | at most 5 kohm | 4.25 kohm | ss_hot | extracted core, `zin` |
+| Opamp phase margin in the integrator loop | at least 55 deg | 107.0 deg | ss_hot | extracted core, `loop` |
+| integrator1 common-mode loop phase margin | at least 55 deg | 92.7 deg | ff_hot | extracted core, `loop` |
+| integrator2 common-mode loop phase margin | at least 55 deg | 70.9 deg | ff_cold | transistors, `loop` |
 | Bias start-up, within 5% of final | at most 10 us | 0.17 us | ss_hot | transistors, `startup` |
-| Wake-up, common modes within 20 mV | at most 20 us | 12.7 us | ff_cold | extracted core, `wakeup` |
-| Saturation margin over the conversion | at least 50 mV | 91.0 mV | ss_cold | extracted core, `convert` |
-| Resolution in 5 ms at 27 C | at most 1.5 mK | 0.896 mK | tt | model, estimate from .noise |
-| Resolution, stretch (reported only) | at most 0.8 mK | 0.896 mK, missed | tt | model, estimate from .noise |
-| Inaccuracy after a two-point trim, 8 samples | within ±0.2 C | 0.023 C | ss_cold | model |
-| Error before trim (reported only) | none | 38.7 C | ss_cold | model |
+| Wake-up, common modes within 20 mV | at most 20 us | 15.6 us | ss_cold | extracted core, `wakeup` |
+| Saturation margin over the conversion | at least 50 mV | 110.3 mV | ss_cold | extracted core, `convert` |
+| Resolution in 5 ms at 27 C | at most 1.5 mK | 0.887 mK | tt | model, estimate from .noise |
+| Resolution, stretch (reported only) | at most 0.8 mK | 0.887 mK, missed | tt | model, estimate from .noise |
+| Inaccuracy after a two-point trim, 8 samples | within ±0.2 C | 0.024 C | ss_cold sample 2 | model |
+| Error before trim (reported only) | none | 41.2 C | ss_cold | model |
 | Model against transistors | at most 0.03 | 0.0074 | tt | model and extracted core, `agreement` |
 | Logic bench failures | 0 | 0 | | Icarus, `logic` |
 | Logic outputs unknown after reset | 0 | 0 | | Icarus, `logic` |
-| Routed logic: setup and hold slack, slow and fast, 5% derate | at least 0 ns | 97.44 ns, 0.127 ns | slow, fast | routed logic, `flow` |
+| Routed logic: setup and hold slack, slow and fast, 5% derate | at least 0 ns | 97.42 ns, 0.128 ns | slow, fast | routed logic, `flow` |
 | Routed logic: violations | none | 0 | | routed logic, `flow` |
-| Input island drift in 5 ms (project) | at most 10 mV | 5.6 mV | ff_hot | extracted core, `drift` |
-| integrator1 leak time constant (project) | at least 500 us | 600 us | ff_cold | extracted core, `leak` |
-| integrator2 open-loop DC gain (project) | at least 54 dB | 58.4 dB | ss_hot | transistors, `loop` |
-| vcmi buffer equivalent phase margin (project) | at least 55 deg | 57.7 deg | ss_cold | transistors, `vcmi` |
-| Means with 3 mismatch samples at tt (project) | 0.1 to 0.9, rise at least 0.01 | 0.309, 0.695, rise 0.151 | tt | extracted core, `convert` |
-| zin with 8 mismatch samples (project) | at most 5 kohm | 2.68 kohm | ss_cold | extracted core, `zin` |
-| Loop phase margins with 8 samples (project) | at least 55 deg | 107.1, 92.7, 76.2 deg | ff_hot | extracted core, `loop` |
+| Routed logic power at typ, 8 MHz (project) | at most 18 uW | 17.30 uW | typ | routed logic, `flow` |
+| Supply current with en low, settled (project) | at most 1 uA | 0.710 uA | ff_hot | extracted core, `off` |
+| Wake-up after 1 us with en low (project) | at most 20 us | 4.45 us | ss_cold | extracted core, `rewake` |
+| Input island drift in 5 ms (project) | at most 10 mV | 6.0 mV | ff_hot | extracted core, `drift` |
+| integrator1 leak time constant (project) | at least 500 us | 616 us | ff_hot | extracted core, `leak` |
+| integrator2 open-loop DC gain (project) | at least 54 dB | 59.3 dB | ss_hot | transistors, `loop` |
+| vcmi buffer equivalent phase margin (project) | at least 55 deg | 57.8 deg | ss_cold | transistors, `vcmi` |
+| Means with 3 mismatch samples at tt (project) | 0.1 to 0.9, rise at least 0.01 | 0.309, 0.691, rise 0.151 | tt | extracted core, `convert` |
+| zin with 8 mismatch samples (project) | at most 5 kohm | 3.65 kohm | ss_cold | extracted core, `zin` |
+| Loop phase margins with 8 samples (project) | at least 55 deg | 110.5, 92.6, 75.6 deg | ss_cold, ff_hot, ff_hot | extracted core, `loop` |
 | Bridge phase spread at 500 kHz, 30 samples (project) | reported | sigma 0.0066 deg | tt | transistors, `bridge_phase` |
 
 The drawn core alone (`signoff/integrator1.toml`) ends SIGNOFF PASS in the
@@ -89,10 +99,14 @@ The supply current is that of the transistors (analog blocks and the logic
 boundary buffers) averaged over the 32 periods with the bridge at 27 C. The
 logic runs in the co-simulator and draws nothing in ngspice. Its share comes
 from the flow's power report at the typical library corner, which the `flow`
-bench writes to `flow_power.txt` in its run folder: 49.15 uW at 8 MHz, about
-41 uA at 1.2 V, so transistors and logic take about 120 uA. `make corners`
-runs the crossed corners and the longer mismatch sweeps outside CI, and
-`doc/design_notes.rst` (section 5) gives their figures.
+bench writes to `flow_power.txt` in its run folder: 17.30 uW at 8 MHz, 14.4 uA
+at 1.2 V, so transistors and logic take about 94 uA. The decimator runs from
+`bit_clk`, a 500 kHz clock that the control logic starts at the release, and
+only the phase counter and the phase registers run at 8 MHz. With en low the
+transistors draw at most 0.710 uA (ff_hot) and the routed logic leaks
+0.16 uW at typ. `make corners` runs the crossed corners and the longer
+mismatch sweeps outside CI, and `doc/design_notes.rst` (section 5) gives
+their figures.
 
 ## 3 Set-up and use
 
@@ -109,27 +123,74 @@ builds the drawn core, prints the means at -40, 27 and 85 C (`mean_m40c`,
 current, and leaves each run's decks and logs in
 `build/signoff/papwin.sim.convert/spec/convert/tt/`. It judges every row of
 that bench at tt, the saturation margin too, which the specification sets at
-ss_cold only. With the extracted core a `convert` transient takes about 6 s
-of CPU a simulated microsecond on its own, so `make sim-typ` takes about 10
-minutes. `.ci/run` runs `make check`, then `make model` and `make
-datasheet`. On a clean clone it took 57 and 63 minutes in two runs on eight
-cores, past the 30 minutes that CI aims at, of which the rows of
-`signoff/papwin.toml` took 49 and 55 minutes (2926 and 3296 s). Most of it is the 27 transients of `convert` and
-`agreement` (five corners and three mismatch samples, each at three bridge
-temperatures, and the agreement at tt) and the 27 model runs of about 2
-minutes of CPU each (tt, ss_cold and ff_hot, nominal and 8 samples), whose
-corners and samples are rows of the specification and of the project. Other
-targets:
+ss_cold only. `convert` starts three ngspice processes at once, one for each
+bridge temperature, on one thread each, so `make sim-typ` needs three free
+cores. In the clean-clone run below its transients at tt took 2000 s of CPU
+and 31 minutes of wall time beside the other benches. A machine with
+three idle cores takes about half that.
+
+A deck left in a run folder can be rerun by hand. Copy the whole run folder
+first (for example `build/signoff/papwin/`), because the next `signoff run`
+or `signoff sim` empties it. The kit's OSDI models load only through the
+run's `.spiceinit`, which sits in its `spice/` folder, so run ngspice from the
+deck's folder with that start-up file:
+
+```
+cp -r build/signoff/papwin /tmp/papwin_run
+cd /tmp/papwin_run/spec/zin/ss_hot
+SPICE_USERINIT_DIR=/tmp/papwin_run/spice ngspice -b run.sp
+```
+
+The decks that `convert`, `wakeup`, `rewake`, `model` and `agreement` write
+(in subfolders of their run folders) include the header and the cells by
+absolute path from the original run folder, so point those two lines at the
+copy.
+
+`.ci/run` runs `make check`, then `make model` and `make datasheet`. On a
+clean clone with an empty HOME it took 71 (4254 s) minutes on eight cores, past
+the 30 minutes that CI aims at and inside 75 minutes, of which the rows of
+`signoff/papwin.toml` took 68 (4104 s) minutes. The table gives the CPU time of
+each bench in that run. The whole-converter and model benches write the CPU
+of their ngspice runs to `cpu_seconds.txt` in each run folder. The plain
+decks were rerun alone from a copy of the run folder, one thread each, with
+`/usr/bin/time`.
+
+| Bench | Runs | CPU, minutes | Measured |
+|---|---|---|---|
+| `convert` | 8 | 276.4 | command |
+| `model` | 27 | 67.1 | command |
+| `rewake` | 5 | 45.6 | command |
+| `agreement` | 1 | 39.4 | command |
+| `wakeup` | 5 | 30.4 | command |
+| `loop` | 21 | 10.1 | plain deck, rerun alone |
+| `leak` | 5 | 8.8 | plain deck, rerun alone |
+| `flow` | 1 | 3.2 | command, OpenROAD flow |
+| `vcmi` | 5 | 2.2 | plain deck, rerun alone |
+| `zin` | 21 | 1.4 | plain deck, rerun alone |
+| `off` | 5 | 0.4 | plain deck, rerun alone |
+| `bridge_phase` | 30 | 0.3 | plain deck, rerun alone |
+| `startup` | 5 | 0.2 | plain deck, rerun alone |
+| `drift` | 1 | 0.2 | plain deck, rerun alone |
+| all of the above | 140 | 486 | |
+
+The Icarus bench `logic` and the three planted faults, which rerun their rows
+after the benches, are not in the table. Most of it is the 27 transients of `convert`, `rewake` and `agreement` (five
+corners and three mismatch samples of `convert`, each at three bridge
+temperatures, `rewake` at five corners and the agreement at tt) and the 27
+model runs (tt, ss_cold and ff_hot, nominal and 8 samples), whose corners and
+samples are rows of the specification and of the project. Under the load of
+a CI run, with more ngspice processes than cores, a transient takes about
+twice its idle CPU time. Other targets:
 
 | Target | What it does |
 |---|---|
 | `make gmid` | gm/ID, ft and current-density tables of sg13_lv_nmos and sg13_lv_pmos in `build/gmid/` |
 | `make cosim` | the control logic built by Verilator for ngspice's d_cosim |
-| `make logic` | the self-checking Icarus benches of the control logic and of the sinc2 decimator |
+| `make logic` | the self-checking Icarus benches of the control logic and of the sinc2 decimator at each conversion length |
 | `make flow` | the stock OpenROAD flow of `papwin_logic` on ihp-sg13g2, run afresh in `build/flow/`, with its slack, violations and power |
 | `make layout-gds` | the GDS of the drawn core, integrator1, in `build/layout/` |
 | `make layout` | the GDS, its picture `doc/integrator1_layout.png`, `signoff run signoff/integrator1.toml` (DRC, LVS, extraction and its row), then `zin` and `loop` at tt on the extracted core |
-| `make corners` | the crossed corners and the longer mismatch runs, outside CI, with every log in `build/corners/` (77 minutes on eight cores); it ends with an error, because its mismatch run of `convert` holds the saturation margin to its limit at ss_hot, where the specification does not judge it |
+| `make corners` | the crossed corners and the longer mismatch runs, outside CI, with every log in `build/corners/` (77 minutes on eight cores before the power-down and the block benches on the bias block); it ends with an error, because its mismatch run of `convert` holds the saturation margin to its limit at ss_hot, where the specification does not judge it |
 | `make datasheet` | `doc/datasheet.rst` and its plots from the last `signoff run` of both configurations in `build/signoff/`; it stops with an error naming any missing input |
 | `make model` | the error-and-noise model at tt: block runs on the extracted core in `build/model/`, then the resolution against conversion time and the error before and after trim (about 2 minutes of CPU) |
 | `make transfer` | fits the fixed seventh-order polynomial to the model's typical run without mismatch and writes `papwin/transfer.json`, which is committed |
