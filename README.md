@@ -125,7 +125,7 @@ current, and leaves each run's decks and logs in
 that bench at tt, the saturation margin too, which the specification sets at
 ss_cold only. `convert` starts three ngspice processes at once, one for each
 bridge temperature, on one thread each, so `make sim-typ` needs three free
-cores. In the clean-clone run below its transients at tt took 2000 s of CPU
+cores. In the clean-clone run below its transients at tt took 2194 s of CPU
 and 31 minutes of wall time beside the other benches. A machine with
 three idle cores takes about half that.
 
@@ -147,13 +147,14 @@ absolute path from the original run folder, so point those two lines at the
 copy.
 
 `.ci/run` runs `make check`, then `make model` and `make datasheet`. On a
-clean clone with an empty HOME it took 71 (4254 s) minutes on eight cores, past
+clean clone with an empty HOME it took 71 minutes (4254 s) on eight cores, past
 the 30 minutes that CI aims at and inside 75 minutes, of which the rows of
-`signoff/papwin.toml` took 68 (4104 s) minutes. The table gives the CPU time of
+`signoff/papwin.toml` took 68 minutes (4104 s). The table gives the CPU time of
 each bench in that run. The whole-converter and model benches write the CPU
 of their ngspice runs to `cpu_seconds.txt` in each run folder. The plain
-decks were rerun alone from a copy of the run folder, one thread each, with
-`/usr/bin/time`.
+decks, the same in the previous clean-clone run, whose model failed at
+ss_cold (design notes, 1.53), were rerun alone from a copy of that run's
+folder, one thread each, with `/usr/bin/time`.
 
 | Bench | Runs | CPU, minutes | Measured |
 |---|---|---|---|
