@@ -7,10 +7,10 @@ import math
 import numpy as np
 import pytest
 
-from papwin import measure, model
+from papwin import loop, measure, model, noise, trim
 
 ORDERS = np.arange(1, 100, 2)
-IDEAL = model.Loop(tau1_s=1e3, tau2_s=1e3, w2=1e6, alpha2=2.0)
+IDEAL = loop.Loop(tau1_s=1e3, tau2_s=1e3, w2=1e6, alpha2=2.0)
 
 
 def wien(x):
@@ -23,41 +23,41 @@ def wien(x):
 
 @pytest.mark.parametrize("x, mean", [(0.8, 0.25), (1.2, 0.63)])
 def test_harmonic_sum_gives_the_closed_form_balance(x, mean):
-    assert model.balance_mean(wien(x), ORDERS)[0] == pytest.approx(mean, abs=0.005)
-    assert model.balance_mean(wien(x), ORDERS)[0] == pytest.approx(measure.balance_mean(x), abs=1e-6)
+    assert loop.balance_mean(wien(x), ORDERS)[0] == pytest.approx(mean, abs=0.005)
+    assert loop.balance_mean(wien(x), ORDERS)[0] == pytest.approx(measure.balance_mean(x), abs=1e-6)
 
 
 def test_a_later_demodulation_lowers_the_mean():
     # both references then see a current that leads more, 0.022 per degree near x = 1
-    base = model.balance_mean(wien(1.0), ORDERS)[0]
-    later = model.balance_mean(wien(1.0), ORDERS, shift_deg=1.0)[0]
-    earlier = model.balance_mean(wien(1.0), ORDERS, shift_deg=-1.0)[0]
+    base = loop.balance_mean(wien(1.0), ORDERS)[0]
+    later = loop.balance_mean(wien(1.0), ORDERS, shift_deg=1.0)[0]
+    earlier = loop.balance_mean(wien(1.0), ORDERS, shift_deg=-1.0)[0]
     assert 0.015 < base - later < 0.03
     assert 0.015 < earlier - base < 0.03
 
 
 def test_loading_divides_the_current():
     y = np.array([1e-5 + 2e-6j])
-    assert model.loaded_current(y, np.array([1e-4]), np.array([1e4]))[0] == pytest.approx(y[0] / 2)
+    assert loop.loaded_current(y, np.array([1e-4]), np.array([1e4]))[0] == pytest.approx(y[0] / 2)
 
 
 def test_a_lone_fundamental_demodulates_as_a_cosine():
     current = np.zeros(ORDERS.size, dtype=complex)
     current[0] = 1.0
-    assert model.demodulated(current, ORDERS, 0.0) == pytest.approx(8 / math.pi ** 2)
-    assert model.demodulated(current, ORDERS, 90.0) == pytest.approx(0.0, abs=1e-12)
-    assert model.demodulated(current, ORDERS, 180.0) == pytest.approx(-8 / math.pi ** 2)
+    assert loop.demodulated(current, ORDERS, 0.0) == pytest.approx(8 / math.pi ** 2)
+    assert loop.demodulated(current, ORDERS, 90.0) == pytest.approx(0.0, abs=1e-12)
+    assert loop.demodulated(current, ORDERS, 180.0) == pytest.approx(-8 / math.pi ** 2)
 
 
 @pytest.mark.parametrize("bad", [[1.0, float("nan")], []])
 def test_a_garbled_current_fails(bad):
-    with pytest.raises(model.ModelError):
-        model.demodulated(bad, ORDERS[:len(bad)] if bad else ORDERS, 67.5)
+    with pytest.raises(loop.ModelError):
+        loop.demodulated(bad, ORDERS[:len(bad)] if bad else ORDERS, 67.5)
 
 
 def test_even_orders_fail():
-    with pytest.raises(model.ModelError):
-        model.demodulated([1.0, 1.0], [1, 2], 67.5)
+    with pytest.raises(loop.ModelError):
+        loop.demodulated([1.0, 1.0], [1, 2], 67.5)
 
 
 # ------------------------------------------------------------------------------
@@ -66,37 +66,37 @@ def test_even_orders_fail():
 
 def test_ideal_loop_converges_on_the_balance():
     xs = np.array([0.8, 1.0, 1.2])
-    bits, _, _ = model.Modulator(wien(xs), ORDERS, IDEAL).run(2500)
+    bits, _, _ = loop.Modulator(wien(xs), ORDERS, IDEAL).run(2500)
     expected = [measure.balance_mean(x) for x in xs]
     # a second-order loop with sinc2 weights over N periods settles to about 1/N^2
-    assert model.sinc2_means(bits) == pytest.approx(expected, abs=2e-5)
+    assert loop.sinc2_means(bits) == pytest.approx(expected, abs=2e-5)
 
 
 def test_32_periods_quantize_to_a_hundredth():
-    bits, _, _ = model.Modulator(wien([0.8, 1.0, 1.2]), ORDERS, IDEAL).run(32)
+    bits, _, _ = loop.Modulator(wien([0.8, 1.0, 1.2]), ORDERS, IDEAL).run(32)
     expected = [measure.balance_mean(x) for x in (0.8, 1.0, 1.2)]
-    assert np.max(np.abs(model.sinc2_means(bits) - expected)) < 0.015
+    assert np.max(np.abs(loop.sinc2_means(bits) - expected)) < 0.015
 
 
 def test_the_bitstream_starts_on_the_leading_reference():
     # from reset both integrators sit at zero, so the first bit follows the first half period
-    bits, _, _ = model.Modulator(wien([1.0]), ORDERS, IDEAL).run(4)
+    bits, _, _ = loop.Modulator(wien([1.0]), ORDERS, IDEAL).run(4)
     assert bits.shape == (1, 4)
     assert set(bits.ravel()) <= {0, 1}
 
 
 def test_leaks_move_the_mean_by_little():
-    leaky = model.Loop(tau1_s=0.5e-3, tau2_s=0.3e-3, w2=1e6, alpha2=2.0)
-    ideal, _, _ = model.Modulator(wien([1.0]), ORDERS, IDEAL).run(2500)
-    lossy, _, _ = model.Modulator(wien([1.0]), ORDERS, leaky).run(2500)
-    assert abs(model.sinc2_means(lossy)[0] - model.sinc2_means(ideal)[0]) < 1e-3
+    leaky = loop.Loop(tau1_s=0.5e-3, tau2_s=0.3e-3, w2=1e6, alpha2=2.0)
+    ideal, _, _ = loop.Modulator(wien([1.0]), ORDERS, IDEAL).run(2500)
+    lossy, _, _ = loop.Modulator(wien([1.0]), ORDERS, leaky).run(2500)
+    assert abs(loop.sinc2_means(lossy)[0] - loop.sinc2_means(ideal)[0]) < 1e-3
 
 
 def test_the_loop_refuses_an_edge_after_the_trigger():
-    with pytest.raises(model.ModelError):
-        model.Loop(tau1_s=1e-3, tau2_s=1e-3, w2=1e6, alpha2=2.0, rise_shift_deg=30.0)
-    with pytest.raises(model.ModelError):
-        model.Loop(tau1_s=-1e-3, tau2_s=1e-3, w2=1e6, alpha2=2.0)
+    with pytest.raises(loop.ModelError):
+        loop.Loop(tau1_s=1e-3, tau2_s=1e-3, w2=1e6, alpha2=2.0, rise_shift_deg=30.0)
+    with pytest.raises(loop.ModelError):
+        loop.Loop(tau1_s=-1e-3, tau2_s=1e-3, w2=1e6, alpha2=2.0)
 
 
 # ------------------------------------------------------------------------------
@@ -106,8 +106,8 @@ def test_the_loop_refuses_an_edge_after_the_trigger():
 def test_mean_sigma_of_a_white_current():
     # sinc2 over N periods: variance 2 S / (3 N T) for large N
     density, periods = 1e-24, 2500
-    expected = math.sqrt(2 * density / (3 * periods * model.T0))
-    assert model.mean_sigma(density, periods) == pytest.approx(expected, rel=1e-3)
+    expected = math.sqrt(2 * density / (3 * periods * loop.T0))
+    assert noise.mean_sigma(density, periods) == pytest.approx(expected, rel=1e-3)
 
 
 def test_demodulated_white_noise_keeps_its_density():
@@ -117,9 +117,9 @@ def test_demodulated_white_noise_keeps_its_density():
 
 
 def test_quantization_of_an_ideal_loop_is_small():
-    modulator = model.Modulator(wien([1.0]), ORDERS, IDEAL)
-    short = model.quantization_sigma(modulator, 250, starts=16)
-    long = model.quantization_sigma(modulator, 2500, starts=16)
+    modulator = loop.Modulator(wien([1.0]), ORDERS, IDEAL)
+    short = noise.quantization_sigma(modulator, 250, starts=16)
+    long = noise.quantization_sigma(modulator, 2500, starts=16)
     assert 0 < long < short < 1e-3
 
 
@@ -135,66 +135,66 @@ def synthetic(temperatures, gain=1.0, offset=0.0):
 
 def test_polynomial_recovers_a_known_transfer():
     t = model.TEMPERATURES
-    coefficients = model.fit_polynomial(synthetic(t), t)
-    assert model.worst(model.apply_polynomial(coefficients, synthetic(t)) - t) < 1e-3
+    coefficients = trim.fit_polynomial(synthetic(t), t)
+    assert trim.worst(trim.apply_polynomial(coefficients, synthetic(t)) - t) < 1e-3
 
 
 def test_two_point_trim_removes_offset_and_gain():
     t = model.TEMPERATURES
-    coefficients = model.fit_polynomial(synthetic(t), t)
+    coefficients = trim.fit_polynomial(synthetic(t), t)
     means = synthetic(t, gain=1.001, offset=0.004)
-    untrimmed, trimmed = model.trimmed_errors(coefficients, means, t)
-    assert model.worst(untrimmed) > 1.0
-    assert model.worst(trimmed) < 0.05
+    untrimmed, trimmed = trim.trimmed_errors(coefficients, means, t)
+    assert trim.worst(untrimmed) > 1.0
+    assert trim.worst(trimmed) < 0.05
 
 
 def test_trim_reports_a_known_bow():
     # a bow of 0.1 C midway between the trim points and zero at them
     t = model.TEMPERATURES
-    coefficients = model.fit_polynomial(synthetic(t), t)
+    coefficients = trim.fit_polynomial(synthetic(t), t)
     bow = 0.1 * (t + 15) * (t - 65) / ((25 + 15) * (25 - 65))
     means = synthetic(t + bow)
-    _, trimmed = model.trimmed_errors(coefficients, means, t)
+    _, trimmed = trim.trimmed_errors(coefficients, means, t)
     assert trimmed[np.isclose(t, 25)][0] == pytest.approx(0.1, abs=0.01)
     assert trimmed[np.isclose(t, -15)][0] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_worst_picks_the_largest_either_way():
-    assert model.worst([0.1, -0.3]) == pytest.approx(0.3)
-    assert model.worst([-0.3, 0.1]) == pytest.approx(0.3)
-    assert model.worst([0.2, 0.05]) == pytest.approx(0.2)
-    assert model.worst([0.05, 0.2]) == pytest.approx(0.2)
+    assert trim.worst([0.1, -0.3]) == pytest.approx(0.3)
+    assert trim.worst([-0.3, 0.1]) == pytest.approx(0.3)
+    assert trim.worst([0.2, 0.05]) == pytest.approx(0.2)
+    assert trim.worst([0.05, 0.2]) == pytest.approx(0.2)
 
 
 @pytest.mark.parametrize("bad", [[], [0.1, float("nan")]])
 def test_worst_refuses_nothing_or_nan(bad):
-    with pytest.raises(model.ModelError):
-        model.worst(bad)
+    with pytest.raises(loop.ModelError):
+        trim.worst(bad)
 
 
 def test_a_falling_transfer_cannot_be_fitted():
     t = model.TEMPERATURES
-    with pytest.raises(model.ModelError):
-        model.fit_polynomial(synthetic(-t), t)
+    with pytest.raises(loop.ModelError):
+        trim.fit_polynomial(synthetic(-t), t)
 
 
 def test_a_sweep_without_the_trim_points_fails():
     t = np.arange(-40, 90, 10.0)
-    coefficients = model.fit_polynomial(synthetic(t), t)
-    with pytest.raises(model.ModelError):
-        model.trimmed_errors(coefficients, synthetic(t), t)
+    coefficients = trim.fit_polynomial(synthetic(t), t)
+    with pytest.raises(loop.ModelError):
+        trim.trimmed_errors(coefficients, synthetic(t), t)
 
 
 @pytest.mark.parametrize("text", ["", "{}", '{"coefficients": [1, 2]}', '{"coefficients": "x"}'])
 def test_a_garbled_polynomial_file_fails(tmp_path, text):
     path = tmp_path / "transfer.json"
     path.write_text(text)
-    with pytest.raises(model.ModelError):
+    with pytest.raises(loop.ModelError):
         model.read_polynomial(path)
 
 
 def test_a_missing_polynomial_file_fails(tmp_path):
-    with pytest.raises(model.ModelError):
+    with pytest.raises(loop.ModelError):
         model.read_polynomial(tmp_path / "none.json")
 
 
@@ -203,5 +203,5 @@ def test_the_fit_takes_only_a_typical_run(tmp_path):
     source = tmp_path / "model.json"
     source.write_text(json.dumps({"corner": "ss_cold", "sample": 0, "temperatures_c": t.tolist(),
                                   "mean": synthetic(t).tolist()}))
-    with pytest.raises(model.ModelError):
+    with pytest.raises(loop.ModelError):
         model.fit_bench(source, tmp_path / "transfer.json")
