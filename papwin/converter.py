@@ -74,6 +74,18 @@ class Corner:
         if not COSIM.is_file():
             raise BenchError(f"{COSIM} is missing; run make cosim")
         self.name = os.environ.get("SIGNOFF_CORNER", "corner")
+        self.sample = int(os.environ.get("SIGNOFF_SEED") or 0)
+        self.corner_header = self.header
+
+        # A batch run outside the sign-off scales the RC product of the corner
+        self.rc_scale = None
+        if os.environ.get("SIGNOFF_RCSCALE"):
+            try:
+                self.rc_scale = float(os.environ["SIGNOFF_RCSCALE"])
+            except ValueError:
+                raise BenchError(f"SIGNOFF_RCSCALE={os.environ['SIGNOFF_RCSCALE']} is not a number") from None
+            self.header = self.folder / "header_rc.spice"
+            self.header.write_text(spice.chip_header(self.corner_header, self.tchip, self.rc_scale))
 
 
 def preamble(corner, title):
