@@ -664,6 +664,29 @@ COMMON_MODES = [
 ]
 
 
+READOUT = (
+    "papwin reads the current that the bridge drives into the virtual ground of integrator1, the current",
+    "readout of the published design (its Fig. 1(c)). Its Section II-C shows that sensing the voltage",
+    "across the output resistor at high impedance instead, the voltage readout, halves the bridge's own",
+    "FoM, from 9kT/(2α²) to 9kT/(4α²). At 1.2 V with this integrator the voltage readout does not pay.",
+    "C1 cannot grow, so the transconductor that would turn the voltage of node X into the island's",
+    "current needs a transconductance G near 1/R of the output resistor that it replaces, and any linear",
+    "transconductor at G near 1/R adds at least as much noise as that resistor.",
+    "Node X swings ±0.24 V a side at tt and ±0.30 V at the fast corner with a cold bridge, so each output",
+    "of the transconductor must carry 4.8 to 7.5 uA. A differential pair that stays linear over ±0.24 V",
+    "needs a tail of 25 to 45 uA at 1.08 V, and a weak-inversion pair on the 4 uA that the plan first",
+    "gave it clips to a ±0.67 uA square wave.",
+)
+
+READOUT_NOISE = [
+    ("Bridge", "0.878", "0.351"),
+    ("Transconductor at G = 1/R, weak-inversion pair", "", "0.799"),
+    ("Current sinks at the transconductor's outputs", "", "0.22 to 0.31"),
+    ("Resolution of bridge and readout, 5 ms", "about 0.67 mK", "about 0.85 mK"),
+    ("Supply current of the readout", "", "tens of uA more (tail of 25 to 45 uA)"),
+]
+
+
 def phase_ns(degrees):
     return degrees / 360 * STEPS / CLOCK_HZ * 1e9
 
@@ -738,7 +761,7 @@ def write_rst(path, sheet):
                      "and 1.32 V, each at -40 and 85 C) and mismatch samples where the row is judged.",
                      "The source says whether a figure comes from the model, the schematic or the extracted",
                      "core (integrator1 extracted, capacitance only, the other blocks on their schematics).",
-                     "A stretch row is reported only, and an open row stands in the open items (section 8).")
+                     "A stretch row is reported only, and an open row stands in the open items (section 9).")
     header = ["Parameter", "Limit", "Typical", "Worst", "Where", "Source", "Bench"]
     widths = [30, 13, 9, 11, 15, 12, 10]
     for number_text, origin, words in (("4.1", "specification", "Rows of the specification"),
@@ -792,8 +815,17 @@ def write_rst(path, sheet):
             out += paragraph("The table gives the planned common modes and swings at 1.2 V.")
             out += list_table(["Node", "Common mode", "Swing a side"], COMMON_MODES, [40, 35, 25])
 
+    # Readout
+    out += title("8 Readout choice", "=")
+    out += paragraph(*READOUT)
+    out += paragraph("The table compares the thermal noise that reaches the virtual ground, folded over the odd",
+                     "harmonics by the square drive and demodulation, in units of 4kT/R. The figures come from",
+                     "an analysis of the folded noise with the bridge's admittances and from the operating point",
+                     "of a class-A pair, not from a simulation, because the voltage readout was not built.")
+    out += list_table(["Term", "Current readout (papwin)", "Voltage readout"], READOUT_NOISE, [44, 24, 32])
+
     # Open items
-    out += title("8 Open items", "=")
+    out += title("9 Open items", "=")
     if sheet["pending"]:
         out += paragraph("The table lists every row not met yet and every part not built yet, as it stands in",
                          "the pending list of the sign-off.")
