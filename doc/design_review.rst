@@ -335,7 +335,9 @@ The table gives each fault with the test or run that covers it.
      - the variant's premise is wrong
      - The voltage readout is not built, and the datasheet gives the
        analysis as the reason for the current readout.
-     - Not written yet; open item ``datasheet_readout_choice``.
+     - The datasheet's section 8 (readout choice), written by
+       ``make datasheet`` from ``papwin/datasheet.py``, with these
+       figures; they come from the analysis, not from a simulation.
    * - DR28
      - With the DR20 path cut, the powered-down converter still drew 1.84 uA
        at ff_hot. ib1 floated 135 mV below vdd and integrator1's 1:10
