@@ -251,15 +251,37 @@ def read_table(path, columns):
 # convert
 # ------------------------------------------------------------------------------
 
-CONVERT_COLUMNS = ("bit", "p_rst", "supply")
+CONVERT_COLUMNS = ("bit", "p_rst", "supply", "island", "island_cm")
+ISLAND_SAVES = ["v(xdut.in_p)", "v(xdut.in_n)", "v(xdut.vcmi)"]
+ISLAND_WAVES = "v(xdut.in_p)-v(xdut.in_n) (v(xdut.in_p)+v(xdut.in_n))/2-v(xdut.vcmi)"
+
+
+def island_error(waves, start_s, stop_s):
+    """Largest |v(in_p) - v(in_n)| of integrator1's input island from start_s to
+    stop_s, and the largest common-mode departure from vcmi, both in volts.
+    The difference is the figure, because it alone changes the differential
+    bridge current that integrator1 integrates. The bridge outputs carry equal
+    common-mode currents, which the differential readout rejects."""
+    time = np.asarray(waves["time"], dtype=float)
+    inside = (time >= start_s) & (time <= stop_s)
+    if not stop_s > start_s or np.count_nonzero(inside) < 10:
+        raise BenchError(f"the island window {start_s:g} to {stop_s:g} s holds fewer than 10 points")
+    worst = []
+    for name in ("island", "island_cm"):
+        values = np.asarray(waves[name], dtype=float)[inside]
+        if not np.all(np.isfinite(values)):
+            raise BenchError(f"{name} holds a value that is not finite")
+        worst.append(float(np.max(np.abs(values))))
+    return tuple(worst)
 
 
 def conversion(corner, tbridge, code, devices):
     folder = corner.folder / f"bridge_{tbridge:+d}"
     folder.mkdir(parents=True, exist_ok=True)
     stop_s = RELEASE_S + ENABLE_S + 4 * CLOCK_S + (PERIODS + 0.5) * measure.PERIOD_S
-    saves = ["v(bit)", "v(p_rst)", "i(vsup)"] + [f"{path}[{name}]" for path, *_ in devices for name in ("vds", "vdss")]
-    after = "\n".join(["let supply = 0 - i(vsup)", "wrdata waves.txt v(bit) v(p_rst) supply",
+    saves = (["v(bit)", "v(p_rst)", "i(vsup)"] + ISLAND_SAVES
+             + [f"{path}[{name}]" for path, *_ in devices for name in ("vds", "vdss")])
+    after = "\n".join(["let supply = 0 - i(vsup)", f"wrdata waves.txt v(bit) v(p_rst) supply {ISLAND_WAVES}",
                        margin_script(corner, devices)])
     deck = folder / "convert.sp"
     deck.write_text(converter_deck(corner, f"papwin conversion, bridge at {tbridge} C", tbridge, code, stop_s, saves, after))
@@ -268,9 +290,11 @@ def conversion(corner, tbridge, code, devices):
     waves = read_table(folder / "waves.txt", CONVERT_COLUMNS)
     release = measure.falling_edge(waves["time"], waves["p_rst"], corner.vdd / 2)
     bits = measure.bitstream(waves["time"], waves["bit"], release, PERIODS, corner.vdd)
-    supply = measure.window_average(waves["time"], waves["supply"], release, release + PERIODS * measure.PERIOD_S)
+    stop = release + PERIODS * measure.PERIOD_S
+    supply = measure.window_average(waves["time"], waves["supply"], release, stop)
+    island, island_cm = island_error(waves, release, stop)
     return {"bits": bits, "mean": measure.sinc2_mean(bits), "idd_ua": supply * 1e6, "margins": margins,
-            "release_us": release * 1e6}
+            "release_us": release * 1e6, "island_mv": island * 1e3, "island_cm_mv": island_cm * 1e3}
 
 
 def trim(corner):
@@ -298,10 +322,12 @@ def convert(corner):
         out.write("trim means " + " ".join(f"{m:.4f}" for m in means) + f"\ntrim code {code}\n")
         for t in BRIDGE_TEMPERATURES:
             out.write(f"bridge {t:+d} C mean {runs[t]['mean']:.4f} idd {runs[t]['idd_ua']:.2f} uA "
-                      f"release {runs[t]['release_us']:.3f} us bits {''.join(map(str, runs[t]['bits']))}\n")
+                      f"release {runs[t]['release_us']:.3f} us island {runs[t]['island_mv']:.2f} mV "
+                      f"common mode {runs[t]['island_cm_mv']:.2f} mV bits {''.join(map(str, runs[t]['bits']))}\n")
         for index, device in enumerate(devices):
             out.write(f"margin {min(runs[t]['margins'][index] for t in BRIDGE_TEMPERATURES) * 1e3:8.1f} mV {device[0]}\n")
-    return summary(means_by_t, runs[27]["idd_ua"], code, margins)
+    island = max(runs[t]["island_mv"] for t in BRIDGE_TEMPERATURES)
+    return summary(means_by_t, runs[27]["idd_ua"], code, margins) | {"island_mv": island}
 
 
 def summary(means, idd_ua, code, margins_v):

@@ -120,3 +120,54 @@ def test_en_stays_high_unless_a_deck_drops_it():
     for disable_s, off_s in ((1e-6, 1e-6), (DISABLE_S, 0.0), (DISABLE_S, -1e-6)):
         with pytest.raises(BenchError):
             converter.converter_deck(corner, "t", 27, 0, 70e-6, ["v(bit)"], "", disable_s, off_s)
+
+
+# ------------------------------------------------------------------------------
+# Island error of a conversion
+# ------------------------------------------------------------------------------
+
+RELEASE_S = 14e-6
+STOP_S = RELEASE_S + 32 * measure.PERIOD_S
+
+
+def island_waves(step_p, step_n, kick_v=0.3):
+    """At every dem edge after the release each island side steps and relaxes in
+    100 ns; before the release a reset kick that the figure must not see."""
+    time = np.arange(0, STOP_S + 1e-6, 1e-9)
+    edges = RELEASE_S + 0.5e-6 + np.arange(64) * measure.PERIOD_S / 2
+    side_p = np.zeros_like(time)
+    side_n = np.zeros_like(time)
+    for index, edge in enumerate(edges):
+        after = time - edge
+        relax = np.where(after >= 0, np.exp(-np.clip(after, 0, None) / 100e-9), 0.0)
+        sign = 1 if index % 2 else -1
+        side_p += sign * step_p * relax
+        side_n -= sign * step_n * relax
+    side_p[time < RELEASE_S - 1e-6] += kick_v
+    return {"time": time, "island": side_p - side_n, "island_cm": (side_p + side_n) / 2}
+
+
+def test_island_error_is_the_peak_difference_after_the_release():
+    island, common = converter.island_error(island_waves(0.02, 0.025), RELEASE_S, STOP_S)
+    assert island == pytest.approx(0.045, rel=0.01)
+    assert common == pytest.approx(0.0025, rel=0.01)
+
+
+def test_island_error_takes_the_larger_side_in_either_order():
+    first = converter.island_error(island_waves(0.03, 0.01), RELEASE_S, STOP_S)
+    second = converter.island_error(island_waves(0.01, 0.03), RELEASE_S, STOP_S)
+    assert first[0] == pytest.approx(0.04, rel=0.01) and second[0] == pytest.approx(0.04, rel=0.01)
+    assert first[1] == pytest.approx(0.01, rel=0.01) and second[1] == pytest.approx(0.01, rel=0.01)
+
+
+def test_island_error_refuses_a_short_window_or_a_garbled_wave():
+    waves = island_waves(0.02, 0.02)
+    with pytest.raises(BenchError):
+        converter.island_error(waves, STOP_S, RELEASE_S)
+    with pytest.raises(BenchError):
+        converter.island_error(waves, STOP_S + 2e-6, STOP_S + 3e-6)
+    garbled = dict(waves, island=np.where(waves["time"] > 30e-6, np.nan, waves["island"]))
+    with pytest.raises(BenchError):
+        converter.island_error(garbled, RELEASE_S, STOP_S)
+    with pytest.raises(KeyError):
+        converter.island_error({"time": waves["time"], "island": waves["island"]}, RELEASE_S, STOP_S)
