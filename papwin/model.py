@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from papwin import measure
+from papwin import measure, noise
 from papwin.loop import T0, Loop, ModelError, Modulator, balance_mean, bridge_currents, loop_from_blocks, sinc2_means
 from papwin.noise import resolution
 from papwin.trim import fit_bench, read_polynomial, trimmed_errors, worst
@@ -54,14 +54,14 @@ class Result:
     ideal_means: np.ndarray
     untrimmed: np.ndarray
     trimmed: np.ndarray
-    resolution: list
+    resolution: noise.Resolution
     slope: float
     loop: Loop
     notes: list
 
     @property
     def resolution_mk(self):
-        return next(total for periods, total, _ in self.resolution if periods == CONVERSION_PERIODS)
+        return next(total for periods, total, _ in self.resolution.table if periods == CONVERSION_PERIODS)
 
     def trim(self, coefficients):
         """Errors before and after the two-point trim through the fixed polynomial."""
@@ -73,7 +73,7 @@ class Result:
                 "error_untrimmed_c": worst(self.untrimmed)}
 
     def to_json(self):
-        parts = next(parts for periods, _, parts in self.resolution if periods == CONVERSION_PERIODS)
+        parts = next(parts for periods, _, parts in self.resolution.table if periods == CONVERSION_PERIODS)
         return {
             "corner": self.corner, "sample": self.sample,
             "source": "model; resolution is an estimate from .noise",
@@ -85,8 +85,9 @@ class Result:
             "resolution_mk": self.resolution_mk, "resolution_parts_mk": parts,
             "slope_per_k": self.slope,
             "notes": self.notes,
-            "conversion_ms": [periods * T0 * 1e3 for periods, _, _ in self.resolution],
-            "resolution_vs_time_mk": [total for _, total, _ in self.resolution],
+            "conversion_ms": [periods * T0 * 1e3 for periods, _, _ in self.resolution.table],
+            "resolution_vs_time_mk": [total for _, total, _ in self.resolution.table],
+            "resolution_by_cut": self.resolution.by_cut, "resolution_by_length": self.resolution.by_length,
             "loop": {"tau1_us": self.loop.tau1_s * 1e6, "tau2_us": self.loop.tau2_s * 1e6,
                      "w2_per_us": self.loop.w2 * 1e-6, "alpha2": self.loop.alpha2,
                      "rise_shift_deg": self.loop.rise_shift_deg, "fall_shift_deg": self.loop.fall_shift_deg,
@@ -94,17 +95,19 @@ class Result:
         }
 
 
-def evaluate(blocks, code, vdd, corner="corner", sample=0):
+def evaluate(blocks, code, vdd, corner="corner", sample=0, island=None):
     """The transfer and resolution at one corner; errors wait for Result.trim."""
     loop = loop_from_blocks(blocks)
     means, ideal = transfer(blocks, code, loop)
     temperatures = np.asarray(blocks.temperatures, dtype=float)
-    table, slope = resolution(blocks, code, loop, vdd, ideal)
+    if island is None:
+        raise ModelError("the resolution needs the noise deck's run")
+    figures, slope = resolution(blocks, code, loop, vdd, ideal, island)
     untrimmed = trimmed = np.full(temperatures.shape, np.nan)
     notes = [f"opamp input-referred noise {math.sqrt(density) * 1e9:.0f} nV/rtHz at {hertz:g} Hz, chopped away "
              "and not added" for hertz, density in zip(blocks.noise_lf_freqs, blocks.opamp_vnoise_lf)]
-    notes += list(getattr(blocks, "notes", []))
-    return Result(corner, sample, code, temperatures, means, ideal, untrimmed, trimmed, table, slope, loop, notes)
+    notes += list(getattr(blocks, "notes", [])) + figures.notes
+    return Result(corner, sample, code, temperatures, means, ideal, untrimmed, trimmed, figures, slope, loop, notes)
 
 
 # ------------------------------------------------------------------------------
@@ -122,7 +125,8 @@ def model_bench():
     blocks = block_runs.simulate(corner, corner.folder / "blocks", TEMPERATURES, [0, 1, 2, 3])
     blocks.to_json(corner.folder / "blocks.json")
     # the polynomial is read after the sweep, so a run without one still leaves its means
-    result = evaluate(blocks, code, corner.vdd, corner.name, _sample())
+    island = noise.simulate(corner, corner.folder / "blocks" / "noise", code)
+    result = evaluate(blocks, code, corner.vdd, corner.name, _sample(), island)
     (corner.folder / "model.json").write_text(json.dumps(result.to_json(), indent=1))
     result.trim(read_polynomial())
     (corner.folder / "model.json").write_text(json.dumps(result.to_json(), indent=1))
@@ -159,10 +163,17 @@ def agreement_bench():
 def report(result):
     lines = [f"corner {result.corner} sample {result.sample} trim code {result.trim_code}",
              f"loop {json.dumps(result.to_json()['loop'])}", *result.notes,
-             "", "Resolution at 27 C, an estimate from .noise densities (mK rms)",
-             f"{'periods':>8} {'ms':>6} {'total':>7}  " + "  ".join(f"{name:>12.12}" for name in result.resolution[0][2])]
-    for periods, total, parts in result.resolution:
+             "", f"Resolution at 27 C against the harmonic cut, {CONVERSION_PERIODS} periods, an estimate from "
+             ".noise densities (mK rms)",
+             f"{'cut':>8} {'total':>7}  " + "  ".join(f"{name:>12.12}" for name in result.resolution.table[0][2])]
+    for cut, row in result.resolution.by_cut.items():
+        lines.append(f"{cut:>8} {row['total_mk']:7.3f}  " + "  ".join(f"{v:12.3f}" for v in row["parts_mk"].values()))
+    lines += ["", f"Resolution at 27 C against conversion length, harmonics to {max(noise.CUTS)} (mK rms)",
+              f"{'periods':>8} {'ms':>6} {'total':>7}  " + "  ".join(f"{name:>12.12}" for name in result.resolution.table[0][2])]
+    for periods, total, parts in result.resolution.table:
         lines.append(f"{periods:8d} {periods * T0 * 1e3:6.2f} {total:7.3f}  " + "  ".join(f"{v:12.3f}" for v in parts.values()))
+    lines += ["", "Decimator lengths " + ", ".join(f"{periods} periods {total:.3f} mK"
+                                                  for periods, total in result.resolution.by_length.items())]
     lines += ["", "Transfer and error, 2500-period sinc2 mean from reset",
               f"{'temp C':>7} {'mean':>9} {'ideal':>9} {'untrimmed C':>12} {'trimmed C':>10}"]
     for row in zip(result.temperatures, result.means, result.ideal_means, result.untrimmed, result.trimmed):

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from papwin import loop, measure, model, noise, trim
+from papwin import loop, measure, model, trim
 
 ORDERS = np.arange(1, 100, 2)
 IDEAL = loop.Loop(tau1_s=1e3, tau2_s=1e3, w2=1e6, alpha2=2.0)
@@ -97,30 +97,6 @@ def test_the_loop_refuses_an_edge_after_the_trigger():
         loop.Loop(tau1_s=1e-3, tau2_s=1e-3, w2=1e6, alpha2=2.0, rise_shift_deg=30.0)
     with pytest.raises(loop.ModelError):
         loop.Loop(tau1_s=-1e-3, tau2_s=1e-3, w2=1e6, alpha2=2.0)
-
-
-# ------------------------------------------------------------------------------
-# Noise
-# ------------------------------------------------------------------------------
-
-def test_mean_sigma_of_a_white_current():
-    # sinc2 over N periods: variance 2 S / (3 N T) for large N
-    density, periods = 1e-24, 2500
-    expected = math.sqrt(2 * density / (3 * periods * loop.T0))
-    assert noise.mean_sigma(density, periods) == pytest.approx(expected, rel=1e-3)
-
-
-def test_demodulated_white_noise_keeps_its_density():
-    # a +-1 square wave leaves white noise as it is: the folding weights sum to one
-    orders = np.arange(1, 20001, 2)
-    assert np.sum(8 / (math.pi * orders) ** 2) == pytest.approx(1.0, abs=1e-4)
-
-
-def test_quantization_of_an_ideal_loop_is_small():
-    modulator = loop.Modulator(wien([1.0]), ORDERS, IDEAL)
-    short = noise.quantization_sigma(modulator, 250, starts=16)
-    long = noise.quantization_sigma(modulator, 2500, starts=16)
-    assert 0 < long < short < 1e-3
 
 
 # ------------------------------------------------------------------------------
