@@ -618,6 +618,40 @@ gmin stepping, converges in all nine runs at ss_cold, and the model there
 meets its inaccuracy row with 0.024 C (``signoff sim ... model --corner
 ss_cold --samples 8``).
 
+1.54 Harmonic cut of the resolution
+-----------------------------------
+
+The model read every noise source at the virtual ground as charge on C1: the
+.noise output across C1 over the gain from a current source between the
+inputs. Sources after the output chopper (the compensation resistors, the
+followers and the output chopper's switches) reach that output directly,
+without being integrated, and their input-referred density rose as f2, so the
+opamp's share grew with the harmonic at which the sum stopped (0.56 mK at the
+99th, 37% more at the 199th). The noise deck now groups the devices by the
+nets they touch (gp, gn, ccp, ccn, outp, outn, fbp, fbn mark a device after
+the output chopper), which holds on the extracted netlist where devices are
+renumbered. Those sources enter as a voltage at integrator1's output that the
+loop shapes like quantization error, and the rest are weighted by the share of
+each harmonic that reaches C1 as charge (0.12 at the 199th harmonic, 1e-3 at
+the 2185th). Read the old way the sources after the output chopper gave
+0.338 mK, through the loop they give 0.012 mK, and the resolution at tt went
+from 0.887 to 0.829 mK (``signoff sim ... model --corner tt``, extracted core).
+
+1.55 Decimator weights at 625 periods
+-------------------------------------
+
+The sinc2 weights of the measurement code were defined for an even number of
+periods only, so the model could not give the resolution at the decimator's
+shortest length. The model now takes the decimator's own weights, two boxcars
+of 313 whose peak is used once.
+
+1.56 Operating point of the noise deck
+--------------------------------------
+
+The noise deck's operating point passed the rsil model's vmax on the way, and
+the OSDI model warned on the bridge's output resistors. Nodesets on the
+bridge's inner nodes start it near its solution, and no warning is left.
+
 2 Simulation cost
 =================
 
@@ -763,12 +797,13 @@ fill-coverage rules switched off (``densityRules=false``). On the unfilled
 block they gave 15 markers, all rules of the finished chip, where the logic
 sits inside the analog top and is filled with it.
 
-The resolution meets 1.5 mK but misses the 0.8 mK stretch row (section 6).
-The opamp's share is about 0.56 mK against the 0.25 mK that the budget
-allowed it. Its density at the virtual ground rises with frequency, from
-0.036 pA2/Hz at 500 kHz to 0.15 pA2/Hz at 4.5 MHz at tt, as a voltage noise
-working into a capacitance would, so the folded harmonics add more of it
-than the budget counted.
+The resolution meets 1.5 mK but misses the 0.8 mK stretch row (section 6)
+with 0.829 mK at tt. The bridge's own thermal noise takes 0.664 mK, already
+above the 0.64 mK of the budget, and integrator1's sources ahead of the output
+chopper 0.466 mK against the 0.25 mK that the budget allowed them. About half
+of that is the input pair, whose voltage noise drives current into the
+bridge's output admittance and the island capacitance, and most of the rest
+comes from the input chopper switches and the CMFB triode devices.
 
 5 Crossed corners and mismatch
 ==============================

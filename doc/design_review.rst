@@ -290,7 +290,11 @@ it.
      - Those sources referred through the loop, the sum bounded by the real
        bandwidth with its convergence printed, and a time-domain check of
        the folding.
-     - Not built yet; open item ``model_noise_bound``.
+     - ``model`` at tt prints the resolution with the harmonic sum cut at
+       the 49th, 99th, 199th, 599th and 2185th harmonic (0.794 to
+       0.829 mK in ``signoff sim ... model --corner tt``, extracted core);
+       ``tests/test_noise.py`` runs the behavioural loop with seeded noise
+       current and checks the folded prediction within 10%.
    * - DR25
      - At each dem edge the island steps by 40 to 47 mV, because the merged
        chopper's on-resistance carries the bridge current. The plan said a
