@@ -116,12 +116,19 @@ model: all layout-gds
 	signoff sim signoff/papwin.toml model --corner tt --samples 0 --out $(MODEL_OUT)
 	$(PYTHON) -m papwin.model show $(MODEL_OUT)/spec/model/tt/model.json
 
-# The fixed polynomial: fitted once to the typical run without mismatch and
-# committed. The run ends in an error while papwin/transfer.json is missing, so
-# its status is ignored; the fit fails when the run left no means at tt.
+# The fixed polynomial and the single-point trim, fitted on the batch of model
+# runs that papwin/fit.py names and that the sign-off never judges, and
+# committed. A batch run's status is not taken, because a run that meets an
+# outdated transfer file still leaves its means; the fit then fails unless
+# every run of the batch left them. Each model run starts two ngspice
+# processes, so TRANSFER_JOBS is half the free cores.
+TRANSFER_OUT  := $(BUILD)/transfer
+TRANSFER_JOBS ?= 1
+
 transfer: all layout-gds
-	-signoff sim signoff/papwin.toml model --corner tt --samples 0 --out $(BUILD)/transfer
-	$(PYTHON) -m papwin.model fit $(BUILD)/transfer/spec/model/tt/model.json
+	rm -rf $(TRANSFER_OUT)
+	$(PYTHON) -m papwin.fit run $(TRANSFER_OUT) --jobs $(TRANSFER_JOBS)
+	$(PYTHON) -m papwin.fit fit $(TRANSFER_OUT)
 
 # ------------------------------------------------------------------------------
 # Datasheet

@@ -15,7 +15,7 @@ import numpy as np
 from papwin import measure
 from papwin.loop import T0, Loop, ModelError, Modulator, balance_mean, bridge_currents, loop_from_blocks, sinc2_means
 from papwin.noise import resolution
-from papwin.trim import fit_bench, read_polynomial, trimmed_errors, worst
+from papwin.trim import read_transfer, single_point_errors, tc_study, trimmed_errors, worst
 
 CONVERSION_PERIODS = 2500
 AGREEMENT_PERIODS = 32
@@ -33,6 +33,15 @@ def transfer(blocks, code, loop, periods=CONVERSION_PERIODS):
     bits, _, _ = Modulator(currents, blocks.harmonics, loop).run(periods)
     return sinc2_means(bits), balance_mean(currents, blocks.harmonics, loop.shift_deg)
 
+
+
+def means_27c_codes(blocks, loop):
+    """Closed-form 27 C mean at every trim code, the production reading of this die."""
+    at = np.flatnonzero(np.isclose(np.asarray(blocks.temperatures, dtype=float), 27.0))
+    if at.size != 1:
+        raise ModelError("the bridge sweep must hold 27 C exactly once")
+    return [float(balance_mean(bridge_currents(blocks, code)[at[0]], blocks.harmonics, loop.shift_deg))
+            for code in range(4)]
 
 
 def _listed(values):
@@ -58,6 +67,7 @@ class Result:
     slope: float
     loop: Loop
     notes: list
+    one_point: np.ndarray = None
 
     @property
     def resolution_mk(self):
@@ -68,9 +78,15 @@ class Result:
         self.untrimmed, self.trimmed = trimmed_errors(coefficients, self.means, self.temperatures)
         return self
 
+    def trim_single(self, coefficients, single, reading):
+        """Errors after the single-point trim from the 27 C reading at code 1."""
+        self.one_point = single_point_errors(coefficients, single, self.means, self.temperatures, reading,
+                                             self.trim_code)
+        return self
+
     def figures(self):
         return {"resolution_mk": self.resolution_mk, "inaccuracy_c": worst(self.trimmed),
-                "error_untrimmed_c": worst(self.untrimmed)}
+                "error_untrimmed_c": worst(self.untrimmed), "inaccuracy_1pt_c": worst(self.one_point)}
 
     def to_json(self):
         parts = next(parts for periods, _, parts in self.resolution if periods == CONVERSION_PERIODS)
@@ -82,6 +98,8 @@ class Result:
             "mean_ideal": self.ideal_means.tolist(),
             "error_untrimmed_c": _listed(self.untrimmed), "error_trimmed_c": _listed(self.trimmed),
             "inaccuracy_c": _worst_or_none(self.trimmed), "error_untrimmed_max_c": _worst_or_none(self.untrimmed),
+            "error_1pt_c": None if self.one_point is None else _listed(self.one_point),
+            "inaccuracy_1pt_c": None if self.one_point is None else worst(self.one_point),
             "resolution_mk": self.resolution_mk, "resolution_parts_mk": parts,
             "slope_per_k": self.slope,
             "notes": self.notes,
@@ -123,9 +141,24 @@ def model_bench():
     blocks.to_json(corner.folder / "blocks.json")
     # the polynomial is read after the sweep, so a run without one still leaves its means
     result = evaluate(blocks, code, corner.vdd, corner.name, _sample())
-    (corner.folder / "model.json").write_text(json.dumps(result.to_json(), indent=1))
-    result.trim(read_polynomial())
-    (corner.folder / "model.json").write_text(json.dumps(result.to_json(), indent=1))
+    record = result.to_json()
+    record["mean_27c_codes"] = means_27c_codes(blocks, result.loop)
+    record["rc_scale"] = corner.rc_scale
+    (corner.folder / "model.json").write_text(json.dumps(record, indent=1))
+    coefficients, single = read_transfer()
+    result.trim(coefficients).trim_single(coefficients, single, record["mean_27c_codes"][1])
+    record.update(result.to_json())
+
+    # moved TCs, nominal typical die only
+    if corner.name == "tt" and result.sample == 0 and corner.rc_scale is None:
+        from papwin.fit import TC_SHIFTS, bridge_means
+        means_at = bridge_means(corner, corner.folder / "blocks", blocks, code, result.loop, CONVERSION_PERIODS)
+        record["tc_sensitivity"] = {
+            "source": "model, TC-moved: bridge resistors at remapped temperatures, R(T') = R_moved(T), chip at "
+                      f"{corner.tchip:g} C as in the block runs; the kit gives rsil one TC at every corner",
+            **tc_study(coefficients, single, result.temperatures, record["mean_27c_codes"][1], code, means_at,
+                       TC_SHIFTS)}
+    (corner.folder / "model.json").write_text(json.dumps(record, indent=1))
     (corner.folder / "model_report.txt").write_text(report(result))
     return result.figures()
 
@@ -164,25 +197,24 @@ def report(result):
     for periods, total, parts in result.resolution:
         lines.append(f"{periods:8d} {periods * T0 * 1e3:6.2f} {total:7.3f}  " + "  ".join(f"{v:12.3f}" for v in parts.values()))
     lines += ["", "Transfer and error, 2500-period sinc2 mean from reset",
-              f"{'temp C':>7} {'mean':>9} {'ideal':>9} {'untrimmed C':>12} {'trimmed C':>10}"]
-    for row in zip(result.temperatures, result.means, result.ideal_means, result.untrimmed, result.trimmed):
-        lines.append("{:7.1f} {:9.5f} {:9.5f} {:12.3f} {:10.3f}".format(*row))
+              f"{'temp C':>7} {'mean':>9} {'ideal':>9} {'untrimmed C':>12} {'trimmed C':>10} {'1-point C':>10}"]
+    for row in zip(result.temperatures, result.means, result.ideal_means, result.untrimmed, result.trimmed,
+                   result.one_point):
+        lines.append("{:7.1f} {:9.5f} {:9.5f} {:12.3f} {:10.3f} {:10.3f}".format(*row))
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="papwin error-and-noise model")
-    parser.add_argument("bench", choices=["model", "agreement", "fit", "show"])
-    parser.add_argument("source", nargs="?", help="model.json of a run (fit, show)")
+    parser.add_argument("bench", choices=["model", "agreement", "show"])
+    parser.add_argument("source", nargs="?", help="model.json of a run (show)")
     args = parser.parse_args(argv)
     from papwin import converter, spice
     errors = (ModelError, converter.BenchError, spice.SimulationError, measure.MeasureError, subprocess.TimeoutExpired)
     try:
-        if args.bench in ("fit", "show") and not args.source:
-            raise ModelError(f"{args.bench} needs the model.json of a run")
-        if args.bench == "fit":
-            figures = fit_bench(args.source)
-        elif args.bench == "show":
+        if args.bench == "show" and not args.source:
+            raise ModelError("show needs the model.json of a run")
+        if args.bench == "show":
             print(Path(args.source).with_name("model_report.txt").read_text(), end="")
             figures = {}
         else:
