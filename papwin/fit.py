@@ -33,6 +33,13 @@ BATCHES = {
         },
         "seed": 7,
         "samples": 2,
+        "excluded": {
+            ("tt", 0.89, 70002): "blocks/opamp/opamp.sp found no operating point (transient op started)",
+            ("tt", 1.1, 70002): "blocks/opamp/opamp.sp found no operating point (transient op started)",
+            ("tt", 1.22, 70002): "blocks/opamp/opamp.sp found no operating point (transient op started)",
+            **{("ss_cold", scale, 70002): "blocks/opamp/opamp.sp found no operating point (transient op started)"
+               for scale in (0.662, 0.734, 0.817, 0.909, 1.029)},
+        },
     },
     # shows the machinery on one corner; its fit is a placeholder
     "small": {
@@ -99,13 +106,14 @@ def read_die(path):
 def collect(folder, name):
     """Every run of the named batch under folder, each exactly once."""
     dies = [read_die(path) for path in sorted(Path(folder).rglob("model.json"))]
-    found = sorted((die["corner"], die["rc_scale"], die["sample"]) for die in dies)
+    found = [(die["corner"], die["rc_scale"], die["sample"]) for die in dies]
     wanted = expected_runs(BATCHES[name])
-    if found != wanted:
-        missing = sorted(set(wanted) - set(found))
-        extra = sorted(set(found) - set(wanted))
-        raise ModelError(f"{folder}: batch {name} has {len(found)} of {len(wanted)} runs; "
-                         f"missing {missing[:4]}, unexpected {extra[:4]}")
+    missing = [run for run in wanted if run not in found]
+    extra = sorted({run for run in found if run not in wanted}, key=str)
+    twice = sorted({run for run in found if found.count(run) > 1}, key=str)
+    if missing or extra or twice:
+        raise ModelError(f"{folder}: batch {name} has {len(found)} runs for {len(wanted)}; missing {missing[:4]}, "
+                         f"unexpected {extra[:4]}, twice {twice[:4]}")
     return dies
 
 

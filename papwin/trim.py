@@ -317,7 +317,7 @@ def tc_study(coefficients, single, temperatures, reading, code, means_at, shifts
     for label, (tc1, tc2) in shifts.items():
         moved = errors(np.asarray(means_at(remapped_temperatures(temperatures, tc1, tc2)), dtype=float))
         study[label] = {
-            "tc1_shift_ppm_per_k": tc1 * 1e6, "tc2_shift_ppm_per_k2": tc2 * 1e6,
+            "tc1_shift_ppm_per_k": round(tc1 * 1e6, 6), "tc2_shift_ppm_per_k2": round(tc2 * 1e6, 6),
             "two_point_c": worst(moved[0]), "two_point_added_c": worst(moved[0] - base[0]),
             "single_point_c": worst(moved[1]), "single_point_added_c": worst(moved[1] - base[1]),
         }

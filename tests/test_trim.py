@@ -274,8 +274,18 @@ def test_a_batch_with_a_stray_run_fails(tmp_path):
     write_batch(tmp_path)
     stray = tmp_path / "tt" / "signoff_run"
     stray.mkdir()
-    shutil.copy(CASES / "fit_die.json", stray / "model.json")
+    record = dict(json.loads((CASES / "fit_die.json").read_text()), rc_scale=None)
+    (stray / "model.json").write_text(json.dumps(record))
     with pytest.raises(ModelError, match="unexpected"):
+        fit.collect(tmp_path, "small")
+
+
+def test_a_batch_with_a_run_twice_fails(tmp_path):
+    write_batch(tmp_path)
+    again = tmp_path / "tt" / "again"
+    again.mkdir()
+    shutil.copy(CASES / "fit_die.json", again / "model.json")
+    with pytest.raises(ModelError, match="twice"):
         fit.collect(tmp_path, "small")
 
 
@@ -297,7 +307,7 @@ def test_an_excluded_run_is_neither_expected_nor_taken(tmp_path):
 
 def test_samples_take_the_batch_seed():
     runs = fit.expected_runs(fit.BATCHES["full"])
-    assert len(runs) == 45
+    assert len(runs) + len(fit.BATCHES["full"]["excluded"]) == 45
     assert {sample for _, _, sample in runs} == {0, 70001, 70002}
     assert not {sample for _, _, sample in runs} & set(range(1, 9))
 
