@@ -11,7 +11,7 @@ LOGIC_RTL     := $(RTL) rtl/papwin_sinc2.sv rtl/papwin_logic.sv
 LOGIC_BENCHES := papwin_ctrl_tb papwin_sinc2_tb
 NGSPICE_VLNGGEN := ngspice -- vlnggen
 
-.PHONY: all setup gmid cosim logic flow sim-typ corners layout layout-gds model transfer datasheet test check clean
+.PHONY: all setup gmid cosim logic flow sim-typ corners layout layout-gds model transfer chip-temperature datasheet test check clean
 
 all: setup gmid cosim
 
@@ -122,6 +122,21 @@ model: all layout-gds
 transfer: all layout-gds
 	-signoff sim signoff/papwin.toml model --corner tt --samples 0 --out $(BUILD)/transfer
 	$(PYTHON) -m papwin.model fit $(BUILD)/transfer/spec/model/tt/model.json
+
+# The nominal die's block figures at the five chip temperatures, which the
+# mismatch samples and batch runs of the model take their change with
+# temperature from; generated and committed. The runs fail their stale-file
+# check until the file matches them, so their status is ignored; collect fails
+# when a run left no figures.
+CHIP_OUT     := $(BUILD)/chip_temperature
+comma        := ,
+CHIP_CORNERS := tt,ss_cold,ff_hot
+CHIP_JOBS    ?= 1
+
+chip-temperature: all layout-gds
+	-signoff sim signoff/papwin.toml model --corner $(CHIP_CORNERS) --samples 0 \
+		-j $(CHIP_JOBS) --out $(CHIP_OUT)
+	$(PYTHON) -m papwin.blocks collect $(foreach c,$(subst $(comma), ,$(CHIP_CORNERS)),$(CHIP_OUT)/spec/model/$(c)/chip_figures.json)
 
 # ------------------------------------------------------------------------------
 # Datasheet

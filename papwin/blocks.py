@@ -14,6 +14,9 @@ from papwin import converter, measure, spice
 from papwin.converter import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
+TEMPLATES = ROOT / "benches/model"
+CHIP_FILE = ROOT / "papwin/chip_temperature.json"
+CHIP_TARGET = "make chip-temperature"
 RESISTORS = "libs.tech/ngspice/models/resistors_mod.lib"
 
 DRIVE_HZ = measure.DRIVE_HZ
@@ -22,6 +25,8 @@ HARMONICS = np.arange(1, 100, 2)
 FREQUENCIES = HARMONICS * DRIVE_HZ
 SWEEP = "lin 50 500k 49.5meg"
 NOISE_TBRIDGE = 27
+ROOM_C = 27.0
+CHIP_TEMPERATURES = (-40.0, -15.0, 27.0, 65.0, 85.0)
 NOMINAL_CODE = 1
 LF_FREQUENCIES = (100.0, 1000.0)
 FLICKER_OFFSET_HZ = 100.0
@@ -29,9 +34,10 @@ FLICKER_OFFSET_HZ = 100.0
 COMPARATOR_INPUT_V = 0.05
 WORKERS = 2
 
-# Leak window, as benches/leak.sp but 8 samples in place of 16
+# Leak window, as benches/leak.sp but 5 samples in place of 16. At tt the
+# first 5 of 8 samples give 736.1 us against 737.6 us from all 8.
 LEAK_FIRST_S = 11.9e-6
-LEAK_SAMPLES = 8
+LEAK_SAMPLES = 5
 LEAK_START_MIN_V = 0.02
 LEAK_RESIDUAL_MAX = 0.05
 # Mismatch moves integrator1's output common mode up to 31 mV off the replica's
@@ -46,17 +52,99 @@ INTEGRATOR2_ALPHA2_HZ = 100e3
 INTEGRATOR2_SWEEP = "dec 20 1k 10meg"
 INTEGRATOR2_POINTS = 81
 
-# Resting levels that seed integrator1's offset servo loop
-SEED_VCMI_V = 0.25
-SEED_GM_OUT_V = 0.35
-SEED_OUT_V = 0.8
-
 # Bounds of a believable result
 DRIVER_OHM = (20.0, 5e3)
 BIAS_IB1_A = (2e-6, 10e-6)
 BIAS_IB2_SHARE = (0.3, 0.5)
 BIAS_VCMI_V = (0.15, 0.4)
 BRIDGE_NYQUIST_SHARE = (0.5, 1.02)
+ON_OHM = (200.0, 20e3)
+ISLAND_F = (0.1e-12, 5e-12)
+
+# A stale chip_temperature.json must fail. Reruns of the same decks agree to
+# about 1e-6, and a figure 0.1% off moves a sample's error after trim by far
+# less than 0.001 C, since the largest group moves it by about 0.1 C.
+CHIP_FILE_TOLERANCE = 1e-3
+
+
+# ------------------------------------------------------------------------------
+# Figures at each chip temperature
+# ------------------------------------------------------------------------------
+# Every figure that moves with chip temperature, its group and how a sample
+# takes the nominal die's change with temperature. Magnitudes set by a
+# device's strength (impedances, delays, gains, currents, time constants)
+# scale, so a sample takes the relative change. vcmi and the non-overlap are
+# levels and differences whose mismatch offset does not scale, so a sample
+# adds the nominal die's change to them.
+
+FIGURES = {
+    "zin": ("input impedance", "relative"),
+    "on_resistance_ohm": ("on-resistance", "relative"),
+    "island_capacitance_f": ("on-resistance", "relative"),
+    "tau1_s": ("leak", "relative"),
+    "a2": ("integrator2", "relative"),
+    "w2": ("integrator2", "relative"),
+    "alpha2": ("integrator2", "relative"),
+    "drive_rise_s": ("edges", "relative"),
+    "drive_fall_s": ("edges", "relative"),
+    "trigger_delay_s": ("edges", "relative"),
+    "comparator_delay_s": ("edges", "relative"),
+    "ck_on_s": ("chopper clocks", "relative"),
+    "ck_off_s": ("chopper clocks", "relative"),
+    "ckb_on_s": ("chopper clocks", "relative"),
+    "ckb_off_s": ("chopper clocks", "relative"),
+    "nonoverlap_s": ("chopper clocks", "additive"),
+    "drive_ohm": ("bias and driver", "relative"),
+    "ib1_a": ("bias and driver", "relative"),
+    "vcmi_v": ("bias and driver", "additive"),
+}
+GROUPS = tuple(dict.fromkeys(group for group, _ in FIGURES.values()))
+
+
+def chip_label(temperature):
+    return f"{'m' if temperature < 0 else ''}{abs(temperature):g}c"
+
+
+def interpolate(temperatures, values, at):
+    """Values at the chip temperatures `at`, from the quartic through the figures at
+    the five run temperatures (first axis), real and imaginary parts apart. A
+    smooth interpolant is used because a piecewise-linear one puts kinks at
+    -15, 27 and 65 C, which the seventh-order polynomial and the trim would read
+    as nonlinearity. Fewer run temperatures give a polynomial of lower order."""
+    temperatures = np.asarray(temperatures, dtype=float)
+    values = np.asarray(values)
+    at = np.atleast_1d(np.asarray(at, dtype=float))
+    if temperatures.ndim != 1 or temperatures.size == 0 or values.shape[:1] != temperatures.shape:
+        raise BenchError("interpolation needs one row of figures at each run temperature")
+    if len(set(temperatures.tolist())) != temperatures.size or not np.all(np.isfinite(values)):
+        raise BenchError("interpolation needs distinct temperatures and finite figures")
+    if temperatures.size == 1:
+        return np.repeat(values, at.size, axis=0)
+    scale = (temperatures - ROOM_C) / 100
+    where = (at - ROOM_C) / 100
+    basis = np.vander(scale, temperatures.size, increasing=True)
+    flat = values.reshape(temperatures.size, -1)
+    coefficients = np.linalg.solve(basis, flat.astype(complex) if np.iscomplexobj(flat) else flat)
+    result = np.vander(where, temperatures.size, increasing=True) @ coefficients
+    return result.reshape((at.size,) + values.shape[1:])
+
+
+def carry_change(room, nominal, temperatures, kind):
+    """A sample's figure at every chip temperature from its own at 27 C and the
+    nominal die's figures at the same temperatures."""
+    temperatures = np.asarray(temperatures, dtype=float)
+    nominal = np.asarray(nominal)
+    row = np.flatnonzero(np.isclose(temperatures, ROOM_C))
+    if row.size != 1:
+        raise BenchError("the nominal die's figures must hold 27 C")
+    base = nominal[row[0]]
+    if kind == "relative":
+        if np.any(base == 0):
+            raise BenchError("a relative change from a figure of zero")
+        return np.asarray(room)[None] * (nominal / base)
+    if kind == "additive":
+        return np.asarray(room)[None] + (nominal - base)
+    raise BenchError(f"unknown kind of change {kind!r}")
 
 
 # ------------------------------------------------------------------------------
@@ -71,22 +159,16 @@ class Blocks:
     codes: np.ndarray
     bridge_y: np.ndarray
     bridge_yout: np.ndarray
-    zin: np.ndarray
-    tau1_s: float
-    a2: float
-    w2: float
-    alpha2: float
-    comparator_delay_s: float
-    trigger_delay_s: float
-    drive_delay_s: dict
-    chopper_delay_s: dict
-    nonoverlap_s: float
+    chip_temperatures: np.ndarray
+    chip: dict
+    chip_source: str
     noise_total: np.ndarray
     noise_bridge: np.ndarray
     noise_opamp: np.ndarray
     opamp_vnoise_lf: np.ndarray
     noise_lf_freqs: np.ndarray
     flicker_rsil: float
+    bridge_y_held: np.ndarray = None
     notes: list = field(default_factory=list)
 
     def check(self):
@@ -103,16 +185,20 @@ class Blocks:
             raise BenchError("temperatures and codes must be non-empty lists")
         if not set(codes.tolist()) <= {0, 1, 2, 3}:
             raise BenchError(f"trim codes {codes.tolist()} outside 0 to 3")
+        chips = np.asarray(self.chip_temperatures, dtype=float)
+        if chips.ndim != 1 or chips.size == 0 or not np.any(np.isclose(chips, ROOM_C)):
+            raise BenchError("the chip temperatures must be a list that holds 27 C")
         shapes = {
             "bridge_y": (codes.size, temperatures.size, count),
             "bridge_yout": (codes.size, temperatures.size, count),
-            "zin": (2, count),
             "noise_total": (2, count),
             "noise_bridge": (2, count),
             "noise_opamp": (2, count),
             "opamp_vnoise_lf": (len(LF_FREQUENCIES),),
             "noise_lf_freqs": (len(LF_FREQUENCIES),),
         }
+        if self.bridge_y_held is not None:
+            shapes["bridge_y_held"] = (temperatures.size, count)
         for name, shape in shapes.items():
             value = np.asarray(getattr(self, name))
             if value.shape != shape:
@@ -121,40 +207,41 @@ class Blocks:
                 raise BenchError(f"{name} holds a value that is not finite")
         if not np.allclose(self.noise_lf_freqs, LF_FREQUENCIES):
             raise BenchError("noise_lf_freqs must be 100 and 1000 Hz")
-        positive = {
-            "tau1_s": self.tau1_s, "a2": self.a2, "w2": self.w2, "alpha2": self.alpha2,
-            "comparator_delay_s": self.comparator_delay_s, "trigger_delay_s": self.trigger_delay_s,
-            "nonoverlap_s": self.nonoverlap_s, "flicker_rsil": self.flicker_rsil,
-        }
-        for key in ("rise", "fall"):
-            positive[f"drive_delay_s[{key}]"] = self.drive_delay_s.get(key, math.nan)
-        for key in ("ck_on", "ck_off", "ckb_on", "ckb_off"):
-            positive[f"chopper_delay_s[{key}]"] = self.chopper_delay_s.get(key, math.nan)
+        if sorted(self.chip) != sorted(FIGURES):
+            raise BenchError(f"chip figures {sorted(set(self.chip) ^ set(FIGURES))} missing or unknown")
+        chip_shapes = {"zin": (2, count), "on_resistance_ohm": (2,)}
+        for name, value in self.chip.items():
+            value = np.asarray(value)
+            if value.shape != (chips.size,) + chip_shapes.get(name, ()):
+                raise BenchError(f"{name} has shape {value.shape} at {chips.size} chip temperatures")
+            if not np.all(np.isfinite(value)):
+                raise BenchError(f"{name} holds a value that is not finite")
+            if name != "zin" and not np.all(value > 0):
+                raise BenchError(f"{name} holds {value.min()}, where only a positive number makes sense")
+        positive = {"flicker_rsil": self.flicker_rsil}
         for name in ("noise_total", "noise_bridge", "noise_opamp", "opamp_vnoise_lf"):
             positive[name] = float(np.min(getattr(self, name)))
         for name, value in positive.items():
             if not isinstance(value, (int, float, np.floating)) or not math.isfinite(value) or value <= 0:
                 raise BenchError(f"{name} is {value}, where only a positive number makes sense")
-        if sorted(self.drive_delay_s) != ["fall", "rise"]:
-            raise BenchError("drive_delay_s needs exactly rise and fall")
-        if sorted(self.chopper_delay_s) != ["ck_off", "ck_on", "ckb_off", "ckb_on"]:
-            raise BenchError("chopper_delay_s needs exactly ck_on, ck_off, ckb_on and ckb_off")
+        if not self.chip_source or not isinstance(self.chip_source, str):
+            raise BenchError("chip_source must say where the figures at each chip temperature came from")
         if not self.notes or not all(isinstance(line, str) and line for line in self.notes):
             raise BenchError("notes must be a list of lines")
         return self
 
+    def at(self, name, temperatures):
+        """A chip figure interpolated to the given chip temperatures."""
+        return interpolate(self.chip_temperatures, self.chip[name], temperatures)
+
+    def room(self, name):
+        """A chip figure at 27 C."""
+        row = int(np.flatnonzero(np.isclose(self.chip_temperatures, ROOM_C))[0])
+        return np.asarray(self.chip[name])[row]
+
     def to_json(self, path):
-        record = {}
-        for item in fields(self):
-            value = getattr(self, item.name)
-            if isinstance(value, np.ndarray) and np.iscomplexobj(value):
-                value = np.stack([value.real, value.imag], axis=-1).tolist()
-            elif isinstance(value, np.ndarray):
-                value = value.tolist()
-            elif isinstance(value, np.floating):
-                value = float(value)
-            record[item.name] = value
-        Path(path).write_text(json.dumps(record, indent=1) + "\n")
+        Path(path).write_text(json.dumps({item.name: _plain(getattr(self, item.name)) for item in fields(self)},
+                                         indent=1) + "\n")
 
     @classmethod
     def from_json(cls, path):
@@ -162,20 +249,38 @@ class Blocks:
         names = {item.name for item in fields(cls)}
         if set(record) != names:
             raise BenchError(f"{path}: fields {sorted(set(record) ^ names)} missing or unknown")
-        for name in ("bridge_y", "bridge_yout", "zin"):
-            pairs = np.asarray(record[name], dtype=float)
-            if pairs.ndim < 2 or pairs.shape[-1] != 2:
-                raise BenchError(f"{path}: {name} must hold [re, im] pairs")
-            record[name] = pairs[..., 0] + 1j * pairs[..., 1]
+        for name in ("bridge_y", "bridge_yout", "bridge_y_held"):
+            if record[name] is not None:
+                record[name] = _complex_pairs(record[name], f"{path}: {name}")
+        record["chip"] = {name: (_complex_pairs(value, f"{path}: zin") if name == "zin"
+                                 else np.asarray(value, dtype=float)) for name, value in record["chip"].items()}
         for name in ("harmonics", "codes"):
             record[name] = np.asarray(record[name], dtype=int)
-        for name in ("frequencies", "temperatures", "noise_total", "noise_bridge", "noise_opamp",
-                     "opamp_vnoise_lf", "noise_lf_freqs"):
+        for name in ("frequencies", "temperatures", "chip_temperatures", "noise_total", "noise_bridge",
+                     "noise_opamp", "opamp_vnoise_lf", "noise_lf_freqs"):
             record[name] = np.asarray(record[name], dtype=float)
         return cls(**record).check()
 
 
-# ------------------------------------------------------------------------------
+def _plain(value):
+    if isinstance(value, dict):
+        return {key: _plain(item) for key, item in value.items()}
+    if isinstance(value, np.ndarray) and np.iscomplexobj(value):
+        return np.stack([value.real, value.imag], axis=-1).tolist()
+    if isinstance(value, np.ndarray):
+        return value.tolist()
+    if isinstance(value, np.floating):
+        return float(value)
+    return value
+
+
+def _complex_pairs(value, name):
+    pairs = np.asarray(value, dtype=float)
+    if pairs.ndim < 2 or pairs.shape[-1] != 2:
+        raise BenchError(f"{name} must hold [re, im] pairs")
+    return pairs[..., 0] + 1j * pairs[..., 1]
+
+
 # Echo lines
 # ------------------------------------------------------------------------------
 
@@ -245,26 +350,6 @@ def check_frequencies(text):
 # Driver output resistance
 # ------------------------------------------------------------------------------
 
-def driver_deck(corner):
-    vdd = corner.vdd
-    return converter.preamble(corner, "driver output resistance, each output 10 mV off its rail") + f"""
-.param tbridge={NOISE_TBRIDGE}
-vsup    vdd      0        {vdd}
-vinp    inp      0        {vdd}
-vinn    inn      0        0
-xdriver inp      inn      drvp     drvn     vdd      0        driver
-vhigh   drvp     0        {vdd - 0.01}
-vlow    drvn     0        0.01
-.control
-op
-let high = i(vhigh)
-let low = i(vlow)
-echo driver_current $&high $&low
-.endc
-.end
-"""
-
-
 def parse_driver(text):
     """Pull-up and pull-down resistance from the currents 10 mV off each rail.
     The high output sources current into vhigh, the low one sinks it from vlow."""
@@ -281,52 +366,6 @@ def parse_driver(text):
 # ------------------------------------------------------------------------------
 # Bias block
 # ------------------------------------------------------------------------------
-
-def bias_block(vdd, ib1="ib", ib2="ib2"):
-    """The bias block with en held high through a kit buffer, ib3 tied low as in
-    the top level."""
-    return f"""* bias block, en held high through a kit buffer
-ven      en_src   0        {vdd}
-ren      en_src   en_pad   200
-xbuf_en  en       en_pad   vdd      0        sg13g2_buf_2
-xbias    en       {ib1:<8} {ib2:<8} 0        vcmi     vdd      0        bias
-.nodeset v(xbias.ngate)=0.3"""
-
-
-def bias_load(node):
-    """A diode in place of the input mirror of an integrator that the deck leaves out."""
-    return f"xmload_{node:<3} {node:<8} {node:<8} vdd      vdd      sg13_lv_pmos w=4u l=1u"
-
-
-def servo_seeds():
-    """Nodesets of every node that integrator1's offset servo loop passes."""
-    return f""".nodeset v(servo)=0 v(error)=0 v(holdp)={SEED_VCMI_V} v(holdn)={SEED_VCMI_V}
-.nodeset v(inp)={SEED_VCMI_V} v(inn)={SEED_VCMI_V} v(xint1.pa)={SEED_VCMI_V} v(xint1.pb)={SEED_VCMI_V}
-.nodeset v(xint1.o1p)={SEED_GM_OUT_V} v(xint1.o1n)={SEED_GM_OUT_V} v(xint1.gp)={SEED_GM_OUT_V} v(xint1.gn)={SEED_GM_OUT_V}
-.nodeset v(outp)={SEED_OUT_V} v(outn)={SEED_OUT_V}"""
-
-
-def bias_deck(corner):
-    vdd = corner.vdd
-    return converter.preamble(corner, "bias block operating point, outputs on diode loads") + f"""
-.param tbridge={NOISE_TBRIDGE}
-vdd      vdd      0        {vdd}
-{bias_block(vdd, "ib1", "ib2")}
-vsense1  load1    ib1      0
-vsense2  load2    ib2      0
-{bias_load("load1")}
-{bias_load("load2")}
-.control
-op
-let values = vector(3)
-let values[0] = i(vsense1)
-let values[1] = i(vsense2)
-let values[2] = v(vcmi)
-echo bias_op $&values
-.endc
-.end
-"""
-
 
 def parse_bias(text):
     """ib1, ib2 and vcmi of the bias block. Both currents flow from the diode
@@ -345,103 +384,12 @@ def parse_bias(text):
 # Bridge admittances
 # ------------------------------------------------------------------------------
 
-def code_bits(code):
-    return code & 1, (code >> 1) & 1
-
-
-def bridge_deck(corner, temperatures, codes, drive_ohm, reference_code, vcmi):
-    vdd = corner.vdd
-    loops = []
-    for code in codes:
-        bit0, bit1 = code_bits(code)
-        loops.append(f"""
-alterparam trim0 = {bit0}
-alterparam trim1 = {bit1}
-foreach tb {" ".join(f"{t:g}" for t in temperatures)}
-  alterparam tbridge = $tb
-  reset
-  ac {SWEEP}
-  let ydiff = i(vop) - i(von)
-  let ycommon = i(vop) + i(von)
-  let balance = mag(ycommon[0]) / mag(ydiff[0])
-  let yre = real(ydiff)
-  let yim = imag(ydiff)
-  let yout = (i(vyn) - i(vyp)) / 2
-  let yore = real(yout)
-  let yoim = imag(yout)
-  if balance < 0.01
-    echo bridge_y_re {code} $tb $&yre
-    echo bridge_y_im {code} $tb $&yim
-    echo bridge_yout_re {code} $tb $&yore
-    echo bridge_yout_im {code} $tb $&yoim
-  else
-    echo no figure: bridge current not antisymmetric at code {code}, $tb C
-  end
-end""")
-    bit0, bit1 = code_bits(reference_code)
-    return converter.preamble(corner, "bridge admittances at the odd harmonics of 500 kHz") + f"""
-.param tbridge={NOISE_TBRIDGE} trim0=0 trim1=0
-
-* short-circuit current per volt of differential drive behind the driver
-vdp     src_p    0        dc {vdd / 2} ac 0.5 0
-vdn     src_n    0        dc {vdd / 2} ac 0.5 180
-rdp     src_p    drv_p    {drive_ohm}
-rdn     src_n    drv_n    {drive_ohm}
-vop     out_p    0        dc {vcmi}
-von     out_n    0        dc {vcmi}
-vt0     t0       0        dc {{trim0 * {vdd}}}
-vt1     t1       0        dc {{trim1 * {vdd}}}
-xy      drv_p    drv_n    out_p    out_n    t0       t1       0        bridge
-
-* output admittance, drive ends at AC ground through the driver
-vgp     ground_p 0        dc {vdd / 2}
-vgn     ground_n 0        dc {vdd / 2}
-rgp     ground_p ends_p   {drive_ohm}
-rgn     ground_n ends_n   {drive_ohm}
-vyp     yo_p     0        dc {vcmi} ac 0.5 0
-vyn     yo_n     0        dc {vcmi} ac 0.5 180
-xo      ends_p   ends_n   yo_p     yo_n     t0       t1       0        bridge
-
-.control
-{"".join(loops)}
-
-* reference point for the flicker estimate and the noise check
-alterparam trim0 = {bit0}
-alterparam trim1 = {bit1}
-alterparam tbridge = {NOISE_TBRIDGE}
-reset
-ac {SWEEP}
-let hz = real(frequency)
-echo frequencies $&hz
-let yout = (i(vyn) - i(vyp)) / 2
-let yore = real(yout)
-let yoim = imag(yout)
-echo reference_yout_re $&yore
-echo reference_yout_im $&yoim
-let drive = 0 - i(vdp)
-let arm = v(xy.armp)
-let node = v(xy.xp)
-let out = i(vop)
-let values = vector(8)
-let values[0] = real(drive[0])
-let values[1] = imag(drive[0])
-let values[2] = real(arm[0])
-let values[3] = imag(arm[0])
-let values[4] = real(node[0])
-let values[5] = imag(node[0])
-let values[6] = real(out[0])
-let values[7] = imag(out[0])
-echo reference_arm $&values
-.endc
-.end
-"""
-
-
-def parse_bridge(text, temperatures, codes):
+def parse_bridge(text, pairs, codes):
+    """Admittances for each code at each pair of chip and bridge temperature."""
     check_refusals(text, "bridge")
     check_frequencies(text)
-    wanted = [(float(code), float(t)) for code in codes for t in temperatures]
-    shape = (len(codes), len(temperatures), len(FREQUENCIES))
+    wanted = [(float(code), float(chip), float(bridge)) for code in codes for chip, bridge in pairs]
+    shape = (len(codes), len(pairs), len(FREQUENCIES))
     y = complex_rows(text, "bridge_y", wanted, len(FREQUENCIES)).reshape(shape)
     yout = complex_rows(text, "bridge_yout", wanted, len(FREQUENCIES)).reshape(shape)
     reference = complex_rows(text, "reference_yout", [()], len(FREQUENCIES))[0]
@@ -533,120 +481,16 @@ def flicker_density(kit, width_m, length_m, bends, vdd, arm, yout_side):
 BRIDGE_RESISTORS = ("xrseriesp", "xroutp", "xrseriesn", "xroutn")
 
 
-def island_deck(corner, drive_ohm, code):
-    vdd = corner.vdd
-    bit0, bit1 = code_bits(code)
-    contributions = " + ".join(f"onoise_n.xbridge.{name}.nr1^2" for name in BRIDGE_RESISTORS)
-    return converter.preamble(corner, "integrator1 input impedance and noise at the virtual ground") + f"""
-.param tbridge={NOISE_TBRIDGE} ckhigh=1 iac=0
-
-* supply, bias and clocks
-vdd      vdd      0        {vdd}
-{bias_block(vdd)}
-{bias_load("ib2")}
-vck      ck       0        {{ckhigh * {vdd}}}
-vckb     ckb      0        {{(1 - ckhigh) * {vdd}}}
-vrst     rst      0        0
-
-* bridge, drive ends through the driver's output resistance
-vdrvp    drvp_src 0        {vdd / 2} ac 1
-vdrvn    drvn_src 0        {vdd / 2} ac 1 180
-rdrvp    drvp_src drvp     {drive_ohm}
-rdrvn    drvn_src drvn     {drive_ohm}
-vtrim0   trim0    0        {bit0 * vdd}
-vtrim1   trim1    0        {bit1 * vdd}
-xbridge  drvp     drvn     bridgep  bridgen  trim0    trim1    0        bridge
-vsensep  bridgep  inp      0
-vsensen  bridgen  inn      0
-
-* integrator and the noise input
-xint1    inp inn outp outn outp outn ck ckb rst ib vcmi vdd 0 integrator1
-iin      inp      inn      dc 0 ac {{iac}}
-
-* Noise is read as the differential voltage across C1, the integrated charge.
-* The opamp's voltage noise also reaches the outputs directly, through C1, but
-* that part is not integrated and the loop shapes it, so it is left out.
-ec1a     c1a      0        xint1.pa outp     1
-ec1      c1v      c1a      xint1.pb outn     -1
-
-* DC path for the input island, open at 500 kHz, and the offset servo
-rholdp   inp      holdp    100meg
-rholdn   inn      holdn    100meg
-eerror   error    0        outp     outn     100
-rservo   error    servo    1meg
-cservo   servo    0        1
-eholdp   holdp    vcmi     servo    0        {{ckhigh - 0.5}}
-eholdn   holdn    vcmi     servo    0        {{0.5 - ckhigh}}
-{servo_seeds()}
-
-.control
-foreach state 1 0
-  alterparam ckhigh = $state
-  alterparam iac = 0
-  reset
-
-  * operating point guard
-  op
-  let cmerror = abs((v(inp) + v(inn)) / 2 - v(vcmi))
-  let offset = abs(v(outp) - v(outn))
-  set usable = 1
-  if cmerror > 0.01
-    echo no figure: input common mode off vcmi by $&cmerror V with ck at $state
-    set usable = 0
-  end
-  if offset > 0.01
-    echo no figure: differential output off zero by $&offset V with ck at $state
-    set usable = 0
-  end
-
-  * differential voltage over differential current
-  ac {SWEEP}
-  let idiff = (i(vsensep) - i(vsensen)) / 2
-  let zin = (v(inp) - v(inn)) / idiff
-  let zre = real(zin)
-  let zim = imag(zin)
-  let drive = mag(idiff[0])
-  if drive < 1u
-    echo no figure: bridge delivers only $&drive A with ck at $state
-    set usable = 0
-  end
-  if $usable eq 1
-    echo zin_re $state $&zre
-    echo zin_im $state $&zim
-  end
-
-  * input-referred noise, and the share of the bridge resistors
-  alterparam iac = 1
-  reset
-  noise v(c1v) iin {SWEEP} 1
-  setplot previous
-  let hz = real(frequency)
-  echo noise_frequencies $state $&hz
-  let total = inoise_spectrum^2
-  let gain = (onoise_spectrum / inoise_spectrum)^2
-  let bridge = ({contributions}) / gain
-  let least = vecmin(bridge)
-  if least <= 0
-    echo no figure: the bridge resistors make no noise with ck at $state
-    set usable = 0
-  end
-  if $usable eq 1
-    echo noise_total $state $&total
-    echo noise_bridge $state $&bridge
-  end
-end
-.endc
-.end
-"""
-
-
-def parse_island(text):
+def parse_island(text, noise=True):
+    """zin in both clock states and, when the deck ran its .noise part, the noise."""
     check_refusals(text, "island")
     states = [(1.0,), (0.0,)]
+    zin = complex_rows(text, "zin", states, len(FREQUENCIES))
+    if not noise:
+        return zin, None, None
     for hertz in expect_rows(echo_rows(text, "noise_frequencies", 1, len(FREQUENCIES)), "noise_frequencies", states):
         if not np.allclose(hertz, FREQUENCIES, rtol=1e-5):
             raise BenchError("island: the noise sweep does not sit on the odd harmonics of 500 kHz")
-    zin = complex_rows(text, "zin", states, len(FREQUENCIES))
     total = np.array(expect_rows(echo_rows(text, "noise_total", 1, len(FREQUENCIES)), "noise_total", states))
     bridge = np.array(expect_rows(echo_rows(text, "noise_bridge", 1, len(FREQUENCIES)), "noise_bridge", states))
     if np.any(bridge <= 0) or np.any(total <= 0):
@@ -654,6 +498,34 @@ def parse_island(text):
     if np.any(bridge >= total):
         raise BenchError("island: the bridge share is not below the total")
     return zin, total, bridge
+
+
+# ------------------------------------------------------------------------------
+# Merged chopper on-resistance and island capacitance
+# ------------------------------------------------------------------------------
+
+def parse_onres(text):
+    """Half island voltage and half drop across the on switches, complex, per volt
+    of a 1 A differential current at 500 kHz, for ck high and ck low."""
+    check_refusals(text, "onres")
+    rows = expect_rows(echo_rows(text, "onres_ac", 1, 4), "onres_ac", [(1.0,), (0.0,)])
+    return [(complex(row[0], row[1]), complex(row[2], row[3])) for row in rows]
+
+
+def switch_figures(island, drop, hertz=DRIVE_HZ):
+    """On-resistance and island capacitance from the island's KCL,
+    1 = j w C v + d / R with v the island voltage and d the drop across the on
+    switch. The real and imaginary parts give R = d_r + d_i v_i / v_r and
+    C = -d_i / (w R v_r)."""
+    if island.real == 0:
+        raise BenchError("onres: the island voltage has no real part")
+    ohm = drop.real + drop.imag * island.imag / island.real
+    farad = -drop.imag / (2 * math.pi * hertz * ohm * island.real)
+    if not ON_OHM[0] <= ohm <= ON_OHM[1]:
+        raise BenchError(f"onres: on-resistance {ohm:.4g} ohm outside {ON_OHM}")
+    if not ISLAND_F[0] <= farad <= ISLAND_F[1]:
+        raise BenchError(f"onres: island capacitance {farad:.4g} F outside {ISLAND_F}")
+    return ohm, farad
 
 
 def nyquist_share(bridge_noise, yout, kelvin):
@@ -670,51 +542,6 @@ def nyquist_share(bridge_noise, yout, kelvin):
 # ------------------------------------------------------------------------------
 # Opamp voltage noise at low frequency
 # ------------------------------------------------------------------------------
-
-def opamp_noise_deck(corner):
-    vdd = corner.vdd
-    return converter.preamble(corner, "integrator1 opamp input-referred voltage noise, inputs driven") + f"""
-.param tbridge={NOISE_TBRIDGE}
-vdd      vdd      0        {vdd}
-{bias_block(vdd)}
-{bias_load("ib2")}
-vck      ck       0        {vdd}
-vckb     ckb      0        0
-vrst     rst      0        0
-
-* Both inputs are driven, so the loop through C1 is open and the output noise
-* over the gain from vin is the opamp's own input-referred noise. The servo in
-* series holds the open-loop output at zero against the offset.
-vinn     inn      vcmi     0
-eservo   mid      inn      servo    0        1
-vin      inp      mid      dc 0 ac 1
-xint1    inp inn outp outn outp outn ck ckb rst ib vcmi vdd 0 integrator1
-eerror   error    0        outp     outn     100
-rservo   error    servo    1meg
-cservo   servo    0        1
-.nodeset v(servo)=0 v(error)=0
-.nodeset v(xint1.o1p)={SEED_GM_OUT_V} v(xint1.o1n)={SEED_GM_OUT_V} v(xint1.gp)={SEED_GM_OUT_V} v(xint1.gn)={SEED_GM_OUT_V}
-.nodeset v(outp)={SEED_OUT_V} v(outn)={SEED_OUT_V}
-
-.control
-op
-let offset = abs(v(outp) - v(outn))
-if offset > 0.01
-  echo no figure: differential output off zero by $&offset V
-else
-  noise v(outp, outn) vin lin 2 {LF_FREQUENCIES[0]:g} {LF_FREQUENCIES[1]:g}
-  setplot noise1
-  let hz = real(frequency)
-  let density = inoise_spectrum^2
-  let gain = onoise_spectrum / inoise_spectrum
-  echo opamp_frequencies $&hz
-  echo opamp_gain $&gain
-  echo opamp_vnoise $&density
-end
-.endc
-.end
-"""
-
 
 def parse_opamp_noise(text):
     check_refusals(text, "opamp noise")
@@ -733,87 +560,6 @@ def parse_opamp_noise(text):
 # ------------------------------------------------------------------------------
 # integrator1 leak under chopping
 # ------------------------------------------------------------------------------
-
-def supplies(vdd):
-    """Bridge temperature, supply, the bias block and integrator1's reset held low."""
-    return f""".param tbridge={NOISE_TBRIDGE}
-vdd      vdd      0        {vdd}
-{bias_block(vdd)}
-{bias_load("ib2")}
-vrst     rst      0        0"""
-
-
-def held_integrator(vdd):
-    """integrator1 with its supplies, the bridge's drive ends held and trim code 1,
-    and the input island held at vcmi through 100 Mohm, as benches/leak.sp holds it."""
-    return f"""* integrator1 as the leak bench holds it, trim code 1
-vdrvp    drvp_src 0        {vdd / 2}
-vdrvn    drvn_src 0        {vdd / 2}
-rdrvp    drvp_src drvp     200
-rdrvn    drvn_src drvn     200
-vtrim0   trim0    0        {vdd}
-vtrim1   trim1    0        0
-xbridge  drvp     drvn     inp      inn      trim0    trim1    0        bridge
-xint1    inp inn outp outn outp outn ck ckb rst ib vcmi vdd 0 integrator1
-rholdp   inp      vcmi     100meg
-rholdn   inn      vcmi     100meg"""
-
-
-def leak_deck(corner, sign, samples=LEAK_SAMPLES):
-    vdd = corner.vdd
-    stop = LEAK_FIRST_S + (samples - 1) * PERIOD_S + 0.05e-6
-    return converter.preamble(corner, f"integrator1 leak under chopping, charge sign {sign:+d}") + f"""
-{supplies(vdd)}
-
-* chopper clocks, 500 kHz, dem rising at 1 us + k 2 us
-vdem     dem_src  0        pulse(0 {vdd} 1u 100p 100p 999.9n 2u)
-rdem     dem_src  dem      500
-xchopclk dem      ck       ckb      vdd      0        chopclk
-
-{held_integrator(vdd)}
-
-* 4 pC on each C1 from 2 to 4 us
-iq       xint1.pa xint1.pb pulse(0 {sign * 2e-6} 2u 10n 10n 2u 1)
-
-.save v(inp) v(inn) v(outp) v(outn) v(vcmi) v(xint1.cmtr)
-.control
-tran 5n {stop} 0 5n
-linearize v(outp) v(outn) v(inp) v(inn) v(vcmi) v(xint1.cmtr)
-let vdiff = v(outp) - v(outn)
-let incm = (v(inp) + v(inn)) / 2 - v(vcmi)
-let outcm = (v(outp) + v(outn)) / 2 - v(xint1.cmtr)
-let samples = vector({samples})
-let incmworst = 0
-let outcmworst = 0
-let k = 0
-while k < {samples}
-  let index = floor(({LEAK_FIRST_S} + k * {PERIOD_S}) / 5n + 0.5)
-  let samples[k] = vdiff[index]
-  if abs(incm[index]) > incmworst
-    let incmworst = abs(incm[index])
-  end
-  if abs(outcm[index]) > outcmworst
-    let outcmworst = abs(outcm[index])
-  end
-  let k = k + 1
-end
-let lastfrom = floor(({LEAK_FIRST_S} + {samples - 2} * {PERIOD_S}) / 5n + 0.5)
-let lastto = floor(({LEAK_FIRST_S} + {samples - 1} * {PERIOD_S}) / 5n + 0.5)
-let ripple = vecmax(vdiff[lastfrom, lastto]) - vecmin(vdiff[lastfrom, lastto])
-if incmworst > 0.01
-  echo no figure: input common mode off vcmi by $&incmworst V
-else
-  if outcmworst > {LEAK_OUTPUT_CM_MAX_V}
-    echo no figure: output common mode off the CMFB reference by $&outcmworst V
-  else
-    echo leak_samples $&samples
-    echo leak_ripple $&ripple
-  end
-end
-.endc
-.end
-"""
-
 
 def parse_leak(text, samples=LEAK_SAMPLES):
     check_refusals(text, "leak")
@@ -846,56 +592,6 @@ def leak_time_constant(positive, negative, ripple, period_s=PERIOD_S):
 # ------------------------------------------------------------------------------
 # integrator2 gain and integrating path
 # ------------------------------------------------------------------------------
-
-def integrator2_deck(corner):
-    vdd = corner.vdd
-    return converter.preamble(corner, "integrator2 open-loop gain and integrating path") + f"""
-.param tbridge={NOISE_TBRIDGE}
-vdd      vdd      0        {vdd}
-vin2     in2c     0        0.75
-vac2p    in2p     mid2p    dc 0 ac 0.5
-vac2n    in2n     mid2n    dc 0 ac -0.5
-ein2p    mid2p    in2c     servo2   0        -0.5
-ein2n    mid2n    in2c     servo2   0        0.5
-
-* offset servo, gone from every frequency of the sweep
-eerror2  error2   0        out2p    out2n    100
-rservo2  error2   servo2   1g
-cservo2  servo2   0        1000
-.nodeset v(servo2)=0
-vrst2    rst2     0        0
-{bias_block(vdd)}
-{bias_load("ib")}
-xint2    in2p in2n out2p out2n rst2 en ib2 vdd 0 integrator2
-cload2p  out2p    0        20f
-cload2n  out2n    0        20f
-
-.control
-op
-let cm2 = (v(out2p) + v(out2n)) / 2
-let cm2error = abs(cm2 - 2 * v(vdd) / 3)
-if cm2error > 0.02
-  echo no figure: integrator2 output common mode $&cm2 V, off its 2/3 vdd reference
-else
-  ac lin 1 10m 10m
-  let gain = (v(out2p) - v(out2n)) / (v(in2p) - v(in2n))
-  let values = vector(2)
-  let values[0] = real(gain)
-  let values[1] = imag(gain)
-  echo integrator2_dc $&values
-  ac {INTEGRATOR2_SWEEP}
-  let hz = real(frequency)
-  let gain = (v(out2p) - v(out2n)) / (v(in2p) - v(in2n))
-  let gre = real(gain)
-  let gim = imag(gain)
-  echo integrator2_hz $&hz
-  echo integrator2_re $&gre
-  echo integrator2_im $&gim
-end
-.endc
-.end
-"""
-
 
 def parse_integrator2(text):
     check_refusals(text, "integrator2")
@@ -943,80 +639,6 @@ def integrator2_figures(dc_gain, hertz, gain, w2_hz=INTEGRATOR2_W2_HZ, alpha2_hz
 
 EDGE_COLUMNS = ("p_drvp", "p_drvn", "bridge_p", "bridge_n", "p_trig", "trig_b", "q", "qb")
 CHOPPER_COLUMNS = ("p_dem", "ck", "ckb")
-
-
-def logic_source(name, node, vdd, start_s, high_s):
-    """A logic output of the co-simulation's dac_bridge, 200 ps edges, through 200 ohm."""
-    return (f"v{name:<7} l_{name:<6} 0        pulse(0 {vdd} {start_s} 200p 200p {high_s - 200e-12} {PERIOD_S})\n"
-            f"r{name:<7} l_{name:<6} {node:<8} 200")
-
-
-def edges_deck(corner, vcmi):
-    vdd = corner.vdd
-    half = COMPARATOR_INPUT_V / 2
-    return converter.preamble(corner, "drive, trigger and comparator delays") + f"""
-.param tbridge={NOISE_TBRIDGE}
-vsup     vdd      0        {vdd}
-
-* drive, 0 and 180 degrees, and the trigger at 135 degrees
-{logic_source("drvp", "p_drvp", vdd, 0.5e-6, 1e-6)}
-{logic_source("drvn", "p_drvn", vdd, 1.5e-6, 1e-6)}
-{logic_source("trig", "p_trig", vdd, 1.25e-6, 1e-6)}
-
-* bridge path as in the top level, outputs held at vcmi, trim code 1
-xbuf_drvp drvp_b  p_drvp   vdd      0        sg13g2_buf_2
-xbuf_drvn drvn_b  p_drvn   vdd      0        sg13g2_buf_2
-xdriver  drvp_b   drvn_b   bridge_p bridge_n vdd      0        driver
-vtrim0   trim0    0        {vdd}
-vtrim1   trim1    0        0
-xbridge  bridge_p bridge_n in_p     in_n     trim0    trim1    0        bridge
-vinp     in_p     0        {vcmi}
-vinn     in_n     0        {vcmi}
-
-* comparator, input of alternating sign through the gm-C output impedance
-xbuf_trig trig_b  p_trig   vdd      0        sg13g2_buf_2
-vsp      srcp     0        pwl(0 {0.75 + half} 2.9u {0.75 + half} 2.901u {0.75 - half} 4.9u {0.75 - half} 4.901u {0.75 + half})
-vsn      srcn     0        pwl(0 {0.75 - half} 2.9u {0.75 - half} 2.901u {0.75 + half} 4.9u {0.75 + half} 4.901u {0.75 - half})
-rsp      srcp     cinp     50k
-rsn      srcn     cinn     50k
-csp      cinp     0        1p
-csn      cinn     0        1p
-xcomp    cinp     cinn     trig_b   q        qb       vdd      0        comparator
-cq       q        0        10f
-cqb      qb       0        10f
-
-.control
-save {" ".join(f"v({name})" for name in EDGE_COLUMNS)}
-tran 10p 7u 0 1n
-wrdata edges.txt {" ".join(f"v({name})" for name in EDGE_COLUMNS)}
-.endc
-.end
-"""
-
-
-def chopper_deck(corner):
-    vdd = corner.vdd
-    return converter.preamble(corner, "chopper clock delays, loaded by integrator1") + f"""
-{supplies(vdd)}
-
-{logic_source("dem", "p_dem", vdd, 1e-6, 1e-6)}
-xbuf_dem dem_b    p_dem    vdd      0        sg13g2_buf_2
-xchopclk dem_b    ck       ckb      vdd      0        chopclk
-
-{held_integrator(vdd)}
-
-* With the bias block in place the first Newton solve of this operating point
-* fails at ss_cold and every gmin and source step after it, and ngspice falls
-* back to a transient one. Going straight to gmin stepping converges.
-.option noopiter
-
-.control
-save {" ".join(f"v({name})" for name in CHOPPER_COLUMNS)}
-tran 10p 2.5u 0 1n
-wrdata chopper.txt {" ".join(f"v({name})" for name in CHOPPER_COLUMNS)}
-.endc
-.end
-"""
 
 
 def crossing(time, value, level, direction, after_s):
@@ -1096,81 +718,371 @@ def least_gap(gaps):
     return min(gaps)
 
 
+
+
+# ------------------------------------------------------------------------------
+# Deck values
+# ------------------------------------------------------------------------------
+
+def number(value):
+    return f"{float(value):.9g}"
+
+
+def numbers(values):
+    """A list for ngspice's compose, each value in parentheses, since compose
+    reads "0 -40" as the expression 0 - 40."""
+    return " ".join(f"({number(value)})" for value in values)
+
+
+def code_bits(code):
+    return code & 1, (code >> 1) & 1
+
+
+def base_values(corner, header, temperature):
+    """Includes, supply and bridge temperature of every template."""
+    return {"header": header, "netlist": corner.netlist, "top": ROOT / "spice/papwin.sp",
+            "stdcells": spice.kit_path(converter.STDCELLS), "tbridge": number(temperature), "vdd": number(corner.vdd)}
+
+
+def driver_values(corner, header, temperature):
+    return base_values(corner, header, temperature) | {"vhigh": number(corner.vdd - 0.01)}
+
+
+def bias_values(corner, header, temperature):
+    return base_values(corner, header, temperature)
+
+
+def bridge_values(corner, header, pairs, codes, drives, vcms, reference_code, reference_drive, reference_vcmi):
+    """Every code at every (chip, bridge) temperature pair, each pair with its own
+    driver resistance and output level, and the reference point at 27 C."""
+    if not pairs or len(pairs) != len(drives) or len(pairs) != len(vcms) or not codes:
+        raise BenchError("the bridge deck needs codes, and a drive and vcmi for each temperature pair")
+    bit0, bit1 = code_bits(reference_code)
+    values = base_values(corner, header, ROOM_C)
+    del values["tbridge"]
+    return values | {
+        "vmid": number(corner.vdd / 2), "drive_ohm": number(reference_drive), "vcmi": number(reference_vcmi),
+        "codes": numbers(codes), "bits0": numbers(code_bits(code)[0] for code in codes),
+        "bits1": numbers(code_bits(code)[1] for code in codes),
+        "chips": numbers(chip for chip, _ in pairs), "bridges": numbers(bridge for _, bridge in pairs),
+        "drives": numbers(drives), "vcms": numbers(vcms), "sweep": SWEEP,
+        "reference_bit0": bit0, "reference_bit1": bit1, "reference_c": number(NOISE_TBRIDGE),
+    }
+
+
+BRIDGE_RESISTORS = ("xrseriesp", "xroutp", "xrseriesn", "xroutn")
+
+
+def island_values(corner, header, temperature, drive_ohm, code, noise):
+    bit0, bit1 = code_bits(code)
+    return base_values(corner, header, temperature) | {
+        "vmid": number(corner.vdd / 2), "drive_ohm": number(drive_ohm), "trim0": number(bit0 * corner.vdd),
+        "trim1": number(bit1 * corner.vdd), "sweep": SWEEP, "noise": 1 if noise else 0,
+        "contributions": " + ".join(f"onoise_n.xbridge.{name}.nr1^2" for name in BRIDGE_RESISTORS),
+    }
+
+
+def opamp_values(corner, header, temperature):
+    return base_values(corner, header, temperature) | {"low_hz": number(LF_FREQUENCIES[0]),
+                                                       "high_hz": number(LF_FREQUENCIES[1])}
+
+
+def leak_values(corner, header, temperature, sign, samples=LEAK_SAMPLES):
+    return base_values(corner, header, temperature) | {
+        "vmid": number(corner.vdd / 2), "charge": number(sign * 2e-6),
+        "stop": number(LEAK_FIRST_S + (samples - 1) * PERIOD_S + 0.05e-6), "samples": samples,
+        "first": number(LEAK_FIRST_S), "period": number(PERIOD_S), "last_but_one": samples - 2, "last": samples - 1,
+        "output_cm_max": number(LEAK_OUTPUT_CM_MAX_V),
+    }
+
+
+def integrator2_values(corner, header, temperature):
+    return base_values(corner, header, temperature) | {"sweep": INTEGRATOR2_SWEEP}
+
+
+def edges_values(corner, header, temperature, vcmi):
+    half = COMPARATOR_INPUT_V / 2
+    return base_values(corner, header, temperature) | {"vcmi": number(vcmi), "high": number(0.75 + half),
+                                                       "low": number(0.75 - half)}
+
+
+def chopper_values(corner, header, temperature):
+    return base_values(corner, header, temperature) | {"vmid": number(corner.vdd / 2)}
+
+
+def onres_values(corner, header, temperature):
+    return base_values(corner, header, temperature)
+
+
+def fill(folder, name, template, values):
+    return spice.fill_deck(TEMPLATES / f"{template}.sp", values, Path(folder, name, f"{name}.sp"))
+
+
+def run_all(decks, minutes=20):
+    """Runs filled decks, WORKERS at a time, and returns each log by name."""
+    with ThreadPoolExecutor(WORKERS) as pool:
+        futures = {name: pool.submit(spice.run, deck, minutes) for name, deck in decks.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+# ------------------------------------------------------------------------------
+# Nominal die's figures, committed
+# ------------------------------------------------------------------------------
+
+def chip_record(blocks):
+    return {"chip_temperatures_c": [float(t) for t in blocks.chip_temperatures],
+            "figures": {name: _plain(np.asarray(value)) for name, value in blocks.chip.items()}}
+
+
+def read_chip_file(corner_name, path=CHIP_FILE):
+    """The nominal die's figures at the five chip temperatures at one corner."""
+    try:
+        data = json.loads(Path(path).read_text())
+        entry = data["corners"][corner_name]
+        temperatures = np.asarray(entry["chip_temperatures_c"], dtype=float)
+        figures = {name: (_complex_pairs(value, "zin") if name == "zin" else np.asarray(value, dtype=float))
+                   for name, value in entry["figures"].items()}
+    except KeyError as missing:
+        raise BenchError(f"{path} holds no {missing}; run {CHIP_TARGET}") from None
+    except (OSError, ValueError, TypeError) as error:
+        raise BenchError(f"{path}: {error}; run {CHIP_TARGET}") from None
+    if sorted(figures) != sorted(FIGURES) or temperatures.tolist() != list(CHIP_TEMPERATURES):
+        raise BenchError(f"{path}: figures or chip temperatures of {corner_name} do not match; run {CHIP_TARGET}")
+    return temperatures, figures
+
+
+def stale_figures(fresh, held, tolerance=CHIP_FILE_TOLERANCE):
+    """Names of the figures whose fresh values differ from the file's by more than
+    the tolerance, relative to the largest magnitude of the file's figure."""
+    stale = []
+    for name in FIGURES:
+        new, old = np.asarray(fresh[name]), np.asarray(held[name])
+        if new.shape != old.shape or np.max(np.abs(new - old)) > tolerance * np.max(np.abs(old)):
+            stale.append(name)
+    return stale
+
+
+def check_chip_file(corner_name, blocks, path=CHIP_FILE):
+    """Fails when the committed figures of this corner differ from a nominal run's."""
+    _, held = read_chip_file(corner_name, path)
+    stale = stale_figures(blocks.chip, held)
+    if stale:
+        raise BenchError(f"{path} is stale at {corner_name} ({', '.join(stale)} differ by more than "
+                         f"{CHIP_FILE_TOLERANCE:g}); run {CHIP_TARGET}")
+
+
+def chip_corners(path=CHIP_FILE):
+    try:
+        return sorted(json.loads(Path(path).read_text())["corners"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"{path}: {error}; run {CHIP_TARGET}") from None
+
+
+def collect(sources, target=CHIP_FILE):
+    """Writes the committed file from the chip_figures.json of nominal model runs."""
+    corners = {}
+    for source in sources:
+        try:
+            data = json.loads(Path(source).read_text())
+            name, sample, rc_scale = data["corner"], data["sample"], data["rc_scale"]
+            record = data["record"]
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            raise BenchError(f"{source}: {error}") from None
+        if sample != 0 or rc_scale is not None:
+            raise BenchError(f"{source} is not a nominal run")
+        if record["chip_temperatures_c"] != list(CHIP_TEMPERATURES) or sorted(record["figures"]) != sorted(FIGURES):
+            raise BenchError(f"{source} does not hold every figure at {CHIP_TEMPERATURES} C")
+        if name in corners:
+            raise BenchError(f"corner {name} given twice")
+        corners[name] = record
+    if not corners:
+        raise BenchError("no run to collect")
+    Path(target).write_text(json.dumps({
+        "generator": f"{CHIP_TARGET}: nominal model runs through signoff sim, collected by "
+                     "python3 -m papwin.blocks collect; generated, do not edit",
+        "content": "block figures of the nominal die at each chip temperature, bridge at the same temperature",
+        "kinds": {name: kind for name, (_, kind) in FIGURES.items()},
+        "corners": corners,
+    }, indent=1) + "\n")
+    return sorted(corners)
+
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
-def run_deck(folder, name, text, minutes=20):
-    place = Path(folder, name)
-    place.mkdir(parents=True, exist_ok=True)
-    deck = place / f"{name}.sp"
-    deck.write_text(text)
-    return spice.run(deck, minutes), place
+def is_nominal(corner):
+    return getattr(corner, "sample", 0) == 0 and getattr(corner, "rc_scale", None) is None
 
 
-def simulate(corner, folder, temperatures, codes):
+def chip_headers(corner, folder, temperatures):
+    headers = {}
+    for temperature in temperatures:
+        path = Path(folder, f"header_{chip_label(temperature)}.spice")
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(spice.chip_header(corner.header, temperature))
+        headers[temperature] = path
+    return headers
+
+
+def expand(chip, reference_temperatures, reference):
+    """A sample's figures at 27 C carried to every chip temperature of the nominal die."""
+    return {name: carry_change(np.asarray(value)[0], reference[name], reference_temperatures, FIGURES[name][1])
+            for name, value in chip.items()}
+
+
+def simulate(corner, folder, temperatures, codes, held_code=None, chip_file=CHIP_FILE, bridge_chip=None):
+    """Block runs of one die. The nominal die runs every block at the five chip
+    temperatures; a mismatch sample or a batch run runs them at 27 C and takes the
+    change with temperature from the committed file. The bridge runs at every
+    model temperature with the chip at the same temperature, or with the chip
+    at bridge_chip, in which case every block runs at that chip temperature only."""
     folder = Path(folder)
     temperatures = [float(t) for t in temperatures]
     codes = [int(code) for code in codes]
     if not temperatures or not codes or len(set(codes)) != len(codes) or len(set(temperatures)) != len(temperatures):
         raise BenchError("temperatures and codes must be non-empty lists without repeats")
     reference_code = NOMINAL_CODE if NOMINAL_CODE in codes else codes[0]
+    nominal = is_nominal(corner) or bridge_chip is not None
+    chips = list(CHIP_TEMPERATURES) if bridge_chip is None and nominal else [ROOM_C]
+    if bridge_chip is not None and bridge_chip != ROOM_C:
+        raise BenchError(f"a fixed chip temperature of {bridge_chip} C, where the blocks run at {ROOM_C:g} C")
+    headers = chip_headers(corner, folder, chips)
+    labels = {t: chip_label(t) for t in chips}
     notes = []
 
     # driver and bias first, since the bridge decks take the driver's resistance and vcmi
-    text, _ = run_deck(folder, "driver", driver_deck(corner))
-    pull_up, pull_down = parse_driver(text)
-    drive_ohm = (pull_up + pull_down) / 2
-    notes.append(f"driver output resistance {pull_up:.0f} ohm up, {pull_down:.0f} ohm down (op, outputs 10 mV "
-                 f"off their rails); both drive ends take the mean, {drive_ohm:.0f} ohm")
-    text, _ = run_deck(folder, "bias", bias_deck(corner))
-    ib1, ib2, vcmi = parse_bias(text)
-    notes.append(f"bias block: ib1 {ib1 * 1e6:.3f} uA, ib2 {ib2 * 1e6:.3f} uA into diode loads, vcmi {vcmi:.4f} V "
-                 "(op, en high through sg13g2_buf_2); it biases every integrator deck, and vcmi holds the bridge "
-                 "outputs in the bridge and edge decks")
+    decks = {}
+    for t in chips:
+        decks[f"driver_{labels[t]}"] = fill(folder, f"driver_{labels[t]}", "driver", driver_values(corner, headers[t], t))
+        decks[f"bias_{labels[t]}"] = fill(folder, f"bias_{labels[t]}", "bias", bias_values(corner, headers[t], t))
+    logs = run_all(decks)
+    drivers = [parse_driver(logs[f"driver_{labels[t]}"]) for t in chips]
+    biases = [parse_bias(logs[f"bias_{labels[t]}"]) for t in chips]
+    chip = {"drive_ohm": np.array([(up + down) / 2 for up, down in drivers]),
+            "ib1_a": np.array([b[0] for b in biases]), "vcmi_v": np.array([b[2] for b in biases])}
+    for t, (up, down), (ib1, ib2, vcmi) in zip(chips, drivers, biases):
+        notes.append(f"chip {t:+.0f} C: driver {up:.0f} ohm up, {down:.0f} ohm down (op, outputs 10 mV off their "
+                     f"rails, mean taken); bias ib1 {ib1 * 1e6:.3f} uA, ib2 {ib2 * 1e6:.3f} uA, vcmi {vcmi:.4f} V")
 
-    jobs = {
-        "leak_pos": lambda: run_deck(folder, "leak_pos", leak_deck(corner, 1)),
-        "leak_neg": lambda: run_deck(folder, "leak_neg", leak_deck(corner, -1)),
-        "island": lambda: run_deck(folder, "island", island_deck(corner, drive_ohm, reference_code)),
-        "bridge": lambda: run_deck(folder, "bridge", bridge_deck(corner, temperatures, codes, drive_ohm, reference_code,
-                                                              vcmi)),
-        "chopper": lambda: run_deck(folder, "chopper", chopper_deck(corner)),
-        "edges": lambda: run_deck(folder, "edges", edges_deck(corner, vcmi)),
-        "integrator2": lambda: run_deck(folder, "integrator2", integrator2_deck(corner)),
-        "opamp": lambda: run_deck(folder, "opamp", opamp_noise_deck(corner)),
-    }
-    with ThreadPoolExecutor(WORKERS) as pool:
-        futures = {name: pool.submit(job) for name, job in jobs.items()}
-        done = {name: future.result() for name, future in futures.items()}
+    if nominal:
+        chip_temperatures = np.array(chips)
+        reference = None
+        source = "simulated at chip " + ", ".join(f"{t:g}" for t in chips) + " C"
+    else:
+        chip_temperatures, reference = read_chip_file(corner.name, chip_file)
+        source = (f"this die at 27 C; change with chip temperature from papwin/chip_temperature.json "
+                  f"(nominal die at {corner.name})")
+    early = chip if nominal else expand(chip, chip_temperatures, reference)
+    drives = interpolate(chip_temperatures, early["drive_ohm"], temperatures)
+    vcms = interpolate(chip_temperatures, early["vcmi_v"], temperatures)
+    room = int(np.flatnonzero(np.isclose(chip_temperatures, ROOM_C))[0])
+    drive_room, vcmi_room = float(early["drive_ohm"][room]), float(early["vcmi_v"][room])
+
+    # every other block at each chip temperature, the longest runs first
+    pairs = [(t, t) if bridge_chip is None else (bridge_chip, t) for t in temperatures]
+    if bridge_chip is not None:
+        drives = np.full(len(pairs), drive_room)
+        vcms = np.full(len(pairs), vcmi_room)
+    decks = {}
+    for t in chips:
+        label = labels[t]
+        for sign, name in ((1, "leak_pos"), (-1, "leak_neg")):
+            decks[f"{name}_{label}"] = fill(folder, f"{name}_{label}", "leak", leak_values(corner, headers[t], t, sign))
+    decks["bridge"] = fill(folder, "bridge", "bridge", bridge_values(
+        corner, headers[ROOM_C], pairs, codes, drives, vcms, reference_code, drive_room, vcmi_room))
+    if held_code is not None:
+        decks["bridge_held"] = fill(folder, "bridge_held", "bridge", bridge_values(
+            corner, headers[ROOM_C], pairs, [held_code], [drive_room] * len(pairs), [vcmi_room] * len(pairs),
+            held_code, drive_room, vcmi_room))
+    for t in chips:
+        label = labels[t]
+        row = chips.index(t)
+        vcmi_here = float(chip["vcmi_v"][row])
+        decks[f"chopper_{label}"] = fill(folder, f"chopper_{label}", "chopper", chopper_values(corner, headers[t], t))
+        decks[f"edges_{label}"] = fill(folder, f"edges_{label}", "edges", edges_values(corner, headers[t], t, vcmi_here))
+        decks[f"island_{label}"] = fill(folder, f"island_{label}", "island", island_values(
+            corner, headers[t], t, chip["drive_ohm"][row], reference_code, t == ROOM_C))
+        decks[f"onres_{label}"] = fill(folder, f"onres_{label}", "onres", onres_values(corner, headers[t], t))
+        decks[f"integrator2_{label}"] = fill(folder, f"integrator2_{label}", "integrator2",
+                                             integrator2_values(corner, headers[t], t))
+    decks["opamp"] = fill(folder, "opamp", "opamp", opamp_values(corner, headers[ROOM_C], ROOM_C))
+    logs = run_all(decks)
 
     # bridge
-    y, yout, reference_yout, arm = parse_bridge(done["bridge"][0], temperatures, codes)
-    notes.append(f"bridge_y: AC, drive ac 0.5 and -0.5 V behind {drive_ohm:.0f} ohm, outputs held at {vcmi:.4f} V, "
-                 "i(out_p) - i(out_n) (current out of the bridge into the held node) per volt of the differential "
-                 "source; trise = tbridge - tchip")
-    notes.append(f"bridge_yout: AC, outputs driven by +-0.5 V, drive ends at AC ground through {drive_ohm:.0f} ohm, "
+    y, yout, reference_yout, arm = parse_bridge(logs["bridge"], pairs, codes)
+    held = None
+    if held_code is not None:
+        held = parse_bridge(logs["bridge_held"], pairs, [held_code])[0][0]
+    notes.append(f"bridge_y: AC at every model temperature with the chip at the bridge's temperature, drive ac 0.5 "
+                 f"and -0.5 V behind the driver resistance and outputs held at vcmi, both interpolated to that "
+                 f"temperature, i(out_p) - i(out_n) per volt of the differential source")
+    notes.append("bridge_yout: AC, outputs driven by +-0.5 V, drive ends at AC ground through the driver resistance, "
                  "half the difference of the currents into outp and outn per volt of outp - outn")
 
-    # island
-    zin, total, bridge_noise = parse_island(done["island"][0])
+    # figures at each chip temperature
+    zin, tau1, a2, w2, alpha2, ohms, farads = [], [], [], [], [], [], []
+    edges, chopper = [], []
+    for t in chips:
+        label = labels[t]
+        zin.append(parse_island(logs[f"island_{label}"], noise=False)[0])
+        positive, ripple_pos = parse_leak(logs[f"leak_pos_{label}"])
+        negative, ripple_neg = parse_leak(logs[f"leak_neg_{label}"])
+        tau1.append(leak_time_constant(positive, negative, max(ripple_pos, ripple_neg)))
+        figures = integrator2_figures(*parse_integrator2(logs[f"integrator2_{label}"]))
+        a2.append(figures[0])
+        w2.append(figures[1])
+        alpha2.append(figures[2])
+        states = [switch_figures(island, drop) for island, drop in parse_onres(logs[f"onres_{label}"])]
+        ohms.append([ohm for ohm, _ in states])
+        farads.append(np.mean([farad for _, farad in states]))
+        notes.append(f"chip {t:+.0f} C: merged chopper on-resistance {states[0][0]:.0f} ohm ck high, "
+                     f"{states[1][0]:.0f} ohm ck low; island {states[0][1] * 1e12:.3f} and "
+                     f"{states[1][1] * 1e12:.3f} pF a side")
+        waves = converter.read_table(Path(folder, f"edges_{label}", "edges.txt"), EDGE_COLUMNS)
+        edges.append(edge_delays(waves, corner.vdd))
+        waves = converter.read_table(Path(folder, f"chopper_{label}", "chopper.txt"), CHOPPER_COLUMNS)
+        chopper.append(chopper_delays(waves, corner.vdd))
+    chip |= {
+        "zin": np.array(zin), "tau1_s": np.array(tau1), "a2": np.array(a2), "w2": np.array(w2),
+        "alpha2": np.array(alpha2), "on_resistance_ohm": np.array(ohms), "island_capacitance_f": np.array(farads),
+        "drive_rise_s": np.array([e[0]["rise"] for e in edges]), "drive_fall_s": np.array([e[0]["fall"] for e in edges]),
+        "trigger_delay_s": np.array([e[1] for e in edges]), "comparator_delay_s": np.array([e[2] for e in edges]),
+        "ck_on_s": np.array([c[0]["ck_on"] for c in chopper]), "ck_off_s": np.array([c[0]["ck_off"] for c in chopper]),
+        "ckb_on_s": np.array([c[0]["ckb_on"] for c in chopper]),
+        "ckb_off_s": np.array([c[0]["ckb_off"] for c in chopper]),
+        "nonoverlap_s": np.array([c[1] for c in chopper]),
+    }
+    if not nominal:
+        chip = expand(chip, chip_temperatures, reference)
+    notes.append("zin: AC, extracted integrator1 held as benches/zin.sp holds it (100 Mohm to a servo), bridge at "
+                 f"the chip temperature, code {reference_code}, v(inp) - v(inn) over half the difference of the "
+                 "bridge currents; row 0 ck high, row 1 ck low")
+    notes.append("on-resistance and island capacitance: AC at 500 kHz, bridge left out, 1 A differential into the "
+                 "island, R and C from the island's KCL with the on switches' drop to the C1 plates")
+    notes.append(f"tau1_s: transient as benches/leak.sp, both charge signs, {LEAK_SAMPLES} samples once a period "
+                 f"from {LEAK_FIRST_S * 1e6:g} us in place of 16")
+    notes.append(f"a2: AC at 10 mHz as benches/loop.sp; w2 and alpha2 from a leaky integrator with a zero fitted "
+                 f"to the AC gain at {INTEGRATOR2_W2_HZ / 1e3:g} kHz and at {INTEGRATOR2_ALPHA2_HZ / 1e3:g} kHz")
+    notes.append("drive, trigger and comparator delays: transient, ports through 200 ohm and sg13g2_buf_2, "
+                 f"comparator {COMPARATOR_INPUT_V * 1e3:g} mV through 50 kohm and 1 pF, larger of two evaluations")
+    notes.append("chopper delays: transient, dem port through 200 ohm, sg13g2_buf_2, chopclk, loaded by the "
+                 "extracted integrator1; dem rising turns ckb off and ck on")
+    notes.append(f"figures at each chip temperature: {source}")
+
+    # noise at 27 C
+    zin_room, total, bridge_noise = parse_island(logs[f"island_{labels[ROOM_C]}"])
     share = nyquist_share(bridge_noise, reference_yout, NOISE_TBRIDGE + 273.15)
     if np.any(share < BRIDGE_NYQUIST_SHARE[0]) or np.any(share > BRIDGE_NYQUIST_SHARE[1]):
         raise BenchError(f"bridge resistor noise {share.min():.3f} to {share.max():.3f} of 4kT Re(Yout), "
                          f"outside {BRIDGE_NYQUIST_SHARE}")
-    notes.append(f"zin: AC, extracted integrator1 held as benches/zin.sp holds it (100 Mohm to a servo), "
-                 f"bridge at {NOISE_TBRIDGE} C code {reference_code}, drive ends through {drive_ohm:.0f} ohm, "
-                 "v(inp) - v(inn) over half the difference of the bridge currents; row 0 ck high, row 1 ck low")
-    notes.append("noise: .noise, floating current source from inp to inn as the input, the differential voltage "
-                 "across C1 (the integrated charge) as the output, chopper static; that source carries "
+    notes.append("noise: .noise at 27 C, floating current source from inp to inn as the input, the differential "
+                 "voltage across C1 (the integrated charge) as the output, chopper static; that source carries "
                  "(i_p - i_n) / 2 of a bridge current, half of bridge_y")
     notes.append(f"noise_bridge: per-device .noise contributions of the four rsil bridge resistors, "
-                 f"{share.min():.3f} to {share.max():.3f} of 4kT Re(bridge_yout); noise_opamp holds the rest "
-                 "(integrator1, trim switches, driver resistance, 100 Mohm holds)")
-
-    # opamp noise at low frequency
-    vnoise = parse_opamp_noise(done["opamp"][0])
-    notes.append("opamp_vnoise_lf: .noise with both inputs driven (loop through C1 open), ck high, "
+                 f"{share.min():.3f} to {share.max():.3f} of 4kT Re(bridge_yout); noise_opamp holds the rest")
+    vnoise = parse_opamp_noise(logs["opamp"])
+    notes.append("opamp_vnoise_lf: .noise at 27 C with both inputs driven (loop through C1 open), ck high, "
                  "v(outp, outn) over the gain from the differential input source")
 
     # flicker estimate
@@ -1182,42 +1094,30 @@ def simulate(corner, folder, temperatures, codes):
                  f"({series_ohm / 1e3:.1f} and {out_ohm / 1e3:.1f} kohm at {NOISE_TBRIDGE} C, code {reference_code}), "
                  f"one sideband at {FLICKER_OFFSET_HZ:g} Hz from 500 kHz, floating-source convention of noise_total")
 
-    # leak
-    positive, ripple_pos = parse_leak(done["leak_pos"][0])
-    negative, ripple_neg = parse_leak(done["leak_neg"][0])
-    tau1 = leak_time_constant(positive, negative, max(ripple_pos, ripple_neg))
-    notes.append(f"tau1_s: transient as benches/leak.sp, both charge signs, {LEAK_SAMPLES} samples once a "
-                 f"period from {LEAK_FIRST_S * 1e6:g} us in place of 16")
-
-    # integrator2
-    dc_gain, hertz, gain = parse_integrator2(done["integrator2"][0])
-    a2, w2, alpha2 = integrator2_figures(dc_gain, hertz, gain)
-    notes.append(f"a2: AC at 10 mHz as benches/loop.sp; w2 and alpha2 from a leaky integrator with a zero fitted "
-                 f"to the AC gain at {INTEGRATOR2_W2_HZ / 1e3:g} kHz and at {INTEGRATOR2_ALPHA2_HZ / 1e3:g} kHz")
-
-    # edges
-    waves = converter.read_table(done["edges"][1] / "edges.txt", EDGE_COLUMNS)
-    drive, trigger, comparator, drive_each, trigger_each, comparator_each = edge_delays(waves, corner.vdd)
-    notes.append("drive_delay_s: transient, port through 200 ohm, sg13g2_buf_2, driver, bridge at vdd/2; mean of "
-                 f"drvp and drvn, rise {drive_each['rise'][0] * 1e9:.3f} and {drive_each['rise'][1] * 1e9:.3f} ns, "
-                 f"fall {drive_each['fall'][0] * 1e9:.3f} and {drive_each['fall'][1] * 1e9:.3f} ns")
-    notes.append(f"trigger_delay_s: rising trig port to the comparator clock at vdd/2, mean of "
-                 f"{trigger_each[0] * 1e9:.3f} and {trigger_each[1] * 1e9:.3f} ns")
-    notes.append(f"comparator_delay_s: clock at vdd/2 to the first of q and qb at vdd/2, "
-                 f"{COMPARATOR_INPUT_V * 1e3:g} mV through 50 kohm and 1 pF, larger of "
-                 f"{comparator_each[0] * 1e9:.3f} and {comparator_each[1] * 1e9:.3f} ns")
-
-    # chopper
-    waves = converter.read_table(done["chopper"][1] / "chopper.txt", CHOPPER_COLUMNS)
-    chopper, nonoverlap = chopper_delays(waves, corner.vdd)
-    notes.append("chopper_delay_s: transient, dem port through 200 ohm, sg13g2_buf_2, chopclk, loaded by the "
-                 "extracted integrator1; dem rising turns ckb off and ck on")
-
     return Blocks(
         harmonics=HARMONICS.copy(), frequencies=FREQUENCIES.astype(float), temperatures=np.array(temperatures),
-        codes=np.array(codes), bridge_y=y, bridge_yout=yout, zin=zin, tau1_s=float(tau1), a2=float(a2),
-        w2=float(w2), alpha2=float(alpha2), comparator_delay_s=comparator, trigger_delay_s=trigger,
-        drive_delay_s=drive, chopper_delay_s=chopper, nonoverlap_s=nonoverlap, noise_total=total,
-        noise_bridge=bridge_noise, noise_opamp=total - bridge_noise, opamp_vnoise_lf=vnoise,
-        noise_lf_freqs=np.array(LF_FREQUENCIES), flicker_rsil=float(flicker), notes=notes,
+        codes=np.array(codes), bridge_y=y, bridge_yout=yout, chip_temperatures=np.asarray(chip_temperatures, float),
+        chip=chip, chip_source=source, noise_total=total, noise_bridge=bridge_noise,
+        noise_opamp=total - bridge_noise, opamp_vnoise_lf=vnoise, noise_lf_freqs=np.array(LF_FREQUENCIES),
+        flicker_rsil=float(flicker), bridge_y_held=held, notes=notes,
     ).check()
+
+
+def main(argv=None):
+    import argparse
+    import sys
+    parser = argparse.ArgumentParser(description="papwin block figures at each chip temperature")
+    parser.add_argument("action", choices=["collect"])
+    parser.add_argument("sources", nargs="+", help="chip_figures.json of nominal model runs")
+    args = parser.parse_args(argv)
+    try:
+        corners = collect(args.sources)
+    except BenchError as error:
+        print(f"collect: {error}", file=sys.stderr)
+        return 1
+    print(f"{CHIP_FILE.relative_to(ROOT)}: corners {', '.join(corners)}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

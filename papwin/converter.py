@@ -88,10 +88,10 @@ class Corner:
             self.header.write_text(spice.chip_header(self.corner_header, self.tchip, self.rc_scale))
 
 
-def preamble(corner, title):
+def preamble(corner, title, header=None):
     return "\n".join([
         f"* {title}",
-        f'.include "{corner.header}"',
+        f'.include "{header or corner.header}"',
         f'.include "{corner.netlist}"',
         f'.include "{ROOT / "spice/papwin.sp"}"',
         f'.include "{spice.kit_path(STDCELLS)}"',
@@ -103,8 +103,8 @@ def preamble(corner, title):
 # Trim from the bridge phase
 # ------------------------------------------------------------------------------
 
-def trim_deck(corner):
-    return preamble(corner, "bridge phase at 500 kHz for each trim code, bridge at 27 C") + f"""
+def trim_deck(corner, header=None):
+    return preamble(corner, "bridge phase at 500 kHz for each trim code, bridge at 27 C", header) + f"""
 .param tbridge=27
 vdp  drv_p 0 dc 0.6 ac 1 0
 vdn  drv_n 0 dc 0.6 ac 1 180
@@ -273,12 +273,13 @@ def conversion(corner, tbridge, code, devices):
             "release_us": release * 1e6}
 
 
-def trim(corner):
-    """The trim code from the bridge phase at 27 C, as production sets it."""
+def trim(corner, header=None):
+    """The trim code from the bridge phase at 27 C, as production sets it. A
+    header path in place of the corner's runs it at that header's chip temperature."""
     folder = corner.folder / "trim"
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "trim.sp"
-    deck.write_text(trim_deck(corner))
+    deck.write_text(trim_deck(corner, header))
     phases = parse_trim(spice.run(deck))
     code, means = measure.trim_code(phases)
     return code, phases, means

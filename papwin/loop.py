@@ -82,17 +82,25 @@ class Loop:
     rise_shift_deg: float = 0.0      # effective demodulation edges after their nominal phase
     fall_shift_deg: float = 0.0
     trigger_deg: float = TRIGGER_DEG
+    swap_rise_deg: float = 0.0       # merged chopper's swap, ck high after the rise
+    swap_fall_deg: float = 0.0
 
     def __post_init__(self):
         for name in ("tau1_s", "tau2_s", "w2", "alpha2"):
             value = getattr(self, name)
             if not (math.isfinite(value) and value > 0):
                 raise ModelError(f"loop parameter {name} = {value} must be positive")
-        edges = [LEAD_DEG + self.rise_shift_deg, LAG_DEG + self.rise_shift_deg]
+        rise, fall = self.edge_shifts
+        edges = [LEAD_DEG + rise, LAG_DEG + rise]
         if not (0 < min(edges) and max(edges) < self.trigger_deg < 180):
             raise ModelError(f"the demodulation edges {edges} must fall before the trigger at {self.trigger_deg} degrees")
-        if not all(-40 < shift < 40 for shift in (self.rise_shift_deg, self.fall_shift_deg)):
+        if not all(-40 < shift < 40 for shift in (rise, fall)):
             raise ModelError("a demodulation edge moved by more than 40 degrees")
+
+    @property
+    def edge_shifts(self):
+        """Rise and fall shifts, the clock delays and the swap together."""
+        return self.rise_shift_deg + self.swap_rise_deg, self.fall_shift_deg + self.swap_fall_deg
 
     @property
     def rates(self):
@@ -101,7 +109,7 @@ class Loop:
     @property
     def shift_deg(self):
         """Mean delay of the demodulation edges, for the closed-form balance."""
-        return 0.5 * (self.rise_shift_deg + self.fall_shift_deg)
+        return 0.5 * sum(self.edge_shifts)
 
     def transition(self, duration):
         """e^(A t) of the state equation."""
@@ -113,7 +121,8 @@ class Loop:
     def edges(self, select):
         """Demodulation rise and fall of one period for a selected reference, in seconds."""
         phase = LAG_DEG if select else LEAD_DEG
-        return ((phase + self.rise_shift_deg) / 360 * T0, (phase + 180 + self.fall_shift_deg) / 360 * T0)
+        rise, fall = self.edge_shifts
+        return ((phase + rise) / 360 * T0, (phase + 180 + fall) / 360 * T0)
 
 
 def _kernel_integrals(current, k, start, stop, end, rate):
@@ -208,30 +217,59 @@ def sinc2_means(bits):
 # Parameters from the block runs
 # ------------------------------------------------------------------------------
 
-def loop_from_blocks(blocks):
-    """The behavioural loop's parameters: leaks, integrator2 and the measured edges."""
-    drive = 0.5 * (blocks.drive_delay_s["rise"] + blocks.drive_delay_s["fall"])
+ROOM_C = 27.0
+
+
+def swap_shift_s(on_ohm, island_f):
+    """Edge delay from the merged chopper's swap. At each edge the island, which
+    sat one switch drop above the C1 plate it fed, is joined to the other plate,
+    and the step relaxes through the on switch. To first order the charge that
+    recharges the island capacitance arrives as if the demodulation edge came
+    later by R_on C_island of the state that follows the edge."""
+    if not (on_ohm > 0 and island_f > 0):
+        raise ModelError(f"on-resistance {on_ohm} ohm and island capacitance {island_f} F must be positive")
+    return on_ohm * island_f
+
+
+def loop_from_blocks(blocks, temperature=ROOM_C):
+    """The behavioural loop's parameters at one chip temperature: leaks,
+    integrator2, the measured edges and the merged chopper's swap."""
+    def figure(name):
+        return np.asarray(blocks.at(name, [temperature]))[0]
+
+    drive = 0.5 * (figure("drive_rise_s") + figure("drive_fall_s"))
     to_degrees = 360 / T0
-    tau2 = (blocks.a2 - blocks.alpha2) / blocks.w2
+    a2, w2, alpha2 = figure("a2"), figure("w2"), figure("alpha2")
+    tau2 = (a2 - alpha2) / w2
     if tau2 <= 0:
-        raise ModelError(f"integrator2's DC gain {blocks.a2:.3g} is below its proportional gain {blocks.alpha2:.3g}")
-    trigger = TRIGGER_DEG + (blocks.trigger_delay_s - drive) * to_degrees
-    decided = trigger + blocks.comparator_delay_s * to_degrees
+        raise ModelError(f"integrator2's DC gain {a2:.3g} is below its proportional gain {alpha2:.3g}")
+    trigger = TRIGGER_DEG + (figure("trigger_delay_s") - drive) * to_degrees
+    decided = trigger + figure("comparator_delay_s") * to_degrees
     if decided >= 180:
         raise ModelError(f"the comparator decides at {decided:.1f} degrees, after the logic takes the bit at 180")
-    return Loop(tau1_s=blocks.tau1_s, tau2_s=tau2, w2=blocks.w2, alpha2=blocks.alpha2,
-                rise_shift_deg=(blocks.chopper_delay_s["ck_on"] - drive) * to_degrees,
-                fall_shift_deg=(blocks.chopper_delay_s["ckb_on"] - drive) * to_degrees,
-                trigger_deg=trigger)
+    ohms, island = figure("on_resistance_ohm"), figure("island_capacitance_f")
+    return Loop(tau1_s=float(figure("tau1_s")), tau2_s=float(tau2), w2=float(w2), alpha2=float(alpha2),
+                rise_shift_deg=float((figure("ck_on_s") - drive) * to_degrees),
+                fall_shift_deg=float((figure("ckb_on_s") - drive) * to_degrees),
+                trigger_deg=float(trigger),
+                swap_rise_deg=float(swap_shift_s(ohms[0], island) * to_degrees),
+                swap_fall_deg=float(swap_shift_s(ohms[1], island) * to_degrees))
 
 
-def bridge_currents(blocks, code):
-    """Loaded bridge current per volt of differential drive, [temperatures, harmonics]."""
+def bridge_currents(blocks, code, held_drive=False, chip=None):
+    """Loaded bridge current per volt of differential drive, [temperatures, harmonics],
+    each bridge temperature loaded by zin at the same chip temperature. held_drive
+    takes the bridge run with the driver and vcmi held at their 27 C figures, and
+    chip loads every bridge temperature with zin at that one chip temperature."""
     codes = list(np.asarray(blocks.codes).tolist())
     if code not in codes:
         raise ModelError(f"trim code {code} was not simulated")
     index = codes.index(code)
-    zin = np.mean(np.asarray(blocks.zin), axis=0)
-    return loaded_current(blocks.bridge_y[index], blocks.bridge_yout[index], zin)
-
-
+    y = blocks.bridge_y[index]
+    if held_drive:
+        if blocks.bridge_y_held is None:
+            raise ModelError("no bridge run with the driver held at 27 C")
+        y = blocks.bridge_y_held
+    chips = blocks.temperatures if chip is None else np.full(len(blocks.temperatures), float(chip))
+    zin = np.mean(np.asarray(blocks.at("zin", chips)), axis=1)
+    return loaded_current(y, blocks.bridge_yout[index], zin)

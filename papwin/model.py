@@ -13,7 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from papwin import measure
-from papwin.loop import T0, Loop, ModelError, Modulator, balance_mean, bridge_currents, loop_from_blocks, sinc2_means
+from papwin.loop import (ROOM_C, T0, Loop, ModelError, Modulator, balance_mean, bridge_currents, loop_from_blocks,
+                         sinc2_means)
 from papwin.noise import resolution
 from papwin.trim import fit_bench, read_polynomial, trimmed_errors, worst
 
@@ -26,13 +27,72 @@ TEMPERATURES = np.array(sorted(set(range(-40, 90, 5)) | {27}), dtype=float)
 # Model at one corner and sample
 # ------------------------------------------------------------------------------
 
-def transfer(blocks, code, loop, periods=CONVERSION_PERIODS):
-    """sinc2 means of conversions from reset at every bridge temperature, and the
-    closed-form balance of the same loaded currents."""
-    currents = bridge_currents(blocks, code)
-    bits, _, _ = Modulator(currents, blocks.harmonics, loop).run(periods)
-    return sinc2_means(bits), balance_mean(currents, blocks.harmonics, loop.shift_deg)
+def loops_at(blocks):
+    """The loop at each bridge temperature, with the chip at that temperature."""
+    return [loop_from_blocks(blocks, t) for t in np.asarray(blocks.temperatures, dtype=float)]
 
+
+def transfer(blocks, code, loops=None, periods=CONVERSION_PERIODS, held_drive=False):
+    """sinc2 means of conversions from reset at every bridge temperature, each with
+    its own loop, and the closed-form balance of the same loaded currents."""
+    currents = bridge_currents(blocks, code, held_drive)
+    loops = loops_at(blocks) if loops is None else loops
+    if len(loops) != len(currents):
+        raise ModelError(f"{len(loops)} loops for {len(currents)} bridge temperatures")
+    means, ideal = [], []
+    for current, loop in zip(currents, loops):
+        bits, _, _ = Modulator(current[None], blocks.harmonics, loop).run(periods)
+        means.append(sinc2_means(bits)[0])
+        ideal.append(balance_mean(current[None], blocks.harmonics, loop.shift_deg)[0])
+    return np.array(means), np.array(ideal)
+
+
+def room_row(temperatures):
+    row = np.flatnonzero(np.isclose(np.asarray(temperatures, dtype=float), ROOM_C))
+    if row.size != 1:
+        raise ModelError("the sweep must hold 27 C")
+    return int(row[0])
+
+
+def room_means(blocks, codes=(0, 1, 2, 3)):
+    """Closed-form mean at 27 C for each trim code, with this die's blocks."""
+    loop = loop_from_blocks(blocks, ROOM_C)
+    row = room_row(blocks.temperatures)
+    return {int(code): float(balance_mean(bridge_currents(blocks, int(code))[row:row + 1], blocks.harmonics,
+                                          loop.shift_deg)[0]) for code in codes}
+
+
+def held_group(blocks, group):
+    """A copy of the blocks with one group's figures at their 27 C values at
+    every chip temperature."""
+    import copy
+    from papwin.blocks import FIGURES
+    held = copy.copy(blocks)
+    held.chip = dict(blocks.chip)
+    for name, (owner, _) in FIGURES.items():
+        if owner == group:
+            value = np.asarray(blocks.room(name))
+            held.chip[name] = np.repeat(value[None], len(blocks.chip_temperatures), axis=0)
+    return held
+
+
+def chip_temperature_effect(blocks, code, coefficients, means, ideal):
+    """How far each group's change with chip temperature moves the error, after the
+    two-point trim and before it: the transfer with that group held at 27 C
+    against the full run, from the 2500-period means and from the closed form."""
+    from papwin.blocks import GROUPS
+    temperatures = np.asarray(blocks.temperatures, dtype=float)
+    full = [trimmed_errors(coefficients, values, temperatures) for values in (means, ideal)]
+    effects = {}
+    for group in GROUPS:
+        held_means, held_ideal = transfer(held_group(blocks, group), code, held_drive=group == "bias and driver")
+        rows = [trimmed_errors(coefficients, values, temperatures) for values in (held_means, held_ideal)]
+        effects[group] = {
+            "trimmed": worst(full[0][1] - rows[0][1]), "untrimmed": worst(full[0][0] - rows[0][0]),
+            "trimmed_closed_form": worst(full[1][1] - rows[1][1]),
+            "untrimmed_closed_form": worst(full[1][0] - rows[1][0]),
+        }
+    return effects
 
 
 def _listed(values):
@@ -58,6 +118,10 @@ class Result:
     slope: float
     loop: Loop
     notes: list
+    loops: list = None
+    codes_27c: dict = None
+    chip_source: str = ""
+    chip_effect: dict = None
 
     @property
     def resolution_mk(self):
@@ -84,27 +148,39 @@ class Result:
             "inaccuracy_c": _worst_or_none(self.trimmed), "error_untrimmed_max_c": _worst_or_none(self.untrimmed),
             "resolution_mk": self.resolution_mk, "resolution_parts_mk": parts,
             "slope_per_k": self.slope,
+            "mean_27c_codes": self.codes_27c,
+            "chip_temperature_source": self.chip_source,
+            "chip_temperature_effect_c": self.chip_effect,
             "notes": self.notes,
             "conversion_ms": [periods * T0 * 1e3 for periods, _, _ in self.resolution],
             "resolution_vs_time_mk": [total for _, total, _ in self.resolution],
             "loop": {"tau1_us": self.loop.tau1_s * 1e6, "tau2_us": self.loop.tau2_s * 1e6,
                      "w2_per_us": self.loop.w2 * 1e-6, "alpha2": self.loop.alpha2,
                      "rise_shift_deg": self.loop.rise_shift_deg, "fall_shift_deg": self.loop.fall_shift_deg,
+                     "swap_rise_deg": self.loop.swap_rise_deg, "swap_fall_deg": self.loop.swap_fall_deg,
                      "trigger_deg": self.loop.trigger_deg},
+            "loop_by_temperature": None if self.loops is None else [
+                {"temperature_c": float(t), "tau1_us": loop.tau1_s * 1e6, "tau2_us": loop.tau2_s * 1e6,
+                 "w2_per_us": loop.w2 * 1e-6, "alpha2": loop.alpha2, "rise_shift_deg": loop.rise_shift_deg,
+                 "fall_shift_deg": loop.fall_shift_deg, "swap_rise_deg": loop.swap_rise_deg,
+                 "swap_fall_deg": loop.swap_fall_deg, "trigger_deg": loop.trigger_deg}
+                for t, loop in zip(self.temperatures, self.loops)],
         }
 
 
 def evaluate(blocks, code, vdd, corner="corner", sample=0):
     """The transfer and resolution at one corner; errors wait for Result.trim."""
-    loop = loop_from_blocks(blocks)
-    means, ideal = transfer(blocks, code, loop)
+    loops = loops_at(blocks)
+    means, ideal = transfer(blocks, code, loops)
     temperatures = np.asarray(blocks.temperatures, dtype=float)
+    loop = loops[room_row(temperatures)]
     table, slope = resolution(blocks, code, loop, vdd, ideal)
     untrimmed = trimmed = np.full(temperatures.shape, np.nan)
     notes = [f"opamp input-referred noise {math.sqrt(density) * 1e9:.0f} nV/rtHz at {hertz:g} Hz, chopped away "
              "and not added" for hertz, density in zip(blocks.noise_lf_freqs, blocks.opamp_vnoise_lf)]
     notes += list(getattr(blocks, "notes", []))
-    return Result(corner, sample, code, temperatures, means, ideal, untrimmed, trimmed, table, slope, loop, notes)
+    return Result(corner, sample, code, temperatures, means, ideal, untrimmed, trimmed, table, slope, loop, notes,
+                  loops=loops, codes_27c=room_means(blocks), chip_source=blocks.chip_source)
 
 
 # ------------------------------------------------------------------------------
@@ -116,17 +192,33 @@ def _sample():
 
 
 def model_bench():
-    from papwin import blocks as block_runs, converter
+    from papwin import blocks as block_runs, converter, spice
     corner = converter.Corner()
-    code, _phases, _means = converter.trim(corner)
-    blocks = block_runs.simulate(corner, corner.folder / "blocks", TEMPERATURES, [0, 1, 2, 3])
+    room_header = corner.folder / "header_trim_27c.spice"
+    room_header.write_text(spice.chip_header(corner.header, ROOM_C))
+    code, _phases, _means = converter.trim(corner, room_header)
+    nominal = block_runs.is_nominal(corner)
+    blocks = block_runs.simulate(corner, corner.folder / "blocks", TEMPERATURES, [0, 1, 2, 3],
+                                 held_code=code if nominal else None)
     blocks.to_json(corner.folder / "blocks.json")
+    if nominal:
+        (corner.folder / "chip_figures.json").write_text(json.dumps({
+            "corner": corner.name, "sample": corner.sample, "rc_scale": corner.rc_scale,
+            "record": block_runs.chip_record(blocks)}) + "\n")
     # the polynomial is read after the sweep, so a run without one still leaves its means
-    result = evaluate(blocks, code, corner.vdd, corner.name, _sample())
+    result = evaluate(blocks, code, corner.vdd, corner.name, corner.sample)
     (corner.folder / "model.json").write_text(json.dumps(result.to_json(), indent=1))
-    result.trim(read_polynomial())
+    coefficients = read_polynomial()
+    result.trim(coefficients)
+    if nominal:
+        result.chip_effect = chip_temperature_effect(blocks, code, coefficients, result.means, result.ideal_means)
     (corner.folder / "model.json").write_text(json.dumps(result.to_json(), indent=1))
-    (corner.folder / "model_report.txt").write_text(report(result))
+    (corner.folder / "model_report.txt").write_text(report(result, blocks))
+
+    # a stale committed file fails the nominal run, after everything is written
+    spice.record_cpu(corner.folder)
+    if nominal and corner.name in block_runs.chip_corners():
+        block_runs.check_chip_file(corner.name, blocks)
     return result.figures()
 
 
@@ -139,15 +231,29 @@ def agreement_bench():
     temperatures = converter.BRIDGE_TEMPERATURES
     with ThreadPoolExecutor(len(temperatures)) as pool:
         runs = list(pool.map(lambda t: converter.conversion(corner, t, code, devices), temperatures))
-    blocks = block_runs.simulate(corner, corner.folder / "blocks", temperatures, [code])
-    loop = loop_from_blocks(blocks)
-    bits, _, _ = Modulator(bridge_currents(blocks, code), blocks.harmonics, loop).run(AGREEMENT_PERIODS)
+    if abs(corner.tchip - ROOM_C) > 0.01:
+        raise ModelError(f"agreement runs at a chip temperature of 27 C, not {corner.tchip:g} C")
+    blocks = block_runs.simulate(corner, corner.folder / "blocks", temperatures, [code], bridge_chip=ROOM_C)
+    loop = loop_from_blocks(blocks, ROOM_C)
+    currents = bridge_currents(blocks, code, chip=ROOM_C)
+    bits, _, _ = Modulator(currents, blocks.harmonics, loop).run(AGREEMENT_PERIODS)
     model_means = sinc2_means(bits)
     transistor_means = np.array([run["mean"] for run in runs])
+
+    # the same loop without the swap, and with it reversed, for its sign
+    variants = {}
+    for name, factor in (("no swap", 0.0), ("swap reversed", -1.0)):
+        other = Loop(loop.tau1_s, loop.tau2_s, loop.w2, loop.alpha2, loop.rise_shift_deg, loop.fall_shift_deg,
+                     loop.trigger_deg, factor * loop.swap_rise_deg, factor * loop.swap_fall_deg)
+        variants[name] = sinc2_means(Modulator(currents, blocks.harmonics, other).run(AGREEMENT_PERIODS)[0])
     with (corner.folder / "agreement_report.txt").open("w") as out:
+        out.write(f"loop {json.dumps(vars(loop))}\n")
         for t, run, model_bits, mean in zip(temperatures, runs, bits, model_means):
             out.write(f"bridge {t:+d} C transistors {run['mean']:.4f} {''.join(map(str, run['bits']))}\n")
             out.write(f"bridge {t:+d} C model       {mean:.4f} {''.join(map(str, model_bits))}\n")
+        for name, means in variants.items():
+            out.write(f"model {name}: " + " ".join(f"{m:.4f}" for m in means)
+                      + f", largest difference {worst(means - transistor_means):.4f}\n")
     figures = {"diff_max": worst(model_means - transistor_means)}
     for t, model_mean, transistor_mean in zip(temperatures, model_means, transistor_means):
         label = f"{'m' if t < 0 else ''}{abs(t)}c"
@@ -156,17 +262,41 @@ def agreement_bench():
     return figures
 
 
-def report(result):
-    lines = [f"corner {result.corner} sample {result.sample} trim code {result.trim_code}",
-             f"loop {json.dumps(result.to_json()['loop'])}", *result.notes,
+def report(result, blocks=None):
+    lines = [f"corner {result.corner} sample {result.sample} trim code {result.trim_code} (chosen at 27 C chip)",
+             f"loop at 27 C {json.dumps(result.to_json()['loop'])}",
+             f"figures at each chip temperature: {result.chip_source}", *result.notes,
              "", "Resolution at 27 C, an estimate from .noise densities (mK rms)",
              f"{'periods':>8} {'ms':>6} {'total':>7}  " + "  ".join(f"{name:>12.12}" for name in result.resolution[0][2])]
     for periods, total, parts in result.resolution:
         lines.append(f"{periods:8d} {periods * T0 * 1e3:6.2f} {total:7.3f}  " + "  ".join(f"{v:12.3f}" for v in parts.values()))
-    lines += ["", "Transfer and error, 2500-period sinc2 mean from reset",
-              f"{'temp C':>7} {'mean':>9} {'ideal':>9} {'untrimmed C':>12} {'trimmed C':>10}"]
-    for row in zip(result.temperatures, result.means, result.ideal_means, result.untrimmed, result.trimmed):
-        lines.append("{:7.1f} {:9.5f} {:9.5f} {:12.3f} {:10.3f}".format(*row))
+    if blocks is not None:
+        lines += ["", f"Block figures at each chip temperature ({result.chip_source})",
+                  f"{'chip C':>7} {'zin1 ohm':>9} {'Ron ckH':>8} {'Ron ckL':>8} {'Cisl pF':>8} {'tau1 us':>8} "
+                  f"{'a2':>7} {'ck_on ns':>9} {'cmp ns':>7} {'drive ohm':>9} {'vcmi V':>7}"]
+        for row, t in enumerate(blocks.chip_temperatures):
+            chip = {name: np.asarray(value)[row] for name, value in blocks.chip.items()}
+            lines.append(f"{t:7.1f} {np.mean(chip['zin'][:, 0].real):9.1f} {chip['on_resistance_ohm'][0]:8.1f} "
+                         f"{chip['on_resistance_ohm'][1]:8.1f} {chip['island_capacitance_f'] * 1e12:8.4f} "
+                         f"{chip['tau1_s'] * 1e6:8.1f} {chip['a2']:7.1f} {chip['ck_on_s'] * 1e9:9.3f} "
+                         f"{chip['comparator_delay_s'] * 1e9:7.3f} {chip['drive_ohm']:9.1f} {chip['vcmi_v']:7.4f}")
+    if result.codes_27c:
+        lines += ["", "Closed-form mean at 27 C by trim code: "
+                  + ", ".join(f"{code} {mean:.4f}" for code, mean in result.codes_27c.items())]
+    if result.chip_effect:
+        lines += ["", "Error moved by each group's change with chip temperature (C), the transfer with the group "
+                  "held at 27 C against the full run; closed-form balance in the last two columns",
+                  f"{'group':>16} {'trimmed':>9} {'untrimmed':>10} {'trim, cf':>9} {'untrim, cf':>10}"]
+        for group, effect in result.chip_effect.items():
+            lines.append(f"{group:>16} {effect['trimmed']:9.4f} {effect['untrimmed']:10.4f} "
+                         f"{effect['trimmed_closed_form']:9.4f} {effect['untrimmed_closed_form']:10.4f}")
+    lines += ["", "Transfer and error, 2500-period sinc2 mean from reset, chip at the bridge temperature",
+              f"{'temp C':>7} {'mean':>9} {'ideal':>9} {'untrimmed C':>12} {'trimmed C':>10} {'swap deg':>9}"]
+    loops = result.loops or [result.loop] * len(result.temperatures)
+    for row, loop in zip(zip(result.temperatures, result.means, result.ideal_means, result.untrimmed, result.trimmed),
+                         loops):
+        lines.append("{:7.1f} {:9.5f} {:9.5f} {:12.3f} {:10.3f}".format(*row)
+                     + f" {0.5 * (loop.swap_rise_deg + loop.swap_fall_deg):9.4f}")
     return "\n".join(lines) + "\n"
 
 

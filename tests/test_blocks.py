@@ -88,19 +88,62 @@ def test_bias_parser_refuses_values_out_of_range(values):
         blocks.parse_bias(f"bias_op {values}\n")
 
 
-INTEGRATOR_DECKS = {
-    "island": lambda corner: blocks.island_deck(corner, 400.0, 1),
-    "opamp": blocks.opamp_noise_deck,
-    "leak": lambda corner: blocks.leak_deck(corner, 1),
-    "chopper": blocks.chopper_deck,
-    "integrator2": blocks.integrator2_deck,
+def ideal_corner():
+    return SimpleNamespace(header=CASES / "ideal_header.sp", netlist=CASES / "ideal_bridge.sp", vdd=1.08)
+
+
+TEMPLATE_VALUES = {
+    "driver": lambda corner, header: blocks.driver_values(corner, header, -40.0),
+    "bias": lambda corner, header: blocks.bias_values(corner, header, 85.0),
+    "bridge": lambda corner, header: blocks.bridge_values(corner, header, [(27.0, -40.0), (85.0, 85.0)], [1, 2],
+                                                          [400.0, 420.0], [0.25, 0.26], 1, 400.0, 0.25),
+    "island": lambda corner, header: blocks.island_values(corner, header, 27.0, 400.0, 1, True),
+    "opamp": lambda corner, header: blocks.opamp_values(corner, header, 27.0),
+    "leak": lambda corner, header: blocks.leak_values(corner, header, 65.0, -1),
+    "integrator2": lambda corner, header: blocks.integrator2_values(corner, header, -15.0),
+    "edges": lambda corner, header: blocks.edges_values(corner, header, 27.0, 0.25),
+    "chopper": lambda corner, header: blocks.chopper_values(corner, header, 27.0),
+    "onres": lambda corner, header: blocks.onres_values(corner, header, 85.0),
 }
+INTEGRATOR_DECKS = ("island", "opamp", "leak", "chopper", "integrator2", "onres")
 
 
-@pytest.mark.parametrize("name", sorted(INTEGRATOR_DECKS))
-def test_integrator_decks_take_the_bias_block(name):
-    corner = SimpleNamespace(header=CASES / "ideal_header.sp", netlist=CASES / "ideal_bridge.sp", vdd=1.08)
-    lines = [line.split() for line in INTEGRATOR_DECKS[name](corner).lower().splitlines()]
+def filled(tmp_path, name):
+    corner = ideal_corner()
+    path = blocks.fill(tmp_path, name, name, TEMPLATE_VALUES[name](corner, corner.header))
+    return path.read_text()
+
+
+def test_every_template_has_a_value_function():
+    assert sorted(path.stem for path in blocks.TEMPLATES.glob("*.sp") if path.stem != "noise") == sorted(TEMPLATE_VALUES)
+
+
+@pytest.mark.parametrize("name", sorted(TEMPLATE_VALUES))
+def test_each_template_fills_completely(tmp_path, name):
+    text = filled(tmp_path, name)
+    assert "@" not in text
+    assert text.startswith("* ") and text.rstrip().endswith(".end")
+    assert f'.include "{CASES / "ideal_header.sp"}"' in text
+
+
+def test_a_template_refuses_a_missing_value(tmp_path):
+    corner = ideal_corner()
+    values = blocks.leak_values(corner, corner.header, 27.0, 1)
+    del values["charge"]
+    with pytest.raises(blocks.spice.SimulationError, match="charge"):
+        blocks.fill(tmp_path, "leak", "leak", values)
+
+
+def test_the_leak_deck_takes_its_sign_and_window(tmp_path):
+    text = filled(tmp_path, "leak")
+    assert "pulse(0 -2e-06 2u" in text
+    assert "let samples = vector(5)" in text and "tran 5n 1.995e-05 0 5n" in text
+    assert ".param tbridge=65" in text
+
+
+@pytest.mark.parametrize("name", INTEGRATOR_DECKS)
+def test_integrator_decks_take_the_bias_block(tmp_path, name):
+    lines = [line.split() for line in filled(tmp_path, name).lower().splitlines()]
     instances = [words for words in lines if words and words[-1] == "bias"]
     assert len(instances) == 1 and instances[0][:2] == ["xbias", "en"]
     assert any(words[:1] == ["xbuf_en"] and words[-1] == "sg13g2_buf_2" for words in lines)
@@ -127,30 +170,39 @@ def ideal_arm(omega, drive_ohm=0.0):
 
 def test_bridge_deck_gives_the_admittances_of_ideal_arms(tmp_path):
     corner = SimpleNamespace(header=CASES / "ideal_header.sp", netlist=CASES / "ideal_bridge.sp", vdd=1.2)
-    temperatures, codes = [-40, 85], [1, 2]
-    text, _ = blocks.run_deck(tmp_path, "bridge", blocks.bridge_deck(corner, temperatures, codes, 400.0, 1, 0.25))
-    y, yout, reference, arm = blocks.parse_bridge(text, temperatures, codes)
-    current, output = ideal_arm(2 * math.pi * FREQUENCIES, 400.0)
+    pairs, codes = [(-40.0, -15.0), (-15.0, -40.0)], [1, 2]
+    values = blocks.bridge_values(corner, corner.header, pairs, codes, [400.0, 800.0], [0.25, 0.3], 1, 400.0, 0.25)
+    deck = blocks.fill(tmp_path, "bridge", "bridge", values)
+    y, yout, reference, arm = blocks.parse_bridge(blocks.spice.run(deck), pairs, codes)
     assert y.shape == (2, 2, 50)
-    for code in range(2):
-        for t in range(2):
-            np.testing.assert_allclose(y[code, t], current, rtol=1e-4)
-            np.testing.assert_allclose(yout[code, t], output / 2, rtol=1e-4)
+    # each pair takes its own driver resistance
+    for column, drive_ohm in enumerate((400.0, 800.0)):
+        current, output = ideal_arm(2 * math.pi * FREQUENCIES, drive_ohm)
+        for code in range(2):
+            np.testing.assert_allclose(y[code, column], current, rtol=1e-4)
+            np.testing.assert_allclose(yout[code, column], output / 2, rtol=1e-4)
+    current, output = ideal_arm(2 * math.pi * FREQUENCIES, 400.0)
     np.testing.assert_allclose(reference, output / 2, rtol=1e-4)
     assert abs(arm["out"] / 0.5 - current[0]) < 1e-4 * abs(current[0])
 
 
+def test_bridge_values_refuse_a_drive_missing_for_a_pair():
+    corner = ideal_corner()
+    with pytest.raises(BenchError):
+        blocks.bridge_values(corner, corner.header, [(27.0, 27.0), (85.0, 85.0)], [1], [400.0], [0.25], 1, 400.0, 0.25)
+
+
 def test_bridge_parser_refuses_a_missing_temperature():
-    rows = "\n".join(f"bridge_y_{part} 1 {t} " + " ".join(["1e-6"] * 50) for part in ("re", "im") for t in (25,))
+    rows = "\n".join(f"bridge_y_{part} 1 27 {t} " + " ".join(["1e-6"] * 50) for part in ("re", "im") for t in (25,))
     text = "frequencies " + " ".join(f"{f:g}" for f in FREQUENCIES) + "\n" + rows
     with pytest.raises(BenchError, match="missing"):
-        blocks.parse_bridge(text, [25, 30], [1])
+        blocks.parse_bridge(text, [(27.0, 25.0), (27.0, 30.0)], [1])
 
 
 def test_bridge_parser_refuses_a_sweep_off_the_harmonics():
     text = "frequencies " + " ".join(f"{f + 1e3:g}" for f in FREQUENCIES) + "\n"
     with pytest.raises(BenchError, match="odd harmonics"):
-        blocks.parse_bridge(text, [25], [1])
+        blocks.parse_bridge(text, [(25.0, 25.0)], [1])
 
 
 # ------------------------------------------------------------------------------
@@ -219,6 +271,14 @@ def test_island_parser_reads_both_states():
     assert np.all(bridge < total)
 
 
+def test_island_parser_without_noise_reads_zin_only():
+    text = "\n".join(line for line in case("blocks_island.log").splitlines() if line.startswith("zin"))
+    zin, total, bridge = blocks.parse_island(text, noise=False)
+    assert zin[1, 0] == pytest.approx(1472.01 + 1392.44j) and total is None and bridge is None
+    with pytest.raises(BenchError):
+        blocks.parse_island(text)
+
+
 @pytest.mark.parametrize("name", ["blocks_island_missing.log", "blocks_island_garbled.log"])
 def test_island_parser_refuses_bad_output(name):
     with pytest.raises(BenchError):
@@ -278,8 +338,10 @@ def test_leak_refuses_bad_decays():
 
 
 def test_leak_parser():
-    samples, ripple = blocks.parse_leak("leak_samples " + " ".join(["0.07"] * 8) + "\nleak_ripple 0.007\n")
-    assert samples.size == 8 and ripple == 0.007
+    samples, ripple = blocks.parse_leak("leak_samples " + " ".join(["0.07"] * 5) + "\nleak_ripple 0.007\n")
+    assert samples.size == 5 and ripple == 0.007
+    samples, _ = blocks.parse_leak("leak_samples " + " ".join(["0.07"] * 8) + "\nleak_ripple 0.007\n", 8)
+    assert samples.size == 8
     for name in ("blocks_leak_short.log", "blocks_leak_garbled.log"):
         with pytest.raises(BenchError):
             blocks.parse_leak(case(name))
@@ -404,17 +466,23 @@ def test_wave_table_refuses_garbled_files():
 # ------------------------------------------------------------------------------
 
 def sample_blocks():
+    chips = np.array(blocks.CHIP_TEMPERATURES)
+    flat = {"tau1_s": 7e-4, "a2": 1000.0, "w2": 2.5e5, "alpha2": 2.0, "drive_rise_s": 3.5e-10,
+            "drive_fall_s": 3.6e-10, "trigger_delay_s": 1e-10, "comparator_delay_s": 4e-10, "ck_on_s": 1.3e-9,
+            "ck_off_s": 3e-10, "ckb_on_s": 1.2e-9, "ckb_off_s": 4e-10, "nonoverlap_s": 9e-10, "drive_ohm": 360.0,
+            "ib1_a": 4.6e-6, "vcmi_v": 0.25, "island_capacitance_f": 0.93e-12}
+    chip = {name: value * (1 + 0.001 * (chips - 27)) for name, value in flat.items()}
+    chip["on_resistance_ohm"] = np.outer(1 + 0.002 * (chips - 27), [2600.0, 2700.0])
+    chip["zin"] = np.full((chips.size, 2, 50), 1500 + 1400j) * (1 + 0.003 * (chips - 27))[:, None, None]
     shape = (2, 3, 50)
     y = np.full(shape, 6e-6 - 2e-7j)
     return blocks.Blocks(
         harmonics=blocks.HARMONICS.copy(), frequencies=FREQUENCIES.astype(float),
         temperatures=np.array([-40.0, 27.0, 85.0]), codes=np.array([1, 2]), bridge_y=y, bridge_yout=y / 2,
-        zin=np.full((2, 50), 1500 + 1400j), tau1_s=7e-4, a2=1000.0, w2=2.5e5, alpha2=2.0,
-        comparator_delay_s=4e-10, trigger_delay_s=1e-10, drive_delay_s={"rise": 3.5e-10, "fall": 3.6e-10},
-        chopper_delay_s={"ck_on": 1.3e-9, "ck_off": 3e-10, "ckb_on": 1.2e-9, "ckb_off": 4e-10},
-        nonoverlap_s=9e-10, noise_total=np.full((2, 50), 8e-24), noise_bridge=np.full((2, 50), 1e-25),
-        noise_opamp=np.full((2, 50), 7.9e-24), opamp_vnoise_lf=np.array([4e-13, 4e-14]),
-        noise_lf_freqs=np.array([100.0, 1000.0]), flicker_rsil=1e-27, notes=["a note"])
+        chip_temperatures=chips, chip=chip, chip_source="simulated", noise_total=np.full((2, 50), 8e-24),
+        noise_bridge=np.full((2, 50), 1e-25), noise_opamp=np.full((2, 50), 7.9e-24),
+        opamp_vnoise_lf=np.array([4e-13, 4e-14]), noise_lf_freqs=np.array([100.0, 1000.0]), flicker_rsil=1e-27,
+        bridge_y_held=y[0], notes=["a note"])
 
 
 def test_blocks_round_trip_through_json(tmp_path):
@@ -422,22 +490,34 @@ def test_blocks_round_trip_through_json(tmp_path):
     original.to_json(tmp_path / "blocks.json")
     again = blocks.Blocks.from_json(tmp_path / "blocks.json")
     np.testing.assert_array_equal(again.bridge_y, original.bridge_y)
-    np.testing.assert_array_equal(again.zin, original.zin)
+    np.testing.assert_array_equal(again.bridge_y_held, original.bridge_y_held)
+    np.testing.assert_array_equal(again.chip["zin"], original.chip["zin"])
+    np.testing.assert_array_equal(again.chip["on_resistance_ohm"], original.chip["on_resistance_ohm"])
     assert again.codes.tolist() == [1, 2]
-    assert again.chopper_delay_s == original.chopper_delay_s
+    assert again.room("tau1_s") == pytest.approx(7e-4)
+
+
+def change_chip(name, value):
+    def apply(result):
+        result.chip = dict(result.chip)
+        result.chip[name] = value
+    return apply
 
 
 @pytest.mark.parametrize("change", [
-    {"tau1_s": math.nan}, {"a2": -1.0}, {"w2": 0.0}, {"nonoverlap_s": -1e-10},
-    {"drive_delay_s": {"rise": 3e-10}}, {"chopper_delay_s": {"ck_on": 1e-9, "ck_off": 1e-9, "ckb_on": 1e-9, "ckb_off": -1e-9}},
-    {"zin": np.zeros((2, 49))}, {"bridge_y": np.zeros((2, 2, 50), complex)},
-    {"noise_bridge": np.full((2, 50), math.nan)}, {"noise_opamp": np.full((2, 50), -1e-25)},
-    {"codes": np.array([1, 4])}, {"notes": []},
+    change_chip("tau1_s", np.full(5, math.nan)), change_chip("a2", -np.ones(5)), change_chip("w2", np.ones(4)),
+    change_chip("nonoverlap_s", np.full(5, -1e-10)), change_chip("zin", np.zeros((5, 2, 49))),
+    lambda result: result.chip.pop("ck_on_s"),
+    lambda result: setattr(result, "bridge_y", np.zeros((2, 2, 50), complex)),
+    lambda result: setattr(result, "noise_bridge", np.full((2, 50), math.nan)),
+    lambda result: setattr(result, "codes", np.array([1, 4])),
+    lambda result: setattr(result, "chip_temperatures", np.array([-40.0, -15.0, 25.0, 65.0, 85.0])),
+    lambda result: setattr(result, "chip_source", ""),
+    lambda result: setattr(result, "notes", []),
 ])
 def test_check_refuses_bad_fields(change):
     result = sample_blocks()
-    for name, value in change.items():
-        setattr(result, name, value)
+    change(result)
     with pytest.raises(BenchError):
         result.check()
 
@@ -448,3 +528,145 @@ def test_from_json_refuses_a_missing_field(tmp_path):
     (tmp_path / "broken.json").write_text(text)
     with pytest.raises(BenchError, match="missing or unknown"):
         blocks.Blocks.from_json(tmp_path / "broken.json")
+
+
+# ------------------------------------------------------------------------------
+# Merged chopper on-resistance and island capacitance
+# ------------------------------------------------------------------------------
+
+def switch_case(ohm, farad, island=700 + 600j):
+    switch_current = 1 - 2j * math.pi * blocks.DRIVE_HZ * farad * island
+    return island, ohm * switch_current
+
+
+def test_switch_figures_known_answer():
+    assert blocks.switch_figures(*switch_case(2600.0, 0.93e-12)) == pytest.approx((2600.0, 0.93e-12), rel=1e-9)
+    # a capacitance twice as large or a resistance half as large reads as such
+    assert blocks.switch_figures(*switch_case(1300.0, 1.86e-12)) == pytest.approx((1300.0, 1.86e-12), rel=1e-9)
+
+
+@pytest.mark.parametrize("ohm, farad", [(50.0, 1e-12), (2600.0, -1e-12), (2600.0, 20e-12)])
+def test_switch_figures_refuse_unbelievable_values(ohm, farad):
+    with pytest.raises(BenchError):
+        blocks.switch_figures(*switch_case(ohm, farad))
+
+
+def test_onres_parser():
+    text = "onres_ac 1 726.565 685.609 2628.55 -5.57811\nonres_ac 0 726.206 685.285 2628.55 -5.56842\n"
+    states = blocks.parse_onres(text)
+    assert states[0] == (726.565 + 685.609j, 2628.55 - 5.57811j)
+    ohm, farad = blocks.switch_figures(*states[1])
+    assert ohm == pytest.approx(2623.3, abs=0.1) and farad == pytest.approx(0.930e-12, rel=1e-3)
+    for broken in (text.splitlines()[0], text.replace("685.609", "x"), text + "no figure: input common mode\n"):
+        with pytest.raises(BenchError):
+            blocks.parse_onres(broken)
+
+
+# ------------------------------------------------------------------------------
+# Interpolation and the change with chip temperature
+# ------------------------------------------------------------------------------
+
+CHIPS = np.array(blocks.CHIP_TEMPERATURES)
+
+
+def test_interpolation_reproduces_a_quartic():
+    quartic = lambda t: 3 + 0.02 * t - 1e-4 * t ** 2 + 2e-6 * t ** 3 - 1e-8 * t ** 4
+    at = np.array([-40.0, -33.0, 0.0, 27.0, 50.0, 85.0])
+    assert blocks.interpolate(CHIPS, quartic(CHIPS), at) == pytest.approx(quartic(at), rel=1e-10)
+
+
+def test_interpolation_of_complex_arrays_and_single_rows():
+    values = (1568 + 7 * (CHIPS + 40))[:, None] * np.array([1.0, 1.0 + 1.0j])
+    result = blocks.interpolate(CHIPS, values, [0.0, 85.0])
+    assert result.shape == (2, 2)
+    assert result[0, 1] == pytest.approx((1568 + 280) * (1 + 1j))
+    assert result[1, 0] == pytest.approx(1568 + 875)
+    assert blocks.interpolate([27.0], np.array([[5.0, 6.0]]), [-40.0, 85.0]).tolist() == [[5.0, 6.0], [5.0, 6.0]]
+
+
+@pytest.mark.parametrize("temperatures, values", [
+    (CHIPS, np.ones(4)), (np.array([-40.0, -40.0, 27.0, 65.0, 85.0]), np.ones(5)),
+    (CHIPS, np.array([1.0, 2.0, math.nan, 4.0, 5.0])),
+])
+def test_interpolation_refuses_bad_input(temperatures, values):
+    with pytest.raises(BenchError):
+        blocks.interpolate(temperatures, values, [0.0])
+
+
+def test_carry_change_relative_and_additive():
+    nominal = np.array([1568.0, 1700.0, 1900.0, 2200.0, 2422.0])
+    relative = blocks.carry_change(2000.0, nominal, CHIPS, "relative")
+    assert relative.tolist() == pytest.approx([2000 * 1568 / 1900, 2000 * 1700 / 1900, 2000, 2000 * 2200 / 1900,
+                                               2000 * 2422 / 1900])
+    additive = blocks.carry_change(0.26, np.array([0.24, 0.245, 0.25, 0.255, 0.258]), CHIPS, "additive")
+    assert additive.tolist() == pytest.approx([0.25, 0.255, 0.26, 0.265, 0.268])
+    with pytest.raises(BenchError):
+        blocks.carry_change(1.0, nominal, CHIPS, "squared")
+    with pytest.raises(BenchError):
+        blocks.carry_change(1.0, nominal, CHIPS + 1, "relative")
+
+
+def test_every_figure_has_a_group_and_a_kind():
+    assert all(kind in ("relative", "additive") for _, kind in blocks.FIGURES.values())
+    assert set(blocks.GROUPS) >= {"input impedance", "on-resistance", "leak", "edges", "bias and driver"}
+
+
+# ------------------------------------------------------------------------------
+# Committed figures of the nominal die
+# ------------------------------------------------------------------------------
+
+def write_chip_file(tmp_path, result, corner="tt"):
+    source = tmp_path / f"{corner}.json"
+    source.write_text(blocks.json.dumps({"corner": corner, "sample": 0, "rc_scale": None,
+                                         "record": blocks.chip_record(result)}))
+    target = tmp_path / "chip_temperature.json"
+    blocks.collect([source], target)
+    return target
+
+
+def test_the_committed_figures_pass_a_matching_run(tmp_path):
+    result = sample_blocks()
+    target = write_chip_file(tmp_path, result)
+    blocks.check_chip_file("tt", result, target)
+    temperatures, figures = blocks.read_chip_file("tt", target)
+    assert temperatures.tolist() == list(blocks.CHIP_TEMPERATURES)
+    np.testing.assert_array_equal(figures["zin"], result.chip["zin"])
+
+
+@pytest.mark.parametrize("factor", [1.002, 0.998])
+def test_a_stale_file_fails_either_way(tmp_path, factor):
+    result = sample_blocks()
+    target = write_chip_file(tmp_path, result)
+    changed = sample_blocks()
+    changed.chip["tau1_s"] = changed.chip["tau1_s"] * np.array([1, 1, 1, 1, factor])
+    with pytest.raises(BenchError, match="stale at tt .*tau1_s.*make chip-temperature"):
+        blocks.check_chip_file("tt", changed, target)
+    changed.chip["tau1_s"] = result.chip["tau1_s"] * 1.0005
+    blocks.check_chip_file("tt", changed, target)
+
+
+def test_a_missing_corner_or_file_fails(tmp_path):
+    target = write_chip_file(tmp_path, sample_blocks())
+    with pytest.raises(BenchError, match="ss_cold.*make chip-temperature"):
+        blocks.read_chip_file("ss_cold", target)
+    with pytest.raises(BenchError, match="make chip-temperature"):
+        blocks.read_chip_file("tt", tmp_path / "none.json")
+    target.write_text(target.read_text().replace('"tau1_s"', '"tau1"'))
+    with pytest.raises(BenchError, match="do not match"):
+        blocks.read_chip_file("tt", target)
+
+
+def test_collect_refuses_a_sample_run(tmp_path):
+    source = tmp_path / "sample.json"
+    source.write_text(blocks.json.dumps({"corner": "tt", "sample": 3, "rc_scale": None,
+                                         "record": blocks.chip_record(sample_blocks())}))
+    with pytest.raises(BenchError, match="not a nominal run"):
+        blocks.collect([source], tmp_path / "out.json")
+
+
+def test_a_sample_takes_the_nominal_change():
+    nominal = sample_blocks()
+    room = {name: np.asarray(value)[2:3] * 1.1 for name, value in nominal.chip.items()}
+    expanded = blocks.expand(room, CHIPS, nominal.chip)
+    assert expanded["tau1_s"] == pytest.approx(nominal.chip["tau1_s"] * 1.1)
+    assert expanded["vcmi_v"] == pytest.approx(nominal.chip["vcmi_v"] + 0.1 * nominal.room("vcmi_v"))

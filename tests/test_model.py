@@ -18,88 +18,6 @@ def wien(x):
 
 
 # ------------------------------------------------------------------------------
-# Harmonic sum
-# ------------------------------------------------------------------------------
-
-@pytest.mark.parametrize("x, mean", [(0.8, 0.25), (1.2, 0.63)])
-def test_harmonic_sum_gives_the_closed_form_balance(x, mean):
-    assert loop.balance_mean(wien(x), ORDERS)[0] == pytest.approx(mean, abs=0.005)
-    assert loop.balance_mean(wien(x), ORDERS)[0] == pytest.approx(measure.balance_mean(x), abs=1e-6)
-
-
-def test_a_later_demodulation_lowers_the_mean():
-    # both references then see a current that leads more, 0.022 per degree near x = 1
-    base = loop.balance_mean(wien(1.0), ORDERS)[0]
-    later = loop.balance_mean(wien(1.0), ORDERS, shift_deg=1.0)[0]
-    earlier = loop.balance_mean(wien(1.0), ORDERS, shift_deg=-1.0)[0]
-    assert 0.015 < base - later < 0.03
-    assert 0.015 < earlier - base < 0.03
-
-
-def test_loading_divides_the_current():
-    y = np.array([1e-5 + 2e-6j])
-    assert loop.loaded_current(y, np.array([1e-4]), np.array([1e4]))[0] == pytest.approx(y[0] / 2)
-
-
-def test_a_lone_fundamental_demodulates_as_a_cosine():
-    current = np.zeros(ORDERS.size, dtype=complex)
-    current[0] = 1.0
-    assert loop.demodulated(current, ORDERS, 0.0) == pytest.approx(8 / math.pi ** 2)
-    assert loop.demodulated(current, ORDERS, 90.0) == pytest.approx(0.0, abs=1e-12)
-    assert loop.demodulated(current, ORDERS, 180.0) == pytest.approx(-8 / math.pi ** 2)
-
-
-@pytest.mark.parametrize("bad", [[1.0, float("nan")], []])
-def test_a_garbled_current_fails(bad):
-    with pytest.raises(loop.ModelError):
-        loop.demodulated(bad, ORDERS[:len(bad)] if bad else ORDERS, 67.5)
-
-
-def test_even_orders_fail():
-    with pytest.raises(loop.ModelError):
-        loop.demodulated([1.0, 1.0], [1, 2], 67.5)
-
-
-# ------------------------------------------------------------------------------
-# Behavioural loop
-# ------------------------------------------------------------------------------
-
-def test_ideal_loop_converges_on_the_balance():
-    xs = np.array([0.8, 1.0, 1.2])
-    bits, _, _ = loop.Modulator(wien(xs), ORDERS, IDEAL).run(2500)
-    expected = [measure.balance_mean(x) for x in xs]
-    # a second-order loop with sinc2 weights over N periods settles to about 1/N^2
-    assert loop.sinc2_means(bits) == pytest.approx(expected, abs=2e-5)
-
-
-def test_32_periods_quantize_to_a_hundredth():
-    bits, _, _ = loop.Modulator(wien([0.8, 1.0, 1.2]), ORDERS, IDEAL).run(32)
-    expected = [measure.balance_mean(x) for x in (0.8, 1.0, 1.2)]
-    assert np.max(np.abs(loop.sinc2_means(bits) - expected)) < 0.015
-
-
-def test_the_bitstream_starts_on_the_leading_reference():
-    # from reset both integrators sit at zero, so the first bit follows the first half period
-    bits, _, _ = loop.Modulator(wien([1.0]), ORDERS, IDEAL).run(4)
-    assert bits.shape == (1, 4)
-    assert set(bits.ravel()) <= {0, 1}
-
-
-def test_leaks_move_the_mean_by_little():
-    leaky = loop.Loop(tau1_s=0.5e-3, tau2_s=0.3e-3, w2=1e6, alpha2=2.0)
-    ideal, _, _ = loop.Modulator(wien([1.0]), ORDERS, IDEAL).run(2500)
-    lossy, _, _ = loop.Modulator(wien([1.0]), ORDERS, leaky).run(2500)
-    assert abs(loop.sinc2_means(lossy)[0] - loop.sinc2_means(ideal)[0]) < 1e-3
-
-
-def test_the_loop_refuses_an_edge_after_the_trigger():
-    with pytest.raises(loop.ModelError):
-        loop.Loop(tau1_s=1e-3, tau2_s=1e-3, w2=1e6, alpha2=2.0, rise_shift_deg=30.0)
-    with pytest.raises(loop.ModelError):
-        loop.Loop(tau1_s=-1e-3, tau2_s=1e-3, w2=1e6, alpha2=2.0)
-
-
-# ------------------------------------------------------------------------------
 # Noise
 # ------------------------------------------------------------------------------
 
@@ -205,3 +123,58 @@ def test_the_fit_takes_only_a_typical_run(tmp_path):
                                   "mean": synthetic(t).tolist()}))
     with pytest.raises(loop.ModelError):
         model.fit_bench(source, tmp_path / "transfer.json")
+
+
+# ------------------------------------------------------------------------------
+# Chip temperature
+# ------------------------------------------------------------------------------
+
+def fitted(result):
+    """Polynomial fitted to the closed-form transfer of a die whose blocks do not
+    move with chip temperature, as the committed one is fitted to a typical run."""
+    _, ideal = model.transfer(result, 1, periods=16)
+    return trim.fit_polynomial(ideal, result.temperatures)
+
+
+def test_a_chip_temperature_that_moves_zin_moves_the_error():
+    from test_loop import chip_blocks
+    flat, moving = chip_blocks(), chip_blocks(zin_slope=6.8)
+    coefficients = fitted(flat)
+    _, flat_ideal = model.transfer(flat, 1, periods=16)
+    _, moving_ideal = model.transfer(moving, 1, periods=16)
+    _, flat_error = trim.trimmed_errors(coefficients, flat_ideal, flat.temperatures)
+    _, moving_error = trim.trimmed_errors(coefficients, moving_ideal, moving.temperatures)
+    # 6.8 ohm/K is the review's 1568 to 2422 ohm over 125 K; half of it gives half the error
+    assert trim.worst(flat_error) < 1e-4
+    assert 0.0025 < trim.worst(moving_error) < 0.005
+
+
+def test_the_effect_table_names_the_group_that_moves():
+    from test_loop import chip_blocks
+    moving = chip_blocks(zin_slope=6.8)
+    coefficients = fitted(chip_blocks())
+    means, ideal = model.transfer(moving, 1, periods=64)
+    moving.bridge_y_held = moving.bridge_y[0]
+    effects = model.chip_temperature_effect(moving, 1, coefficients, means, ideal)
+    assert 0.0025 < effects["input impedance"]["trimmed_closed_form"] < 0.005
+    assert effects["input impedance"]["untrimmed_closed_form"] > effects["input impedance"]["trimmed_closed_form"]
+    for group in ("leak", "edges", "on-resistance", "bias and driver"):
+        assert effects[group]["trimmed_closed_form"] == 0.0
+
+
+def test_held_group_keeps_the_27c_figures():
+    from test_loop import chip_blocks
+    held = model.held_group(chip_blocks(zin_slope=6.8), "input impedance")
+    np.testing.assert_allclose(held.chip["zin"].real, 1900.0)
+
+
+def test_room_means_by_code():
+    from test_loop import chip_blocks
+    result = chip_blocks()
+    means = model.room_means(result, codes=(1,))
+    row = model.room_row(result.temperatures)
+    expected = loop.balance_mean(loop.bridge_currents(result, 1)[row:row + 1], ORDERS,
+                                 loop.loop_from_blocks(result).shift_deg)[0]
+    assert means == {1: pytest.approx(expected)}
+    with pytest.raises(loop.ModelError):
+        model.room_means(result, codes=(0,))
