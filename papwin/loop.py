@@ -221,11 +221,14 @@ ROOM_C = 27.0
 
 
 def swap_shift_s(on_ohm, island_f):
-    """Edge delay from the merged chopper's swap. At each edge the island, which
-    sat one switch drop above the C1 plate it fed, is joined to the other plate,
-    and the step relaxes through the on switch. To first order the charge that
-    recharges the island capacitance arrives as if the demodulation edge came
-    later by R_on C_island of the state that follows the edge."""
+    """Edge delay from the merged chopper's swap. Each island sits one switch drop
+    off the C1 plate it feeds, so joining it to the other plate steps the island
+    by about four drops (differential) until the loop restores it. The island's
+    own charge returns to C1 within the half period, but while the island is
+    displaced the bridge's output conductance diverts part of the current after
+    the edge, which looks like a later edge. That delay is R_on times Yout times
+    the recovery time, and with Yout near 20 uS and a recovery near 50 ns it is
+    close to R_on C_island, which is taken here as the first-order figure."""
     if not (on_ohm > 0 and island_f > 0):
         raise ModelError(f"on-resistance {on_ohm} ohm and island capacitance {island_f} F must be positive")
     return on_ohm * island_f

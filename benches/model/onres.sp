@@ -24,9 +24,11 @@ vrst     rst      0        0
 xint1    inp inn outp outn outp outn ck ckb rst ib vcmi vdd 0 integrator1
 iin      inn      inp      dc 0 ac 1
 
-* DC path for the input island, open at 500 kHz, and the offset servo
-rholdp   inp      holdp    100meg
-rholdn   inn      holdn    100meg
+* DC path for the input island, open at 500 kHz, and the offset servo. Without
+* the bridge the gate leakage pulls the island 10 mV off vcmi through 100 Mohm
+* at ff_hot, so 10 Mohm holds it; they take under 0.01% of the test current.
+rholdp   inp      holdp    10meg
+rholdn   inn      holdn    10meg
 eerror   error    0        outp     outn     100
 rservo   error    servo    1meg
 cservo   servo    0        1
