@@ -2,6 +2,7 @@
 # model.py  --  error-and-noise model of the converter
 # ==============================================================================
 import argparse
+import copy
 import json
 import math
 import os
@@ -13,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from papwin import measure
+from papwin.blocks import FIGURES, GROUPS
 from papwin.loop import (ROOM_C, T0, Loop, ModelError, Modulator, balance_mean, bridge_currents, loop_from_blocks,
                          sinc2_means)
 from papwin.noise import resolution
@@ -65,8 +67,6 @@ def room_means(blocks, codes=(0, 1, 2, 3)):
 def held_group(blocks, group):
     """A copy of the blocks with one group's figures at their 27 C values at
     every chip temperature."""
-    import copy
-    from papwin.blocks import FIGURES
     held = copy.copy(blocks)
     held.chip = dict(blocks.chip)
     for name, (owner, _) in FIGURES.items():
@@ -80,7 +80,6 @@ def chip_temperature_effect(blocks, code, coefficients, means, ideal):
     """How far each group's change with chip temperature moves the error, after the
     two-point trim and before it: the transfer with that group held at 27 C
     against the full run, from the 2500-period means and from the closed form."""
-    from papwin.blocks import GROUPS
     temperatures = np.asarray(blocks.temperatures, dtype=float)
     full = [trimmed_errors(coefficients, values, temperatures) for values in (means, ideal)]
     effects = {}
@@ -186,10 +185,6 @@ def evaluate(blocks, code, vdd, corner="corner", sample=0):
 # ------------------------------------------------------------------------------
 # Bench entries
 # ------------------------------------------------------------------------------
-
-def _sample():
-    return int(os.environ.get("SIGNOFF_SEED") or 0)
-
 
 def model_bench():
     from papwin import blocks as block_runs, converter, spice
