@@ -670,3 +670,12 @@ def test_a_sample_takes_the_nominal_change():
     expanded = blocks.expand(room, CHIPS, nominal.chip)
     assert expanded["tau1_s"] == pytest.approx(nominal.chip["tau1_s"] * 1.1)
     assert expanded["vcmi_v"] == pytest.approx(nominal.chip["vcmi_v"] + 0.1 * nominal.room("vcmi_v"))
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_the_committed_file_holds_every_model_corner(corner):
+    temperatures, figures = blocks.read_chip_file(corner)
+    assert temperatures.tolist() == list(blocks.CHIP_TEMPERATURES)
+    assert figures["zin"].shape == (5, 2, 50)
+    # input impedance rises with chip temperature at every corner
+    assert np.all(np.diff(figures["zin"][:, 0, 0].real) > 0)
