@@ -196,28 +196,38 @@ def fit_bench(folder, name, target=trim.TRANSFER_FILE):
 # Moved TC study in a model run
 # ------------------------------------------------------------------------------
 
-def bridge_means(corner, folder, blocks, code, loop, periods):
+def bridge_means(corner, folder, blocks, code, loops, periods):
     """A function of the bridge temperatures that gives the loop's means with the
-    bridge admittances at those temperatures and the chip where the block runs
-    left it, at the corner's temperature. The bridge deck takes the driver's
-    resistance and vcmi from the block runs' own logs. Once the block runs move
-    the chip, the i-th bridge temperature must pair with the i-th chip
-    temperature of the model's sweep, and the loop and zin follow the chip."""
+    bridge admittances at those temperatures, the i-th bridge temperature paired
+    with the i-th chip temperature of the model's sweep. The driver resistance,
+    vcmi, zin and the loop follow the chip, as in the block runs."""
     import itertools
-    from papwin import blocks as block_runs
-    pull_up, pull_down = block_runs.parse_driver((Path(folder) / "driver/driver.log").read_text())
-    _, _, vcmi = block_runs.parse_bias((Path(folder) / "bias/bias.log").read_text())
-    zin = np.mean(np.asarray(blocks.zin), axis=0)
+    from papwin import blocks as block_runs, spice
+    chips = [float(t) for t in blocks.temperatures]
+    if len(loops) != len(chips):
+        raise ModelError(f"{len(loops)} loops for {len(chips)} chip temperatures")
+    drives, vcms = blocks.at("drive_ohm", chips), blocks.at("vcmi_v", chips)
+    zin = np.mean(np.asarray(blocks.at("zin", chips)), axis=1)
+    header = Path(folder, "header_tc_27c.spice")
+    header.write_text(spice.chip_header(corner.header, block_runs.ROOM_C))
     runs = itertools.count(1)
 
     def means(bridge_temperatures):
         # the deck echoes each temperature as written, so it is rounded to what it prints
         bridge_temperatures = [round(float(t), 3) for t in bridge_temperatures]
-        deck = block_runs.bridge_deck(corner, bridge_temperatures, [code], (pull_up + pull_down) / 2, code, vcmi)
-        text, _ = block_runs.run_deck(folder, f"bridge_tc{next(runs)}", deck)
-        y, yout, _, _ = block_runs.parse_bridge(text, bridge_temperatures, [code])
-        bits, _, _ = Modulator(loaded_current(y[0], yout[0], zin), blocks.harmonics, loop).run(periods)
-        return sinc2_means(bits)
+        if len(bridge_temperatures) != len(chips):
+            raise ModelError(f"{len(bridge_temperatures)} bridge temperatures for {len(chips)} chip temperatures")
+        pairs = list(zip(chips, bridge_temperatures))
+        name = f"bridge_tc{next(runs)}"
+        deck = block_runs.fill(folder, name, "bridge", block_runs.bridge_values(
+            corner, header, pairs, [code], drives, vcms, code, blocks.room("drive_ohm"), blocks.room("vcmi_v")))
+        y, yout, _, _ = block_runs.parse_bridge(spice.run(deck, 20), pairs, [code])
+        current = loaded_current(y[0], yout[0], zin)
+        result = []
+        for row, loop in enumerate(loops):
+            bits, _, _ = Modulator(current[row:row + 1], blocks.harmonics, loop).run(periods)
+            result.append(sinc2_means(bits)[0])
+        return np.array(result)
 
     return means
 

@@ -178,7 +178,7 @@ def parse_noise(text, after_devices=0):
 
 def chopper_gaps(blocks):
     """Both-off gaps at the rising and the falling dem edge, in seconds."""
-    delays = blocks.chopper_delay_s
+    delays = {name: float(blocks.room(f"{name}_s")) for name in ("ck_on", "ck_off", "ckb_on", "ckb_off")}
     gaps = (delays["ck_on"] - delays["ckb_off"], delays["ckb_on"] - delays["ck_off"])
     if not all(0 < gap < T0 / 20 for gap in gaps):
         raise ModelError(f"chopper gaps of {gaps[0] * 1e9:.3g} and {gaps[1] * 1e9:.3g} ns")

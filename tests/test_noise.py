@@ -83,14 +83,19 @@ def test_equal_gaps_only_move_the_square_wave():
 
 def test_overlapping_or_missing_chopper_clocks_fail():
     class Blocks:
-        chopper_delay_s = {"ck_on": 1.0e-9, "ck_off": 0.5e-9, "ckb_on": 1.1e-9, "ckb_off": 0.4e-9}
-    assert noise.chopper_gaps(Blocks) == pytest.approx((0.6e-9, 0.6e-9))
-    Blocks.chopper_delay_s = {"ck_on": 0.3e-9, "ck_off": 0.5e-9, "ckb_on": 1.1e-9, "ckb_off": 0.4e-9}
+        delays = {"ck_on": 1.0e-9, "ck_off": 0.5e-9, "ckb_on": 1.1e-9, "ckb_off": 0.4e-9}
+
+        def room(self, name):
+            return self.delays[name.removesuffix("_s")]
+
+    blocks = Blocks()
+    assert noise.chopper_gaps(blocks) == pytest.approx((0.6e-9, 0.6e-9))
+    blocks.delays = {"ck_on": 0.3e-9, "ck_off": 0.5e-9, "ckb_on": 1.1e-9, "ckb_off": 0.4e-9}
     with pytest.raises(loop.ModelError):
-        noise.chopper_gaps(Blocks)
-    Blocks.chopper_delay_s = {"ck_on": 1.0e-9, "ck_off": 0.5e-9, "ckb_off": 0.4e-9}
+        noise.chopper_gaps(blocks)
+    blocks.delays = {"ck_on": 1.0e-9, "ck_off": 0.5e-9, "ckb_off": 0.4e-9}
     with pytest.raises(KeyError):
-        noise.chopper_gaps(Blocks)
+        noise.chopper_gaps(blocks)
 
 
 # ------------------------------------------------------------------------------
