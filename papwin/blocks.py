@@ -28,7 +28,6 @@ NOISE_TBRIDGE = 27
 ROOM_C = 27.0
 CHIP_TEMPERATURES = (-40.0, -15.0, 27.0, 65.0, 85.0)
 NOMINAL_CODE = 1
-LF_FREQUENCIES = (100.0, 1000.0)
 FLICKER_OFFSET_HZ = 100.0
 # well above the comparator's offset in any mismatch sample, so every edge resolves
 COMPARATOR_INPUT_V = 0.05
@@ -165,8 +164,6 @@ class Blocks:
     noise_total: np.ndarray
     noise_bridge: np.ndarray
     noise_opamp: np.ndarray
-    opamp_vnoise_lf: np.ndarray
-    noise_lf_freqs: np.ndarray
     flicker_rsil: float
     bridge_y_held: np.ndarray = None
     notes: list = field(default_factory=list)
@@ -194,8 +191,6 @@ class Blocks:
             "noise_total": (2, count),
             "noise_bridge": (2, count),
             "noise_opamp": (2, count),
-            "opamp_vnoise_lf": (len(LF_FREQUENCIES),),
-            "noise_lf_freqs": (len(LF_FREQUENCIES),),
         }
         if self.bridge_y_held is not None:
             shapes["bridge_y_held"] = (temperatures.size, count)
@@ -205,8 +200,6 @@ class Blocks:
                 raise BenchError(f"{name} has shape {value.shape}, expected {shape}")
             if not np.all(np.isfinite(value)):
                 raise BenchError(f"{name} holds a value that is not finite")
-        if not np.allclose(self.noise_lf_freqs, LF_FREQUENCIES):
-            raise BenchError("noise_lf_freqs must be 100 and 1000 Hz")
         if sorted(self.chip) != sorted(FIGURES):
             raise BenchError(f"chip figures {sorted(set(self.chip) ^ set(FIGURES))} missing or unknown")
         chip_shapes = {"zin": (2, count), "on_resistance_ohm": (2,)}
@@ -219,7 +212,7 @@ class Blocks:
             if name != "zin" and not np.all(value > 0):
                 raise BenchError(f"{name} holds {value.min()}, where only a positive number makes sense")
         positive = {"flicker_rsil": self.flicker_rsil}
-        for name in ("noise_total", "noise_bridge", "noise_opamp", "opamp_vnoise_lf"):
+        for name in ("noise_total", "noise_bridge", "noise_opamp"):
             positive[name] = float(np.min(getattr(self, name)))
         for name, value in positive.items():
             if not isinstance(value, (int, float, np.floating)) or not math.isfinite(value) or value <= 0:
@@ -257,7 +250,7 @@ class Blocks:
         for name in ("harmonics", "codes"):
             record[name] = np.asarray(record[name], dtype=int)
         for name in ("frequencies", "temperatures", "chip_temperatures", "noise_total", "noise_bridge",
-                     "noise_opamp", "opamp_vnoise_lf", "noise_lf_freqs"):
+                     "noise_opamp"):
             record[name] = np.asarray(record[name], dtype=float)
         return cls(**record).check()
 
@@ -543,24 +536,6 @@ def nyquist_share(bridge_noise, yout, kelvin):
 # Opamp voltage noise at low frequency
 # ------------------------------------------------------------------------------
 
-def parse_opamp_noise(text):
-    check_refusals(text, "opamp noise")
-    hertz = scalar_row(text, "opamp_frequencies", 2)
-    if not np.allclose(hertz, LF_FREQUENCIES):
-        raise BenchError(f"opamp noise at {hertz} Hz")
-    gain = scalar_row(text, "opamp_gain", 2)
-    if np.any(gain < 10):
-        raise BenchError(f"opamp gain of only {gain.min():.3g} at low frequency, the loop is not open")
-    density = scalar_row(text, "opamp_vnoise", 2)
-    if np.any(density <= 0):
-        raise BenchError("opamp noise that is not positive")
-    return density
-
-
-# ------------------------------------------------------------------------------
-# integrator1 leak under chopping
-# ------------------------------------------------------------------------------
-
 def parse_leak(text, samples=LEAK_SAMPLES):
     check_refusals(text, "leak")
     return scalar_row(text, "leak_samples", samples), float(scalar_row(text, "leak_ripple", 1)[0])
@@ -782,11 +757,6 @@ def island_values(corner, header, temperature, drive_ohm, code, noise):
     }
 
 
-def opamp_values(corner, header, temperature):
-    return base_values(corner, header, temperature) | {"low_hz": number(LF_FREQUENCIES[0]),
-                                                       "high_hz": number(LF_FREQUENCIES[1])}
-
-
 def leak_values(corner, header, temperature, sign, samples=LEAK_SAMPLES):
     return base_values(corner, header, temperature) | {
         "vmid": number(corner.vdd / 2), "charge": number(sign * 2e-6),
@@ -1006,7 +976,6 @@ def simulate(corner, folder, temperatures, codes, held_code=None, chip_file=CHIP
         decks[f"onres_{label}"] = fill(folder, f"onres_{label}", "onres", onres_values(corner, headers[t], t))
         decks[f"integrator2_{label}"] = fill(folder, f"integrator2_{label}", "integrator2",
                                              integrator2_values(corner, headers[t], t))
-    decks["opamp"] = fill(folder, "opamp", "opamp", opamp_values(corner, headers[ROOM_C], ROOM_C))
     logs = run_all(decks)
 
     # bridge
@@ -1081,9 +1050,6 @@ def simulate(corner, folder, temperatures, codes, held_code=None, chip_file=CHIP
                  "(i_p - i_n) / 2 of a bridge current, half of bridge_y")
     notes.append(f"noise_bridge: per-device .noise contributions of the four rsil bridge resistors, "
                  f"{share.min():.3f} to {share.max():.3f} of 4kT Re(bridge_yout); noise_opamp holds the rest")
-    vnoise = parse_opamp_noise(logs["opamp"])
-    notes.append("opamp_vnoise_lf: .noise at 27 C with both inputs driven (loop through C1 open), ck high, "
-                 "v(outp, outn) over the gain from the differential input source")
 
     # flicker estimate
     device, width, length, bends = bridge_resistor((ROOT / "spice/bridge.sp").read_text())
@@ -1098,7 +1064,7 @@ def simulate(corner, folder, temperatures, codes, held_code=None, chip_file=CHIP
         harmonics=HARMONICS.copy(), frequencies=FREQUENCIES.astype(float), temperatures=np.array(temperatures),
         codes=np.array(codes), bridge_y=y, bridge_yout=yout, chip_temperatures=np.asarray(chip_temperatures, float),
         chip=chip, chip_source=source, noise_total=total, noise_bridge=bridge_noise,
-        noise_opamp=total - bridge_noise, opamp_vnoise_lf=vnoise, noise_lf_freqs=np.array(LF_FREQUENCIES),
+        noise_opamp=total - bridge_noise,
         flicker_rsil=float(flicker), bridge_y_held=held, notes=notes,
     ).check()
 

@@ -188,9 +188,7 @@ def evaluate(blocks, code, vdd, corner="corner", sample=0, island=None):
         raise ModelError("the resolution needs the noise deck's run")
     figures, slope = resolution(blocks, code, loop, vdd, ideal, island)
     untrimmed = trimmed = np.full(temperatures.shape, np.nan)
-    notes = [f"opamp input-referred noise {math.sqrt(density) * 1e9:.0f} nV/rtHz at {hertz:g} Hz, chopped away "
-             "and not added" for hertz, density in zip(blocks.noise_lf_freqs, blocks.opamp_vnoise_lf)]
-    notes += list(getattr(blocks, "notes", [])) + figures.notes
+    notes = list(getattr(blocks, "notes", [])) + figures.notes
     return Result(corner, sample, code, temperatures, means, ideal, untrimmed, trimmed, figures, slope, loop, notes,
                   loops=loops, codes_27c=room_means(blocks), chip_source=blocks.chip_source)
 

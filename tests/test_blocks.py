@@ -98,14 +98,13 @@ TEMPLATE_VALUES = {
     "bridge": lambda corner, header: blocks.bridge_values(corner, header, [(27.0, -40.0), (85.0, 85.0)], [1, 2],
                                                           [400.0, 420.0], [0.25, 0.26], 1, 400.0, 0.25),
     "island": lambda corner, header: blocks.island_values(corner, header, 27.0, 400.0, 1, True),
-    "opamp": lambda corner, header: blocks.opamp_values(corner, header, 27.0),
     "leak": lambda corner, header: blocks.leak_values(corner, header, 65.0, -1),
     "integrator2": lambda corner, header: blocks.integrator2_values(corner, header, -15.0),
     "edges": lambda corner, header: blocks.edges_values(corner, header, 27.0, 0.25),
     "chopper": lambda corner, header: blocks.chopper_values(corner, header, 27.0),
     "onres": lambda corner, header: blocks.onres_values(corner, header, 85.0),
 }
-INTEGRATOR_DECKS = ("island", "opamp", "leak", "chopper", "integrator2", "onres")
+INTEGRATOR_DECKS = ("island", "leak", "chopper", "integrator2", "onres")
 
 
 def filled(tmp_path, name):
@@ -302,18 +301,6 @@ def test_nyquist_share_known_answer():
         blocks.nyquist_share([expected], [-1e-5], kelvin)
 
 
-def test_opamp_noise_parser():
-    assert blocks.parse_opamp_noise(case("blocks_opamp.log")).tolist() == [4.13496e-13, 4.16932e-14]
-    with pytest.raises(BenchError, match="not open"):
-        blocks.parse_opamp_noise(case("blocks_opamp_closed.log"))
-    with pytest.raises(BenchError, match="twice|no result"):
-        blocks.parse_opamp_noise(case("blocks_opamp_twice.log"))
-
-
-# ------------------------------------------------------------------------------
-# Leak
-# ------------------------------------------------------------------------------
-
 def leak_runs(tau_s, count=8, start=0.08, offset=0.002):
     times = np.arange(count) * blocks.PERIOD_S
     decay = start * np.exp(-times / tau_s)
@@ -481,7 +468,7 @@ def sample_blocks():
         temperatures=np.array([-40.0, 27.0, 85.0]), codes=np.array([1, 2]), bridge_y=y, bridge_yout=y / 2,
         chip_temperatures=chips, chip=chip, chip_source="simulated", noise_total=np.full((2, 50), 8e-24),
         noise_bridge=np.full((2, 50), 1e-25), noise_opamp=np.full((2, 50), 7.9e-24),
-        opamp_vnoise_lf=np.array([4e-13, 4e-14]), noise_lf_freqs=np.array([100.0, 1000.0]), flicker_rsil=1e-27,
+        flicker_rsil=1e-27,
         bridge_y_held=y[0], notes=["a note"])
 
 

@@ -139,7 +139,7 @@ def chip_blocks(zin_slope=0.0, on_low=2600.0):
         codes=np.array([1]), bridge_y=y[None], bridge_yout=np.full((1, temperatures.size, ORDERS.size), 1e-5 + 0j),
         chip_temperatures=CHIPS.copy(), chip=chip, chip_source="test", noise_total=np.full((2, 50), 8e-24),
         noise_bridge=np.full((2, 50), 1e-25), noise_opamp=np.full((2, 50), 7.9e-24),
-        opamp_vnoise_lf=np.array([4e-13, 4e-14]), noise_lf_freqs=np.array([100.0, 1000.0]), flicker_rsil=1e-27,
+        flicker_rsil=1e-27,
         notes=["a note"]).check()
 
 
