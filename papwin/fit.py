@@ -33,23 +33,12 @@ BATCHES = {
         },
         "seed": 7,
         "samples": 2,
-        "excluded": {
-            ("tt", 0.89, 70002): "blocks/opamp/opamp.sp found no operating point (transient op started)",
-            ("tt", 1.1, 70002): "blocks/opamp/opamp.sp found no operating point (transient op started)",
-            ("tt", 1.22, 70002): "blocks/opamp/opamp.sp found no operating point (transient op started)",
-            **{("ss_cold", scale, 70002): "blocks/opamp/opamp.sp found no operating point (transient op started)"
-               for scale in (0.662, 0.734, 0.817, 0.909, 1.029)},
-        },
     },
     # shows the machinery on one corner; its fit is a placeholder
     "small": {
         "corners": {"tt": [0.92, 1.05, 1.12]},
         "seed": 7,
         "samples": 2,
-        "excluded": {
-            ("tt", 1.05, 70002): "blocks/opamp/opamp.sp found no operating point (transient op started)",
-            ("tt", 1.12, 70002): "blocks/opamp/opamp.sp found no operating point (transient op started)",
-        },
     },
 }
 
@@ -57,12 +46,10 @@ TC_SHIFTS = {"tc1_plus_100ppm": (100e-6, 0.0), "tc2_plus_0.1ppm": (0.0, 0.1e-6)}
 
 
 def expected_runs(batch):
-    """(corner, rc_scale, sample) of every run, samples numbered as signoff seeds
-    them, less the runs that the batch lists as excluded with their reason."""
+    """(corner, rc_scale, sample) of every run, samples numbered as signoff seeds them."""
     seeds = [0] + [batch["seed"] * 10000 + k for k in range(1, batch["samples"] + 1)]
-    excluded = batch.get("excluded", {})
     return sorted((corner, scale, seed) for corner, scales in batch["corners"].items()
-                  for scale in scales for seed in seeds if (corner, scale, seed) not in excluded)
+                  for scale in scales for seed in seeds)
 
 
 def run_batch(name, out, jobs):
@@ -154,8 +141,6 @@ def describe(name):
         "samples": batch["samples"],
         "sample_seeds": [batch["seed"] * 10000 + k for k in range(1, batch["samples"] + 1)],
         "runs": len(expected_runs(batch)),
-        "excluded": [f"{corner} rcscale {scale} sample {sample}: {reason}"
-                     for (corner, scale, sample), reason in sorted(batch.get("excluded", {}).items())],
     }
 
 

@@ -294,20 +294,9 @@ def test_a_garbled_run_fails():
         fit.read_die(CASES / "fit_die_garbled.json")
 
 
-def test_an_excluded_run_is_neither_expected_nor_taken(tmp_path):
-    assert ("tt", 1.05, 70002) not in fit.expected_runs(fit.BATCHES["small"])
-    write_batch(tmp_path)
-    extra = tmp_path / "tt" / "tt_rcscale_1.05_sample_70002"
-    extra.mkdir()
-    record = dict(json.loads((CASES / "fit_die.json").read_text()), rc_scale=1.05, sample=70002)
-    (extra / "model.json").write_text(json.dumps(record))
-    with pytest.raises(ModelError, match="unexpected"):
-        fit.collect(tmp_path, "small")
-
-
 def test_samples_take_the_batch_seed():
     runs = fit.expected_runs(fit.BATCHES["full"])
-    assert len(runs) + len(fit.BATCHES["full"]["excluded"]) == 45
+    assert len(runs) == 45
     assert {sample for _, _, sample in runs} == {0, 70001, 70002}
     assert not {sample for _, _, sample in runs} & set(range(1, 9))
 
