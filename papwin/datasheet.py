@@ -34,10 +34,11 @@ TRIM_TEMPERATURES = (-15, 65)
 OFF_TIME_US = converter.OFF_S * 1e6
 MODEL_BENCHES = {"model", "agreement"}
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-MODEL_LISTS = ("mean", "mean_ideal", "error_untrimmed_c", "error_trimmed_c")
+MODEL_LISTS = ("mean", "mean_ideal", "error_untrimmed_c", "error_trimmed_c", "error_1pt_c")
 MODEL_KEYS = ("corner", "sample", "source", "trim_code", "temperatures_c", *MODEL_LISTS,
               "inaccuracy_c", "error_untrimmed_max_c", "resolution_mk", "resolution_parts_mk",
-              "conversion_ms", "resolution_vs_time_mk")
+              "conversion_ms", "resolution_vs_time_mk", "inaccuracy_1pt_c")
+TC_ROWS = (("tc1_plus_100ppm", "TC1 +100 ppm/K"), ("tc2_plus_0.1ppm", "TC2 +0.1 ppm/K²"))
 PLOT_SIZE_IN = (8, 5)
 PLOT_DPI = 100
 PLOT_LIMIT_BYTES = 100_000
@@ -269,6 +270,16 @@ def model_resolution(data, path):
     finite_list(data, "resolution_vs_time_mk", len(times), path)
     if not times:
         raise DatasheetError(f"{path}: no conversion times")
+    lengths = data.get("resolution_by_length")
+    if not isinstance(lengths, dict) or sorted(int(periods) for periods in lengths) != [p for _, p, _ in LENGTHS]:
+        raise DatasheetError(f"{path}: no resolution at each decimator length")
+    tc = data.get("tc_sensitivity")
+    if not isinstance(tc, dict) or not all(key in tc for key, _ in TC_ROWS):
+        raise DatasheetError(f"{path}: no errors with the TC moved")
+    for key, _ in TC_ROWS:
+        for figure in ("two_point_c", "two_point_added_c", "single_point_c", "single_point_added_c"):
+            if not isinstance(tc[key].get(figure), (int, float)):
+                raise DatasheetError(f"{path}: tc_sensitivity {key} has no {figure}")
     return data
 
 
@@ -507,6 +518,11 @@ def save(figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=PLOT_DPI, metadata={"Software": None})
     plt.close(figure)
+
+    # a palette of 64 colours keeps the plots small enough to commit
+    from PIL import Image
+    with Image.open(path) as image:
+        image.convert("RGB").quantize(64).save(path, optimize=True)
     if path.stat().st_size > PLOT_LIMIT_BYTES:
         raise DatasheetError(f"{path}: {path.stat().st_size} bytes, more than {PLOT_LIMIT_BYTES}")
 
@@ -526,26 +542,31 @@ def plot_mean(path, converts, model):
     save(figure, path)
 
 
-def plot_error(path, models, limit):
-    figure, axes = plt.subplots(figsize=PLOT_SIZE_IN)
+def plot_error(path, models, limits):
+    figure, panels = plt.subplots(1, 2, figsize=PLOT_SIZE_IN, sharex=True)
     colours = {corner: f"C{index}" for index, corner in enumerate(CORNERS)}
-    labelled = set()
     order = {corner: index for index, corner in enumerate(CORNERS)}
-    for name, data in sorted(models.items(), key=lambda item: (order.get(item[1]["corner"], 99), item[0])):
-        corner = data["corner"]
-        nominal = data["sample"] in (None, 0)
-        label = None if corner in labelled else corner
-        labelled.add(corner)
-        axes.plot(data["temperatures_c"], data["error_trimmed_c"], color=colours.get(corner, "0.4"),
-                  linewidth=1.6 if nominal else 0.7, alpha=1.0 if nominal else 0.6, label=label)
-    for sign in (-1, 1):
-        axes.axhline(sign * limit, color="red", linewidth=0.8, linestyle="--")
+    runs = sorted(models.items(), key=lambda item: (order.get(item[1]["corner"], 99), item[0]))
+    for axes, key, limit, heading in zip(panels, ("error_trimmed_c", "error_1pt_c"), limits,
+                                         ("Two-point trim at -15 and 65 C", "Single-point trim at 27 C")):
+        labelled = set()
+        for _name, data in runs:
+            corner = data["corner"]
+            nominal = data["sample"] in (None, 0)
+            label = None if corner in labelled else corner
+            labelled.add(corner)
+            axes.plot(data["temperatures_c"], data[key], color=colours.get(corner, "0.4"),
+                      linewidth=1.6 if nominal else 0.7, alpha=1.0 if nominal else 0.6, label=label)
+        for sign in (-1, 1):
+            axes.axhline(sign * limit, color="red", linewidth=0.8, linestyle="--")
+        axes.set_title(heading, fontsize=10)
+        axes.set_xlabel("Temperature (C)")
+        axes.grid(True, linewidth=0.4)
     for temperature in TRIM_TEMPERATURES:
-        axes.axvline(temperature, color="0.5", linewidth=0.6, linestyle=":")
-    axes.set_xlabel("Temperature (C)")
-    axes.set_ylabel("Error after two-point trim (C)")
-    axes.grid(True, linewidth=0.4)
-    axes.legend(fontsize=8, title="corner (thin: mismatch samples)", title_fontsize=8)
+        panels[0].axvline(temperature, color="0.5", linewidth=0.6, linestyle=":")
+    panels[1].axvline(27, color="0.5", linewidth=0.6, linestyle=":")
+    panels[0].set_ylabel("Error after trim (C)")
+    panels[0].legend(fontsize=8, title="corner (thin: mismatch samples)", title_fontsize=8)
     save(figure, path)
 
 
@@ -761,7 +782,7 @@ def write_rst(path, sheet):
                      "and 1.32 V, each at -40 and 85 C) and mismatch samples where the row is judged.",
                      "The source says whether a figure comes from the model, the schematic or the extracted",
                      "core (integrator1 extracted, capacitance only, the other blocks on their schematics).",
-                     "A stretch row is reported only, and an open row stands in the open items (section 9).")
+                     "A stretch row is reported only, and an open row stands in the open items (section 10).")
     header = ["Parameter", "Limit", "Typical", "Worst", "Where", "Source", "Bench"]
     widths = [30, 13, 9, 11, 15, 12, 10]
     for number_text, origin, words in (("4.1", "specification", "Rows of the specification"),
@@ -803,20 +824,24 @@ def write_rst(path, sheet):
             out += [f".. image:: {image}", f"   :alt: {alt}", "   :width: 640", ""]
     out += sheet["drawn_lines"]
 
+    # Trims
+    out += title("7 Trims", "=")
+    out += sheet["trims"]
+
     # Changes
-    out += title("7 Changes from the published design", "=")
+    out += title("8 Changes from the published design", "=")
     out += paragraph("The design follows \"A Resistor-Based Temperature Sensor With a 0.13 pJ·K² Resolution",
                      "FoM\" (IEEE JSSC, 2018, Section III), which was built in 0.18 um at 1.8 V.",
                      "The changes for 1.2 V are given below with their reasons.")
     for index, (heading, text) in enumerate(CHANGES, start=1):
-        out += title(f"7.{index} {heading}", "-")
+        out += title(f"8.{index} {heading}", "-")
         out += paragraph(text)
         if heading == "Common modes":
             out += paragraph("The table gives the planned common modes and swings at 1.2 V.")
             out += list_table(["Node", "Common mode", "Swing a side"], COMMON_MODES, [40, 35, 25])
 
     # Readout
-    out += title("8 Readout choice", "=")
+    out += title("9 Readout choice", "=")
     out += paragraph(*READOUT)
     out += paragraph("The table compares the thermal noise that reaches the virtual ground, folded over the odd",
                      "harmonics by the square drive and demodulation, in units of 4kT/R. The figures come from",
@@ -825,7 +850,7 @@ def write_rst(path, sheet):
     out += list_table(["Term", "Current readout (papwin)", "Voltage readout"], READOUT_NOISE, [44, 24, 32])
 
     # Open items
-    out += title("9 Open items", "=")
+    out += title("10 Open items", "=")
     if sheet["pending"]:
         out += paragraph("The table lists every row not met yet and every part not built yet, as it stands in",
                          "the pending list of the sign-off.")
@@ -833,6 +858,47 @@ def write_rst(path, sheet):
     else:
         out += paragraph("No item is open.")
     path.write_text("\n".join(out).rstrip() + "\n")
+
+
+def trim_lines(model, model_open, rows):
+    """Section 7: both trims, the caveat of the kit's single TC and the resolution
+    at each conversion length, from the typical model run."""
+    if model is None:
+        return paragraph(f"This section needs the model, which is open: {model_open}.")
+    out = title("7.1 Two-point trim", "-")
+    out += paragraph("The host reads the converter at two temperatures, -15 and 65 C, and corrects offset and",
+                     "gain after the fixed seventh-order polynomial from mean to temperature. The polynomial",
+                     "and every constant of the single-point trim are fitted on a batch of model runs that the",
+                     "sign-off does not judge (``make transfer``, named in ``papwin/transfer.json``): the RC",
+                     "product swept over its whole spread at tt, ss and ff, with mismatch samples of another",
+                     "seed. The worst error after this trim is the row inaccuracy in section 4.")
+    out += title("7.2 Single-point trim", "-")
+    out += paragraph("One reading at 27 C sets the trim code and the trim. The reading at code 1 gives the",
+                     "bridge's RC position, the chosen code's known step is taken out, and the offset and gain",
+                     "corrections follow that trimmed position through curves fitted on the batch. The reading",
+                     "alone would jump at every code boundary, so it is never used directly. The worst error",
+                     "after this trim is the row inaccuracy_1pt in section 4, against the 0.2 C that the",
+                     "published design reached with one trim point (its Section IV-C).")
+    out += title("7.3 Temperature coefficient of the resistors", "-")
+    tc = model["tc_sensitivity"]
+    out += paragraph("The kit gives rsil one temperature coefficient at every corner and mismatch sample",
+                     "(3100 ppm/K and 0.3 ppm/K²), so a corner only scales the RC product, and neither trim is",
+                     "judged here against the spread of TC that real silicon has. The table gives the model's",
+                     "error at tt with the bridge resistors' TC moved (the bridge resistors at remapped",
+                     "temperatures, so that R follows the moved TC, with the chip at each temperature). The",
+                     "added error is the largest change of the error curve that the moved TC makes.")
+    out += list_table(["TC moved", "Two-point, C", "Added, C", "Single-point, C", "Added, C"],
+                      [(label, f"{tc[key]['two_point_c']:.3f}", f"{tc[key]['two_point_added_c']:.3f}",
+                        f"{tc[key]['single_point_c']:.3f}", f"{tc[key]['single_point_added_c']:.3f}")
+                       for key, label in TC_ROWS], [24, 19, 19, 19, 19])
+    out += title("7.4 Resolution and conversion length", "-")
+    out += paragraph("The table gives the model's resolution at tt and 27 C at each conversion length that the",
+                     "decimator offers (section 2.3), an estimate from .noise densities and the behavioural loop.")
+    lengths = model["resolution_by_length"]
+    out += list_table(["Code", "Periods", "Time, ms", "Resolution, mK"],
+                      [(str(code), str(periods), f"{periods * 2 / 1000:g}", f"{lengths[str(periods)]:.3g}")
+                       for code, periods, _ in LENGTHS], [15, 25, 25, 35])
+    return out
 
 
 # ------------------------------------------------------------------------------
@@ -938,7 +1004,7 @@ def build(signoff_dir, config_path, pending_path, out_dir):
     plots = []
     if typical_model:
         plot_mean(out_dir / "datasheet_mean.png", converts, typical_model)
-        plot_error(out_dir / "datasheet_error.png", models, rows["inaccuracy"].high)
+        plot_error(out_dir / "datasheet_error.png", models, (rows["inaccuracy"].high, rows["inaccuracy_1pt"].high))
         plot_resolution(out_dir / "datasheet_resolution.png", typical_model, rows["resolution"].high,
                         rows["resolution_stretch"].high)
         parts = ", ".join(f"{name} {value:.3g} mK" for name, value in typical_model["resolution_parts_mk"].items())
@@ -951,10 +1017,11 @@ def build(signoff_dir, config_path, pending_path, out_dir):
              "datasheet_mean.png", "sinc2 mean against bridge temperature"),
             ("Error after trim",
              "The figure shows the model's error after the seventh-order linearisation and a two-point trim at "
-             f"{TRIM_TEMPERATURES[0]} and {TRIM_TEMPERATURES[1]} C, for every corner and mismatch sample that the "
-             f"model ran ({len(models)} runs). The dashed lines are the limit of "
-             f"±{rows['inaccuracy'].high:g} C.",
-             "datasheet_error.png", "error after trim against temperature"),
+             f"{TRIM_TEMPERATURES[0]} and {TRIM_TEMPERATURES[1]} C (left), and after the correlation-assisted "
+             f"single-point trim at 27 C (right), for every corner and mismatch sample that the model ran "
+             f"({len(models)} runs). The dashed lines are the limits of ±{rows['inaccuracy'].high:g} C and "
+             f"±{rows['inaccuracy_1pt'].high:g} C.",
+             "datasheet_error.png", "error after each trim against temperature"),
             ("Resolution against conversion time",
              "The figure shows the model's resolution at tt against the conversion time, an estimate from .noise. "
              f"At 5 ms it is {typical_model['resolution_mk']:.3g} mK, made of {parts}.",
@@ -987,6 +1054,7 @@ def build(signoff_dir, config_path, pending_path, out_dir):
     sheet = {
         "lines": lines, "verdict": verdict, "supply": supply, "off": off, "plots": plots, "drawn_lines": drawn_lines,
         "release_periods": release_periods(ROOT / "rtl/papwin_ctrl.sv"),
+        "trims": trim_lines(typical_model, model_open, rows),
         "pending": pending.entries,
     }
     write_rst(out_dir / "datasheet.rst", sheet)
