@@ -652,6 +652,92 @@ The noise deck's operating point passed the rsil model's vmax on the way, and
 the OSDI model warned on the bridge's output resistors. Nodesets on the
 bridge's inner nodes start it near its solution, and no warning is left.
 
+1.57 Blocks at the corner's temperature in the model
+----------------------------------------------------
+
+The model ran every block at the corner's temperature and swept only the
+bridge, although integrator1's input impedance alone moves by half over the
+range. The nominal die now runs every block whose figures move with
+temperature at -40, -15, 27, 65 and 85 C chip temperature, with the bridge at
+the same temperature, and the model takes each figure from the quartic
+through the five points. A piecewise-linear fit left kinks that the
+polynomial and the trim read as nonlinearity. At tt the input impedance moves
+from 1606 to 2354 ohm and, held at its 27 C value, would change the error
+after the two-point trim by 0.038 C; the merged chopper's on-resistance moves
+it by 0.080 C (``signoff sim ... model --corner tt``, extracted core, table
+``chip_temperature_effect_c`` of model.json). A mismatch sample runs its
+blocks at 27 C and takes the nominal die's change with temperature from
+``papwin/chip_temperature.json`` (``make chip-temperature``), which costs 91
+to 106 s of CPU a sample against 6.5 to 8.5 minutes for a nominal run. A
+nominal run at a corner that the file holds fails when any of its figures
+differs from the file's by more than 0.1%, so a stale file cannot pass.
+
+1.58 Labels of the bridge deck's temperature pairs
+--------------------------------------------------
+
+The first bridge template failed with "indexing a scalar" and, once past
+that, labelled its points wrongly: ngspice cannot index a vector of one
+element, and ``compose`` reads "0 -40" as 0 - 40. A leading dummy entry and
+parentheses around every value mend both, and the pytest case on ideal arms
+checks the pairs.
+
+1.59 Island hold of the on-resistance run
+-----------------------------------------
+
+The on-resistance run refused ff_hot at 85 C, because gate leakage through
+the 100 Mohm holds put the island 10.1 mV off vcmi. The holds are 10 Mohm,
+which moved the tt figures from 2623 ohm and 0.931 pF to 2607 ohm and
+0.958 pF.
+
+1.60 The merged chopper's swap
+------------------------------
+
+At each dem edge the C1 plates sit R_on times the bridge current from the
+island, and the chopper swaps them, so the island steps by about four times
+4.6 uA times 2.6 kohm, 48 mV, which matches the 40 to 47 mV of the tt
+waveform (``convert`` now prints 37 to 62 mV as ``island_mv`` by bridge
+temperature). The model carries this as a later demodulation edge by
+R_on C_island for each state (0.45 degrees at tt, 2607 ohm and 0.958 pF).
+The size is not settled. ``agreement`` at tt gives 0.0147 with the swap,
+0.0074 without it and 0.0110 with it reversed, all within the 0.03 limit,
+but 32 periods quantize the mean to about 0.005, so the comparison cannot
+separate them (section 4).
+
+1.61 Polynomial fitted on a batch
+---------------------------------
+
+The polynomial was fitted to the tt run that the inaccuracy row then judged,
+so its error there was the fit's own residual. It is now fitted to give the
+least squared error after the two-point trim over a batch of 45 model runs
+that the sign-off does not judge (``make transfer``): tt, ss and ff with the
+RC product scaled from 0.745 to 1.29 of typical in steps of about 3.5%, the
+nominal die and two samples of seed 7 each, keeping 2.5% from the RC of every
+sign-off corner. Fitting the polynomial's gain over all points pooled
+flattened it (a gain correction of about 1.25), so the shape is searched and
+the offset and gain come from the slope within each run.
+
+1.62 Shape of the single-point correction
+-----------------------------------------
+
+A straight line from the trimmed RC position to the gain correction left
+0.23 C on ideal Wien bridges from 0.75 to 1.3 of the typical RC, so offset
+and gain are parabolas in the trimmed position; a population made from a line
+gives that line back (``tests/test_trim.py``). A constant step of each code
+in units of the mean moved by up to 0.011 (about 4 K) across one code, so the
+steps are taken in 100 ln x of the ideal bridge, and even there they moved by
+about 0.1, so each code's step is a line in the code-1 position, fitted on
+the batch (-12.97, 0, 11.43 and 21.61 against 100 ln of the capacitance
+ratios, -13.35, 0, 11.78 and 22.31).
+
+1.63 Operating point of the opamp noise run
+-------------------------------------------
+
+The model's open-loop run of integrator1's low-frequency noise found no
+operating point in one sample of the fit batch (seed 70002) at ss at every RC
+scale and at tt at three of five, and ngspice fell back to a transient
+operating point, which the project's runs refuse. The run only gave a note
+on noise that the chopper removes, so it is gone.
+
 2 Simulation cost
 =================
 
