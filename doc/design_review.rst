@@ -273,7 +273,12 @@ it.
      - inaccuracy figure unfounded
      - Block runs at the chip temperatures -40, -15, 27, 65 and 85 C,
        interpolated by the model.
-     - Not built yet; open item ``model_chip_temperature``.
+     - The nominal model runs of ``signoff run`` at tt, ss_cold and ff_hot
+       (blocks at five chip temperatures; samples take the change from
+       ``papwin/chip_temperature.json``, which a nominal run checks), the
+       table ``chip_temperature_effect_c`` of each nominal model.json, and
+       ``tests/test_model.py`` (a zin that moves with chip temperature
+       moves the error after trim).
    * - DR23
      - The seventh-order polynomial is fitted on the tt run that is then
        judged, so its error there is the fit residual. The kit gives rsil
@@ -281,7 +286,11 @@ it.
      - misleads a reader
      - Fit on a batch of runs that the sign-off does not judge. The
        datasheet gives the error per unit of TC1 and TC2.
-     - Not built yet; open item ``model_fit_batch``.
+     - ``make transfer`` (45 model runs, named in ``papwin/transfer.json``);
+       the rows inaccuracy and inaccuracy_1pt judge the sign-off's runs, at
+       RC values that the batch keeps 2.5% away from; the datasheet's
+       section 7.3 gives the errors with TC1 and TC2 moved, from the model
+       at tt; ``tests/test_trim.py``.
    * - DR24
      - The opamp's share of the resolution is set by where the harmonic sum
        stops, and sources after the output chopper are read as integrated
@@ -302,7 +311,11 @@ it.
      - costs accuracy
      - The model carries the on-resistance in each state, and ``convert``
        prints the peak island error.
-     - Not built yet; open item ``model_chopper_resistance``.
+     - ``convert`` prints ``island_mv`` (62.1 mV at tt, bridge at -40 C);
+       the model takes the on-resistance of each state and the island
+       capacitance from a block run at each chip temperature; ``agreement``
+       at tt. The size of the swap's effect is an open point (design
+       notes, 1.60).
    * - DR26
      - Mismatch sample 14 of ``loop`` at ss_cold gave no operating point,
        because the servo started with the outputs at 0 V and the nodeset held
@@ -359,7 +372,9 @@ The table gives each fault with the test or run that covers it.
      - the row cannot fail
      - Correlation against the trimmed RC position, fitted on a continuous
        RC sweep and judged at RC values outside it.
-     - Not built yet; open item ``single_point_trim``.
+     - The row inaccuracy_1pt at tt, ss_cold and ff_hot with 8 samples, on
+       RC values outside the batch; ``tests/test_trim.py`` (two dies either
+       side of a code boundary, a population with a known line).
    * - DR30
      - The planned work would take CI past its 120-minute limit.
      - blocks CI

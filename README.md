@@ -146,7 +146,7 @@ The decks that `convert`, `wakeup`, `rewake`, `model` and `agreement` write
 absolute path from the original run folder, so point those two lines at the
 copy.
 
-`.ci/run` runs `make check`, then `make model` and `make datasheet`. On a
+`.ci/run` runs `make check`, prints the model's report at tt from that sign-off run, then runs `make datasheet`. On a
 clean clone with an empty HOME it took 71 minutes (4254 s) on eight cores, past
 the 30 minutes that CI aims at and inside 75 minutes, of which the rows of
 `signoff/papwin.toml` took 68 minutes (4104 s). The table gives the CPU time of
@@ -193,8 +193,9 @@ twice its idle CPU time. Other targets:
 | `make layout` | the GDS, its picture `doc/integrator1_layout.png`, `signoff run signoff/integrator1.toml` (DRC, LVS, extraction and its row), then `zin` and `loop` at tt on the extracted core |
 | `make corners` | the crossed corners and the longer mismatch runs, outside CI, with every log in `build/corners/` (77 minutes on eight cores before the power-down and the block benches on the bias block); it ends with an error, because its mismatch run of `convert` holds the saturation margin to its limit at ss_hot, where the specification does not judge it |
 | `make datasheet` | `doc/datasheet.rst` and its plots from the last `signoff run` of both configurations in `build/signoff/`; it stops with an error naming any missing input |
-| `make model` | the error-and-noise model at tt: block runs on the extracted core in `build/model/`, then the resolution against conversion time and the error before and after trim (about 2 minutes of CPU) |
-| `make transfer` | fits the fixed seventh-order polynomial to the model's typical run without mismatch and writes `papwin/transfer.json`, which is committed |
+| `make model` | the error-and-noise model at tt: block runs on the extracted core at five chip temperatures in `build/model/`, then the resolution against the harmonic cut and the conversion length, and the error before and after each trim (about 7 minutes of CPU) |
+| `make chip-temperature` | the nominal die's block figures at -40, -15, 27, 65 and 85 C at tt, ss_cold and ff_hot, written to `papwin/chip_temperature.json`, which is committed and from which every mismatch sample of the model takes its change with temperature; a nominal model run fails when the file no longer matches it |
+| `make transfer` | the batch of 45 model runs that the sign-off does not judge (RC product swept over its spread at tt, ss_cold and ff_hot, two samples of seed 7 each; `papwin/fit.py`), then the fixed polynomial and the constants of the single-point trim fitted on it, written to `papwin/transfer.json`, which is committed; `TRANSFER_JOBS=4` runs four at a time |
 
 The datasheet generator takes other inputs only in the tests, which run it on
 the fixture run in `tests/cases/datasheet_run/`:
