@@ -79,7 +79,7 @@ def read_die(path):
             "trim_code": int(data["trim_code"]),
             "temperatures": np.asarray(data["temperatures_c"], dtype=float),
             "means": np.asarray(data["mean"], dtype=float),
-            "mean_27c_codes": [float(m) for m in data["mean_27c_codes"]],
+            "mean_27c_codes": [float(data["mean_27c_codes"][str(code)]) for code in trim.CODES],
         }
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise ModelError(f"{path}: {error!r}") from None
