@@ -738,6 +738,18 @@ scale and at tt at three of five, and ngspice fell back to a transient
 operating point, which the project's runs refuse. The run only gave a note
 on noise that the chopper removes, so it is gone.
 
+1.64 Island hold of the noise run
+---------------------------------
+
+Sample 8 of the model at ff_hot gave no figures, because its noise run found
+the island 10.2 mV off vcmi, past the 10 mV that the run allows: the island's
+common mode was held through 100 Mohm, as in ``zin``. The noise run now
+holds it through 10 Mohm, which is still open at 500 kHz next to about
+2 kohm of island, and marks the holds noiseless (``noisy=0``) so that a bench
+element adds nothing to the noise. The same change in the model's input
+impedance run moved zin at ff_hot by more than the 0.1% that the committed
+chip-temperature file allows, and that run keeps its 100 Mohm.
+
 2 Simulation cost
 =================
 
@@ -863,6 +875,12 @@ XMCP), while the leak time constant there stays at 616 us against 500 us. No
 row covers ff_hot.
 
 The proportional path of integrator2 lags 12 to 16 degrees at 500 kHz.
+
+The size of the merged chopper's swap in the model rests on a first-order
+argument (1.60). ``agreement`` at tt fits the transistors better without it
+(0.0074) than with it (0.0147), but 32 periods cannot settle a difference of
+that size. A longer transistor run, or a transient of the island alone over
+a few chopper edges, would fix it; neither was run.
 
 At ss_hot the saturation margin over a conversion is 37.7 mV (the bias
 block's XMrshunt) and falls to 14.4 mV in one of five mismatch samples (the
@@ -1075,24 +1093,39 @@ gives 3.54 uA there.
 =======================
 
 The model (``papwin/model.py``) takes its parameters from block runs at the
-corner and mismatch sample of the sign-off run (``papwin/blocks.py``), with
-integrator1 extracted: the bridge's admittance and output admittance at the
-odd harmonics of 500 kHz up to the 99th, for every trim code and for bridge
-temperatures from -40 to 85 C in 5 C steps and at 27 C, integrator1's input
-impedance in both chopper states, the leak of integrator1 under chopping,
-integrator2's gain, proportional path and leak, the drive, trigger, chopper
-and comparator delays and the non-overlap, and the .noise densities across C1
-in both chopper states. A behavioural loop integrates the loaded bridge
-current, demodulated at the measured edges, through both leaky integrators
-and samples the comparator at the measured trigger phase. It starts from
-reset, as every conversion does, and its 2500-period sinc2 mean gives the
-transfer. A seventh-order polynomial from mean to temperature, fitted to the
-typical run without mismatch (``make transfer``, ``papwin/transfer.json``),
-and a two-point trim at -15 and 65 C then give the error.
+corner and mismatch sample of the sign-off run (``papwin/blocks.py``, plain
+decks in ``benches/model/``), with integrator1 extracted. The corner sets
+process and supply, and the chip is one temperature. The nominal die runs
+every block whose figures move with temperature at -40, -15, 27, 65 and
+85 C chip temperature: integrator1's input impedance in both chopper states,
+its leak under chopping, integrator2's gain, proportional path and leak, the
+drive, trigger, chopper and comparator delays, the non-overlap, the driver
+and the bias, and the merged chopper's on-resistance in each state with the
+island capacitance. The model takes each figure from the quartic through the
+five temperatures. A mismatch sample runs its blocks at 27 C and takes the
+nominal die's change with temperature from ``papwin/chip_temperature.json``.
+The bridge's admittance and output admittance are simulated at the odd
+harmonics of 500 kHz up to the 99th for every trim code, with the chip at
+each bridge temperature from -40 to 85 C in 5 C steps and at 27 C. A
+behavioural loop integrates the loaded bridge current, demodulated at the
+measured edges with the chopper's swap as a later edge (1.60), through both
+leaky integrators and samples the comparator at the measured trigger phase,
+with the loop of each temperature. Its 2500-period sinc2 mean from reset
+gives the transfer. The trim code is production's, chosen from the bridge
+phase at 27 C.
 
-The table gives the model's figures from the ``signoff run`` of
-``signoff/papwin.toml`` in a ``.ci/run`` on a clean clone (model, block runs
-on the extracted core, nominal and 8 mismatch samples at each corner).
+A seventh-order polynomial from mean to temperature and the constants of the
+single-point trim are fitted on a batch of 45 model runs that the sign-off
+does not judge (1.61, ``make transfer``). A two-point trim at -15 and 65 C,
+or one reading at 27 C (1.62), then gives the error.
+
+The table gives the model's figures from ``signoff sim signoff/papwin.toml
+model --corner tt,ss_cold,ff_hot --samples 8`` on commit 3d60b18 with the
+batch's polynomial (nominal and 8 mismatch samples at each corner, extracted
+core). Sample 8 at ff_hot found its noise run's island 10.2 mV off vcmi there
+and gave no figures; its holds are now 10 Mohm and noiseless (1.64), and the
+samples' figures at ff_hot come from ``signoff sim ... model --corner ff_hot
+--samples 8`` after that change (its nominal run there is the earlier one).
 
 .. list-table::
    :header-rows: 1
@@ -1100,53 +1133,85 @@ on the extracted core, nominal and 8 mismatch samples at each corner).
    * - Corner
      - Trim code
      - Resolution
-     - Error after trim
+     - Error after two-point trim
+     - Error after single-point trim
      - Error before trim
    * - tt
      - 1
-     - 0.880 to 0.901 mK
-     - at most 0.0012 C
-     - at most 0.12 C
+     - 0.806 to 0.822 mK
+     - at most 0.0094 C
+     - 0.156 to 0.171 C
+     - 0.6 to 1.9 C
    * - ss_cold
      - 0
-     - 1.015 to 1.040 mK
-     - at most 0.023 C
-     - 38.4 to 39.2 C
+     - 0.965 to 0.979 mK
+     - at most 0.022 C
+     - 0.121 to 0.255 C
+     - 37.5 to 39.9 C
    * - ff_hot
      - 3
-     - 0.757 to 0.766 mK
-     - at most 0.012 C
-     - 13.8 to 13.9 C
+     - 0.674 to 0.689 mK
+     - at most 0.023 C
+     - 0.348 to 0.391 C
+     - 16.7 to 17.5 C
 
 The error before trim is large away from tt because the bridge's RC product
-moves with the process and the polynomial is fitted at tt. The trim takes out
-offset and gain, and what is left is the difference in curvature, largest at
-85 C. The spread over mismatch is small because every sample's trim code and
-transfer come from its own bridge. The drift of the opamp's offset with chip
-temperature is not in the model, because the blocks are held at the corner's
-temperature while the bridge sweeps.
+moves with the process. The two-point trim takes out offset and gain, and
+what is left is the difference in curvature. With the blocks at the chip
+temperature the typical error after the two-point trim is 0.0083 C, no
+longer the fit's own residual (0.0003 C when the polynomial was fitted on
+that run). The table ``chip_temperature_effect_c`` of the tt run gives how
+far each block group's change with chip temperature moves that error: the
+merged chopper's on-resistance 0.080 C, the input impedance 0.037 C, the
+chopper clocks and edges 0.002 C each, and the leaks and integrator2 below
+0.001 C.
 
-The resolution at tt in the same run, 0.896 mK, splits into the bridge
-resistors' thermal noise (0.67 mK), the opamp and the rest of the island
-(0.56 mK), quantization (0.21 mK, the spread of the 2500-period mean over 64
-starting states of the running loop) and the resistors' 1/f noise (0.06 mK,
-an estimate from the kit's flicker parameters and the drive current, since
-.noise leaves it out). It falls from 1.72 mK in 2 ms to 0.62 mK in 10 ms.
-The noise figures are estimates from .noise densities of a static chopper
-state, and quantization comes from the behavioural loop, which dominates below
-about 1 ms (5.5 mK in 1 ms).
+The single-point trim misses its 0.2 C at ss_cold and ff_hot. At the same
+trimmed RC position, dies of the ss and ff corners differ by up to 0.3 K in
+offset and 0.8% in gain, because the loop's delays, the chopper's swap and
+the input impedance move the phase with the transistor corner, and one
+reading at 27 C cannot tell that from the RC position. Three shapes of the
+correction were tried: a straight line in the trimmed position left 0.23 C
+on ideal bridges over the RC spread alone; parabolas for offset and gain
+(committed) leave 0.64 C over the batch itself and the figures above; an
+offset and gain of their own for each code brought the batch's worst only
+from 0.74 to 0.62 C. The row stays open.
+
+The kit gives rsil one TC at every corner and sample, so neither trim sees
+the spread of real silicon. With the bridge resistors' TC1 raised by
+100 ppm/K the tt die's error after the two-point trim grows by 0.015 C and
+after the single-point trim by 2.14 C; TC2 raised by 0.1 ppm/K2 adds 0.085 C
+and 0.144 C (the tt run above, bridge resistors at remapped temperatures).
+
+The resolution at tt in the same run, 0.817 mK, splits into the bridge
+resistors' thermal noise (0.648 mK), integrator1's sources ahead of the
+output chopper (0.454 mK), those after it, referred through the loop
+(0.011 mK), quantization (0.195 mK, the spread of the 2500-period mean over
+64 starting states of the running loop) and the resistors' 1/f noise
+(0.056 mK, an estimate from the kit's flicker parameters and the drive
+current, since .noise leaves it out). With the harmonic sum cut at the 49th,
+99th, 199th, 599th and 2185th harmonic it reads 0.784, 0.796, 0.804, 0.810
+and 0.817 mK. At the decimator's lengths of 625, 1250, 2500 and 5000 periods
+it is 3.04, 1.23, 0.817 and 0.563 mK. The noise figures are estimates from
+.noise densities of a static chopper state at 27 C, weighted by the share of
+each harmonic that reaches C1 as charge, and checked against a time-domain
+run of the behavioural loop with seeded noise (``tests/test_noise.py``, and a
+ratio of 1.005 in the tt run).
 
 ``agreement`` runs the transistor converter at tt as ``convert`` does and the
-behavioural loop over the same 32 periods from reset. The sinc2 means are
-0.3125, 0.5404 and 0.6875 on transistors and 0.3199, 0.5368 and 0.6838 in the
-model at -40, 27 and 85 C, so the largest difference is 0.0074 against 0.03
-(``signoff sim signoff/papwin.toml agreement --corner tt --samples 0``,
-extracted core). The bitstreams differ in a few decisions.
+behavioural loop over the same 32 periods from reset, with its blocks at
+27 C. The largest difference of the sinc2 means at -40, 27 and 85 C was
+0.0147 against 0.03 with the chopper's swap in the model, 0.0074 without it
+and 0.0110 with it reversed (``signoff sim signoff/papwin.toml agreement
+--corner tt``, extracted core, before the noise deck and the batch fit were
+added, which the agreement does not use). The bitstreams differ in a few
+decisions.
 
 The planted fault ``bridge_rppd`` draws the bridge resistors in rppd with the
 same resistance. With its 170 ppm/K the slope of the mean falls, and the
-model at tt reads 18.96 mK against the 1.5 mK limit of ``resolution`` (the
-model on a patched copy, ``signoff sim ... model --corner tt``).
+model at tt reads 17.83 mK against the 1.5 mK limit of ``resolution`` (the
+model with the bounded noise on a patched copy, ``signoff sim ... model
+--corner tt``).
 
 7 Logic and its flow
 ====================

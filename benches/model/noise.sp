@@ -49,8 +49,10 @@ ec1a     c1a      0        xint1.pa outp     1
 ec1      c1v      c1a      xint1.pb outn     -1
 
 * island DC path, open at 500 kHz, and the offset servo
-rholdp   inp      holdp    100meg
-rholdn   inn      holdn    100meg
+* Gate leakage through 100 Mohm put one ff_hot sample's island 10 mV off vcmi;
+* 10 Mohm holds it, and noisy=0 keeps the bench element out of the noise.
+rholdp   inp      holdp    10meg    noisy=0
+rholdn   inn      holdn    10meg    noisy=0
 eerror   error    0        outp     outn     100
 rservo   error    servo    1meg
 cservo   servo    0        1
