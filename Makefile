@@ -132,9 +132,9 @@ transfer: all layout-gds
 
 # The nominal die's block figures at the five chip temperatures, which the
 # mismatch samples and batch runs of the model take their change with
-# temperature from; generated and committed. The runs fail their stale-file
-# check until the file matches them, so their status is ignored; collect fails
-# when a run left no figures.
+# temperature from; generated and committed. The runs miss the row
+# chip_temperature_file until the file matches them, so their status is
+# ignored; collect fails when a run left no figures.
 CHIP_OUT     := $(BUILD)/chip_temperature
 comma        := ,
 CHIP_CORNERS := tt,ss_cold,ff_hot

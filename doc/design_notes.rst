@@ -669,8 +669,15 @@ it by 0.080 C (``signoff sim ... model --corner tt``, extracted core, table
 blocks at 27 C and takes the nominal die's change with temperature from
 ``papwin/chip_temperature.json`` (``make chip-temperature``), which costs 91
 to 106 s of CPU a sample against 6.5 to 8.5 minutes for a nominal run. A
-nominal run at a corner that the file holds fails when any of its figures
-differs from the file's by more than 0.1%, so a stale file cannot pass.
+nominal run at a corner that the file holds prints ``chip_file_diff``, the
+largest relative difference of its figures from the file's, which the project
+row ``chip_temperature_file`` holds to 0.1%, so a stale file cannot pass.
+Reruns of the same decks agree to about 1e-6, and a figure 0.1% off moves a
+sample's error after trim by far less than 0.001 C. The check first stopped
+the run itself, and then the planted fault ``bridge_rppd``, which changes the
+bridge and so the island's figures, left the resolution row without a value
+instead of failing it (found by a clean-clone run of ``.ci/run``); as a row
+it leaves every other figure of the run in place.
 
 1.58 Labels of the bridge deck's temperature pairs
 --------------------------------------------------
@@ -1119,13 +1126,13 @@ single-point trim are fitted on a batch of 45 model runs that the sign-off
 does not judge (1.61, ``make transfer``). A two-point trim at -15 and 65 C,
 or one reading at 27 C (1.62), then gives the error.
 
-The table gives the model's figures from ``signoff sim signoff/papwin.toml
-model --corner tt,ss_cold,ff_hot --samples 8`` on commit 3d60b18 with the
-batch's polynomial (nominal and 8 mismatch samples at each corner, extracted
-core). Sample 8 at ff_hot found its noise run's island 10.2 mV off vcmi there
-and gave no figures; its holds are now 10 Mohm and noiseless (1.64), and the
-samples' figures at ff_hot come from ``signoff sim ... model --corner ff_hot
---samples 8`` after that change (its nominal run there is the earlier one).
+The table gives the model's figures from the ``signoff run`` of
+``signoff/papwin.toml`` in a ``.ci/run`` on a clean clone of commit 0965870
+(nominal and 8 mismatch samples at each corner, extracted core), which
+failed only on the planted fault ``bridge_rppd`` (1.57). An earlier run
+(``signoff sim ... model --corner tt,ss_cold,ff_hot --samples 8``) gave no
+figures for sample 8 at ff_hot, whose noise run found its island 10.2 mV off
+vcmi (1.64).
 
 .. list-table::
    :header-rows: 1
@@ -1144,15 +1151,15 @@ samples' figures at ff_hot come from ``signoff sim ... model --corner ff_hot
      - 0.6 to 1.9 C
    * - ss_cold
      - 0
-     - 0.965 to 0.979 mK
+     - 0.966 to 0.980 mK
      - at most 0.022 C
      - 0.121 to 0.255 C
      - 37.5 to 39.9 C
    * - ff_hot
      - 3
-     - 0.674 to 0.689 mK
+     - 0.668 to 0.689 mK
      - at most 0.023 C
-     - 0.348 to 0.391 C
+     - 0.344 to 0.388 C
      - 16.7 to 17.5 C
 
 The error before trim is large away from tt because the bridge's RC product
@@ -1185,12 +1192,12 @@ and 0.144 C (the tt run above, bridge resistors at remapped temperatures).
 
 The resolution at tt in the same run, 0.817 mK, splits into the bridge
 resistors' thermal noise (0.648 mK), integrator1's sources ahead of the
-output chopper (0.454 mK), those after it, referred through the loop
+output chopper (0.455 mK), those after it, referred through the loop
 (0.011 mK), quantization (0.195 mK, the spread of the 2500-period mean over
 64 starting states of the running loop) and the resistors' 1/f noise
 (0.056 mK, an estimate from the kit's flicker parameters and the drive
 current, since .noise leaves it out). With the harmonic sum cut at the 49th,
-99th, 199th, 599th and 2185th harmonic it reads 0.784, 0.796, 0.804, 0.810
+99th, 199th, 599th and 2185th harmonic it reads 0.784, 0.796, 0.805, 0.811
 and 0.817 mK. At the decimator's lengths of 625, 1250, 2500 and 5000 periods
 it is 3.04, 1.23, 0.817 and 0.563 mK. The noise figures are estimates from
 .noise densities of a static chopper state at 27 C, weighted by the share of

@@ -60,10 +60,6 @@ BRIDGE_NYQUIST_SHARE = (0.5, 1.02)
 ON_OHM = (200.0, 20e3)
 ISLAND_F = (0.1e-12, 5e-12)
 
-# A stale chip_temperature.json must fail. Reruns of the same decks agree to
-# about 1e-6, and a figure 0.1% off moves a sample's error after trim by far
-# less than 0.001 C, since the largest group moves it by about 0.1 C.
-CHIP_FILE_TOLERANCE = 1e-3
 
 
 # ------------------------------------------------------------------------------
@@ -821,24 +817,18 @@ def read_chip_file(corner_name, path=CHIP_FILE):
     return temperatures, figures
 
 
-def stale_figures(fresh, held, tolerance=CHIP_FILE_TOLERANCE):
-    """Names of the figures whose fresh values differ from the file's by more than
-    the tolerance, relative to the largest magnitude of the file's figure."""
-    stale = []
-    for name in FIGURES:
-        new, old = np.asarray(fresh[name]), np.asarray(held[name])
-        if new.shape != old.shape or np.max(np.abs(new - old)) > tolerance * np.max(np.abs(old)):
-            stale.append(name)
-    return stale
-
-
-def check_chip_file(corner_name, blocks, path=CHIP_FILE):
-    """Fails when the committed figures of this corner differ from a nominal run's."""
+def chip_file_difference(corner_name, blocks, path=CHIP_FILE):
+    """Largest difference of a nominal run's figures from the committed ones at its
+    corner, relative to the largest magnitude of each of the file's figures."""
     _, held = read_chip_file(corner_name, path)
-    stale = stale_figures(blocks.chip, held)
-    if stale:
-        raise BenchError(f"{path} is stale at {corner_name} ({', '.join(stale)} differ by more than "
-                         f"{CHIP_FILE_TOLERANCE:g}); run {CHIP_TARGET}")
+    worst = 0.0
+    for name in FIGURES:
+        new, old = np.asarray(blocks.chip[name]), np.asarray(held[name])
+        if new.shape != old.shape:
+            raise BenchError(f"{path}: {name} has shape {old.shape} at {corner_name}, the run {new.shape}; "
+                             f"run {CHIP_TARGET}")
+        worst = max(worst, float(np.max(np.abs(new - old)) / np.max(np.abs(old))))
+    return worst
 
 
 def chip_corners(path=CHIP_FILE):

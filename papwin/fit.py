@@ -154,8 +154,8 @@ def fit_bench(folder, name, target=trim.TRANSFER_FILE):
         "batch": describe(name),
         "variable": "u = (mean - 0.5) / 0.25, temperature in C = sum of c_i u^i",
         "objective": "least sum of squares of the error after the two-point trim at -15 and 65 C over every "
-                     "run and temperature of the batch; offset and gain of the polynomial by a straight fit to "
-                     "all points",
+                     "run and temperature of the batch; gain of the polynomial from the slope within each run, "
+                     "offset from all points",
         "coefficients": coefficients,
         "single_point": {
             "reading": "closed-form 27 C mean at code 1 (model.json mean_27c_codes)",

@@ -234,11 +234,12 @@ def model_bench():
     (corner.folder / "model.json").write_text(json.dumps(record, indent=1))
     (corner.folder / "model_report.txt").write_text(report(result, blocks, record.get("tc_sensitivity")))
 
-    # a stale committed file fails the nominal run, after everything is written
-    spice.record_cpu(corner.folder)
+    # The samples take their change with temperature from the committed file, so
+    # a nominal run at a corner that the file holds prints how far it has moved.
+    figures = result.figures()
     if nominal and corner.name in block_runs.chip_corners():
-        block_runs.check_chip_file(corner.name, blocks)
-    return result.figures()
+        figures["chip_file_diff"] = block_runs.chip_file_difference(corner.name, blocks)
+    return figures
 
 
 def agreement_bench():

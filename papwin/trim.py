@@ -91,9 +91,9 @@ def fit_two_point(runs, order=POLYNOMIAL_ORDER, iterations=40):
 
     The trimmed error does not change when the polynomial is scaled or shifted,
     so only its shape (u + c2 u^2 + ... ) is searched, by damped Gauss-Newton
-    steps from a plain fit to all points. The offset and gain are then set by a
-    straight fit of temperature to the shape over all points, which fixes the
-    error before trim."""
+    steps from a plain fit to all points. The gain then comes from the slope
+    within each run and the offset from all points, which fixes the error
+    before trim."""
     runs = [(np.asarray(m, dtype=float), np.asarray(t, dtype=float)) for m, t in runs]
     if len(runs) < 2:
         raise ModelError(f"a batch of {len(runs)} runs cannot fix the polynomial")

@@ -614,22 +614,24 @@ def write_chip_file(tmp_path, result, corner="tt"):
 def test_the_committed_figures_pass_a_matching_run(tmp_path):
     result = sample_blocks()
     target = write_chip_file(tmp_path, result)
-    blocks.check_chip_file("tt", result, target)
+    assert blocks.chip_file_difference("tt", result, target) == 0.0
     temperatures, figures = blocks.read_chip_file("tt", target)
     assert temperatures.tolist() == list(blocks.CHIP_TEMPERATURES)
     np.testing.assert_array_equal(figures["zin"], result.chip["zin"])
 
 
 @pytest.mark.parametrize("factor", [1.002, 0.998])
-def test_a_stale_file_fails_either_way(tmp_path, factor):
+def test_a_moved_figure_shows_in_the_difference_either_way(tmp_path, factor):
     result = sample_blocks()
     target = write_chip_file(tmp_path, result)
     changed = sample_blocks()
     changed.chip["tau1_s"] = changed.chip["tau1_s"] * np.array([1, 1, 1, 1, factor])
-    with pytest.raises(BenchError, match="stale at tt .*tau1_s.*make chip-temperature"):
-        blocks.check_chip_file("tt", changed, target)
-    changed.chip["tau1_s"] = result.chip["tau1_s"] * 1.0005
-    blocks.check_chip_file("tt", changed, target)
+    largest = np.max(np.abs(result.chip["tau1_s"]))
+    expected = abs(factor - 1) * abs(result.chip["tau1_s"][-1]) / largest
+    assert blocks.chip_file_difference("tt", changed, target) == pytest.approx(expected, rel=1e-9)
+    changed.chip["tau1_s"] = changed.chip["tau1_s"][:3]
+    with pytest.raises(BenchError, match="make chip-temperature"):
+        blocks.chip_file_difference("tt", changed, target)
 
 
 def test_a_missing_corner_or_file_fails(tmp_path):

@@ -40,3 +40,4 @@
 | Second-integrator common-mode loop phase margin, mismatch samples (transistors) | at least 55 | 77.3 | deg | ss_cold sample 1 | 76.2 | 77.3 | met |
 | Bridge phase at 500 kHz, trim code 1, sigma over mismatch samples (transistors) | no limit | 0.0066 | deg | tt, sigma of 30 samples | 0.0066 | 0.0066 | measured (stretch) |
 | Largest error from -40 to 85 C after the correlation-assisted single-point trim at 27 C (model) | at most 0.2 | 0.18 | C | ff_hot sample 2 | 0.11 | 0.18 | met |
+| Largest relative difference of the nominal die's block figures from the committed chip-temperature file (model) | at most 0.001 | 0 |  | tt | 0 | 0 | met |
