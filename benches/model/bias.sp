@@ -1,4 +1,7 @@
 * bias block operating point, outputs on diode loads
+* ==============================================================================
+* bias.sp  --  bias block operating point for the model
+* ==============================================================================
 .include "@header@"
 .include "@netlist@"
 .include "@top@"

@@ -1,4 +1,7 @@
 * bridge admittances at the odd harmonics of 500 kHz
+* ==============================================================================
+* bridge.sp  --  bridge admittances at each temperature pair
+* ==============================================================================
 .include "@header@"
 .include "@netlist@"
 .include "@top@"

@@ -1,4 +1,7 @@
 * chopper clock delays, loaded by integrator1
+* ==============================================================================
+* chopper.sp  --  chopper clock delays for the model
+* ==============================================================================
 .include "@header@"
 .include "@netlist@"
 .include "@top@"

@@ -1,4 +1,7 @@
 * driver output resistance, each output 10 mV off its rail
+* ==============================================================================
+* driver.sp  --  driver output resistance for the model
+* ==============================================================================
 .include "@header@"
 .include "@netlist@"
 .include "@top@"

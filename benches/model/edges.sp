@@ -1,4 +1,7 @@
 * drive, trigger and comparator delays
+* ==============================================================================
+* edges.sp  --  drive, trigger and comparator delays
+* ==============================================================================
 .include "@header@"
 .include "@netlist@"
 .include "@top@"

@@ -1,4 +1,7 @@
 * integrator2 open-loop gain and integrating path
+* ==============================================================================
+* integrator2.sp  --  integrator2 gain and integrating path
+* ==============================================================================
 .include "@header@"
 .include "@netlist@"
 .include "@top@"

@@ -1,4 +1,7 @@
 * integrator1 input impedance and noise at the virtual ground
+* ==============================================================================
+* island.sp  --  integrator1 input impedance and island noise
+* ==============================================================================
 .include "@header@"
 .include "@netlist@"
 .include "@top@"

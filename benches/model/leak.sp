@@ -1,4 +1,7 @@
 * integrator1 leak under chopping, one sign of charge
+* ==============================================================================
+* leak.sp  --  integrator1 leak under chopping, one charge sign
+* ==============================================================================
 .include "@header@"
 .include "@netlist@"
 .include "@top@"

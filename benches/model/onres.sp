@@ -1,4 +1,7 @@
 * merged chopper on-resistance and island capacitance in each clock state
+* ==============================================================================
+* onres.sp  --  merged chopper on-resistance and island capacitance
+* ==============================================================================
 .include "@header@"
 .include "@netlist@"
 .include "@top@"

@@ -50,11 +50,14 @@ converter bench simulates its extracted netlist (capacitance only) with the
 other blocks on their schematics, which `signoff` reports as "on the
 schematic". Every block bench of integrator1 takes its bias current and vcmi
 from the bias block. The figures come from a `.ci/run` on a clean clone of
-commit 5880c2c, whose sign-off of both configurations ended SIGNOFF PASS.
-The model's figures are estimates built on block runs at each corner and
-mismatch sample, and `doc/datasheet.rst`, generated from the same run, gives
-the typical figures too. Rows and figures that are not met stand in
-`signoff/pending`.
+commit 2c0210b. The drawn core's sign-off ended SIGNOFF PASS, and the
+converter's ended SIGNOFF OPEN: 37 of its 38 rows are met, all three planted
+faults are caught, and the project's single-point trim row is missed at ss_cold
+and ff_hot, where it stands in `signoff/pending`. The model's figures are
+estimates built on block runs at each corner and mismatch sample, with the
+nominal die's blocks at five chip temperatures, and `doc/datasheet.rst`,
+generated from the same run, gives the typical figures too. Rows and figures
+that are not met stand in `signoff/pending`.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -69,11 +72,11 @@ the typical figures too. Rows and figures that are not met stand in
 | Bias start-up, within 5% of final | at most 10 us | 0.17 us | ss_hot | transistors, `startup` |
 | Wake-up, common modes within 20 mV | at most 20 us | 15.6 us | ss_cold | extracted core, `wakeup` |
 | Saturation margin over the conversion | at least 50 mV | 110.3 mV | ss_cold | extracted core, `convert` |
-| Resolution in 5 ms at 27 C | at most 1.5 mK | 0.887 mK | tt | model, estimate from .noise |
-| Resolution, stretch (reported only) | at most 0.8 mK | 0.887 mK, missed | tt | model, estimate from .noise |
-| Inaccuracy after a two-point trim, 8 samples | within ±0.2 C | 0.024 C | ss_cold sample 2 | model |
-| Error before trim (reported only) | none | 41.2 C | ss_cold | model |
-| Model against transistors | at most 0.03 | 0.0074 | tt | model and extracted core, `agreement` |
+| Resolution in 5 ms at 27 C | at most 1.5 mK | 0.817 mK | tt | model, estimate from .noise |
+| Resolution, stretch (reported only) | at most 0.8 mK | 0.817 mK, missed | tt | model, estimate from .noise |
+| Inaccuracy after a two-point trim, 8 samples | within ±0.2 C | 0.023 C | ff_hot sample 5 | model |
+| Error before trim (reported only) | none | 38.6 C | ss_cold | model |
+| Model against transistors | at most 0.03 | 0.0147 | tt | model and extracted core, `agreement` |
 | Logic bench failures | 0 | 0 | | Icarus, `logic` |
 | Logic outputs unknown after reset | 0 | 0 | | Icarus, `logic` |
 | Routed logic: setup and hold slack, slow and fast, 5% derate | at least 0 ns | 97.42 ns, 0.128 ns | slow, fast | routed logic, `flow` |
@@ -81,6 +84,8 @@ the typical figures too. Rows and figures that are not met stand in
 | Routed logic power at typ, 8 MHz (project) | at most 18 uW | 17.30 uW | typ | routed logic, `flow` |
 | Supply current with en low, settled (project) | at most 1 uA | 0.710 uA | ff_hot | extracted core, `off` |
 | Wake-up after 1 us with en low (project) | at most 20 us | 4.45 us | ss_cold | extracted core, `rewake` |
+| Inaccuracy after the single-point trim at 27 C, 8 samples (project) | within ±0.2 C | 0.388 C, missed | ff_hot sample 6 | model |
+| Nominal block figures against the committed chip-temperature file (project) | at most 0.1% | 0 | tt, ss_cold, ff_hot | model |
 | Input island drift in 5 ms (project) | at most 10 mV | 6.0 mV | ff_hot | extracted core, `drift` |
 | integrator1 leak time constant (project) | at least 500 us | 616 us | ff_hot | extracted core, `leak` |
 | integrator2 open-loop DC gain (project) | at least 54 dB | 59.3 dB | ss_hot | transistors, `loop` |
@@ -125,8 +130,8 @@ current, and leaves each run's decks and logs in
 that bench at tt, the saturation margin too, which the specification sets at
 ss_cold only. `convert` starts three ngspice processes at once, one for each
 bridge temperature, on one thread each, so `make sim-typ` needs three free
-cores. In the clean-clone run below its transients at tt took 2194 s of CPU
-and 31 minutes of wall time beside the other benches. A machine with
+cores. In the clean-clone run below its transients at tt took 1511 s of CPU
+beside the other benches. A machine with
 three idle cores takes about half that.
 
 A deck left in a run folder can be rerun by hand. Copy the whole run folder
@@ -146,42 +151,47 @@ The decks that `convert`, `wakeup`, `rewake`, `model` and `agreement` write
 absolute path from the original run folder, so point those two lines at the
 copy.
 
-`.ci/run` runs `make check`, prints the model's report at tt from that sign-off run, then runs `make datasheet`. On a
-clean clone with an empty HOME it took 71 minutes (4254 s) on eight cores, past
-the 30 minutes that CI aims at and inside 75 minutes, of which the rows of
-`signoff/papwin.toml` took 68 minutes (4104 s). The table gives the CPU time of
-each bench in that run. The whole-converter and model benches write the CPU
-of their ngspice runs to `cpu_seconds.txt` in each run folder. The plain
-decks, the same in the previous clean-clone run, whose model failed at
-ss_cold (design notes, 1.53), were rerun alone from a copy of that run's
-folder, one thread each, with `/usr/bin/time`.
+`.ci/run` runs `make check`, prints the model's report at tt from that
+sign-off run, then runs `make datasheet`. On a clean clone with an empty HOME
+it took 56 minutes (3332 s) on eight cores, past the 30 minutes that CI aims
+at and inside 75 minutes, of which the rows of `signoff/papwin.toml` took
+50 minutes (2994 s). The table gives the CPU time of each bench in that run.
+The whole-converter and model benches write the CPU of their ngspice runs to
+`cpu_seconds.txt` in each run folder. The plain decks did not change since
+the clean-clone run of commit 5880c2c, and their CPU comes from rerunning
+that run's decks alone, one thread each, with `/usr/bin/time`. The flow's
+figure is from that run too.
 
 | Bench | Runs | CPU, minutes | Measured |
 |---|---|---|---|
-| `convert` | 8 | 276.4 | command |
-| `model` | 27 | 67.1 | command |
-| `rewake` | 5 | 45.6 | command |
-| `agreement` | 1 | 39.4 | command |
-| `wakeup` | 5 | 30.4 | command |
+| `convert` | 8 | 209.7 | command |
+| `model` | 27 | 62.1 | command |
+| `rewake` | 5 | 34.6 | command |
+| `agreement` | 1 | 29.2 | command |
+| `wakeup` | 5 | 20.5 | command |
 | `loop` | 21 | 10.1 | plain deck, rerun alone |
 | `leak` | 5 | 8.8 | plain deck, rerun alone |
-| `flow` | 1 | 3.2 | command, OpenROAD flow |
+| `flow` | 1 | 3.2 | command, OpenROAD flow, earlier run |
 | `vcmi` | 5 | 2.2 | plain deck, rerun alone |
 | `zin` | 21 | 1.4 | plain deck, rerun alone |
 | `off` | 5 | 0.4 | plain deck, rerun alone |
 | `bridge_phase` | 30 | 0.3 | plain deck, rerun alone |
 | `startup` | 5 | 0.2 | plain deck, rerun alone |
 | `drift` | 1 | 0.2 | plain deck, rerun alone |
-| all of the above | 140 | 486 | |
+| all of the above | 140 | 383 | |
 
 The Icarus bench `logic` and the three planted faults, which rerun their rows
-after the benches, are not in the table. Most of it is the 27 transients of `convert`, `rewake` and `agreement` (five
+after the benches, are not in the table. Most of it is the 27 transients
+of `convert`, `rewake` and `agreement` (five
 corners and three mismatch samples of `convert`, each at three bridge
 temperatures, `rewake` at five corners and the agreement at tt) and the 27
 model runs (tt, ss_cold and ff_hot, nominal and 8 samples), whose corners and
-samples are rows of the specification and of the project. Under the load of
-a CI run, with more ngspice processes than cores, a transient takes about
-twice its idle CPU time. Other targets:
+samples are rows of the specification and of the project. A nominal model run
+takes about 8 minutes of CPU with its blocks at five chip temperatures, and a
+sample about 1.7 minutes at 27 C. The mismatch samples of `convert` and the
+`rewake` runs come first among the project's rows, because signoff starts the
+runs in the order of the rows. Under the load of a CI run, with more ngspice
+processes than cores, a transient takes up to twice its idle CPU time. Other targets:
 
 | Target | What it does |
 |---|---|
