@@ -12,6 +12,7 @@ import numpy as np
 
 from papwin import converter, measure, spice
 from papwin.converter import BenchError
+from papwin.loop import ROOM_C
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "benches/model"
@@ -25,7 +26,6 @@ HARMONICS = np.arange(1, 100, 2)
 FREQUENCIES = HARMONICS * DRIVE_HZ
 SWEEP = "lin 50 500k 49.5meg"
 NOISE_TBRIDGE = 27
-ROOM_C = 27.0
 CHIP_TEMPERATURES = (-40.0, -15.0, 27.0, 65.0, 85.0)
 NOMINAL_CODE = 1
 FLICKER_OFFSET_HZ = 100.0

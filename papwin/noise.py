@@ -8,14 +8,14 @@ from pathlib import Path
 
 import numpy as np
 
-from papwin import measure, netlist, spice
-from papwin.loop import LAG_DEG, LEAD_DEG, T0, ModelError, Modulator, bridge_currents, demodulated, sinc2_means
+from papwin import blocks, measure, netlist, spice
+from papwin.converter import BenchError
+from papwin.loop import LAG_DEG, LEAD_DEG, ROOM_C, T0, ModelError, Modulator, bridge_currents, demodulated, sinc2_means
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches/model/noise.sp"
 STDCELLS = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-ROOM_C = 27.0
 QUANTIZATION_STARTS = 64
 RESOLUTION_PERIODS = (250, 500, 1000, 2500, 5000, 10000)
 DECIMATOR_LENGTHS = (625, 1250, 2500, 5000)
@@ -130,30 +130,16 @@ class IslandNoise:
 
 
 def echo_rows(text, tag, count):
-    """Rows 'tag state value...' of a log by chopper state; each state once."""
-    rows = {}
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0] != tag:
-            continue
-        if len(words) != 2 + count:
-            raise ModelError(f"{tag}: {len(words) - 2} values, expected {count}")
-        try:
-            state, values = float(words[1]), np.array([float(word) for word in words[2:]])
-        except ValueError:
-            raise ModelError(f"{tag}: unreadable line {line.strip()[:60]}") from None
-        if state in rows:
-            raise ModelError(f"{tag}: state {state:g} appears twice")
-        if not np.all(np.isfinite(values)):
-            raise ModelError(f"{tag}: a value that is not finite")
-        rows[state] = values
-    if sorted(rows) != sorted(CHOPPER_STATES):
-        raise ModelError(f"{tag}: states {sorted(rows)}, expected both chopper states")
-    return np.array([rows[state] for state in CHOPPER_STATES])
+    """Rows 'tag state value...' of a log in the order of CHOPPER_STATES; each state once."""
+    try:
+        rows = blocks.expect_rows(blocks.echo_rows(text, tag, 1, count), tag, [(state,) for state in CHOPPER_STATES])
+    except BenchError as error:
+        raise ModelError(str(error)) from None
+    return np.array(rows)
 
 
 def parse_noise(text, after_devices=0):
-    refused = [line.strip() for line in text.splitlines() if line.lstrip().lower().startswith("no figure")]
+    refused = blocks.refusals(text)
     if refused:
         raise ModelError(f"noise: {refused[0]}")
     count, high = HARMONICS.size, HIGH_HARMONICS.size
