@@ -3,13 +3,16 @@
 * ==============================================================================
 * Included after the models, the cells, the top level, the standard cells, the
 * d_cosim model "control" and the parameters vdd, tbridge, trim0 and trim1
-* (0 or 1), ramp (supply ramp), enable, disable and reenable (times of the en
-* edges) and tclk.
+* (0 or 1), vstart (supply at time zero), ramp (end of the supply ramp),
+* enable, disable and reenable (times of the en edges) and tclk. Every run
+* takes uic. A run from the supply ramp has vstart=0, and a run from the
+* settled power-down has vstart=vdd and the node voltages of powerdown.sp's
+* operating point as .ic lines.
 
 * ------------------------------------------------------------------------------
-* Supply, ramped from zero, measured
+* Supply, measured
 * ------------------------------------------------------------------------------
-vsup    vdd        0          pwl(0 0 {ramp} {vdd})
+vsup    vdd        0          pwl(0 {vstart} {ramp} {vdd})
 
 * ------------------------------------------------------------------------------
 * Clock and enable through their source impedance

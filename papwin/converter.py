@@ -2,7 +2,9 @@
 # converter.py  --  whole-converter benches: trim, conversion, wake-up
 # ==============================================================================
 import argparse
+import math
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -161,24 +163,103 @@ def parse_trim(text):
 # Whole converter in transient
 # ------------------------------------------------------------------------------
 
-def converter_deck(corner, title, tbridge, code, stop_s, saves, after="", disable_s=NEVER_S, off_s=NEVER_S):
+def converter_deck(corner, title, tbridge, code, stop_s, saves, after="", disable_s=NEVER_S, off_s=NEVER_S,
+                   start=None):
     """The testbench of benches/converter.sp at one bridge temperature and trim code.
-    en rises at ENABLE_S, falls at disable_s and rises again off_s later."""
+    en rises at ENABLE_S, falls at disable_s and rises again off_s later. The run
+    starts from the supply ramp, or from the node voltages in the .ic file start."""
     if not (ENABLE_S < disable_s and off_s > 0):
         raise BenchError(f"en cannot fall at {disable_s:g} s and stay low for {off_s:g} s")
+    initial = f'.include "{start}"\n' if start else ""
     return preamble(corner, title) + f"""
 .model control d_cosim simulation="{COSIM}"
 .param tbridge={tbridge} trim0={code & 1} trim1={(code >> 1) & 1}
-.param ramp={SUPPLY_RAMP_S} enable={ENABLE_S} tclk={CLOCK_S}
+.param vstart={corner.vdd if start else 0} ramp={SUPPLY_RAMP_S} enable={ENABLE_S} tclk={CLOCK_S}
 .param disable={disable_s:.9g} reenable={disable_s + off_s:.9g}
 .include "{ROOT / "benches/converter.sp"}"
-.control
+{initial}.control
 save {" ".join(saves)}
 tran 5n {stop_s} uic
 {after}
 .endc
 .end
 """
+
+
+# ------------------------------------------------------------------------------
+# Settled power-down
+# ------------------------------------------------------------------------------
+
+# At -40 C the off devices leak a few fA, which leaves the nodes that nothing
+# else holds without a defined voltage, and the power-down operating point
+# fails to converge. That operating point alone therefore takes a shunt from
+# every node to vss, the first of these that converges. Between the two, only
+# such nodes move by more than 1 mV.
+POWERDOWN_SHUNTS_OHM = (1e13, 1e12)
+NODE_LINE = re.compile(r"^(\S+) = (\S+)$")
+
+
+def powerdown_deck(corner, code, shunt_ohm):
+    """The power-down bridge sits at the chip temperature; it carries no current."""
+    return preamble(corner, "papwin held in power-down") + f"""
+.option rshunt={shunt_ohm:g}
+.param tbridge={corner.tchip} trim0={code & 1} trim1={(code >> 1) & 1}
+.include "{ROOT / "benches/powerdown.sp"}"
+.control
+op
+print all > powerdown.txt
+.endc
+.end
+"""
+
+
+def parse_node_voltages(text, vdd):
+    """Node voltages of an operating point printed as 'name = value'. Branch
+    currents and the device models' inner nodes (names with #) are left out."""
+    nodes = {}
+    for line in text.splitlines():
+        found = NODE_LINE.match(line.strip())
+        if not found:
+            raise BenchError(f"unreadable operating-point line: {line!r}")
+        name, value = found.groups()
+        try:
+            value = float(value)
+        except ValueError:
+            raise BenchError(f"unreadable operating-point line: {line!r}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not finite in the operating point")
+        if "#" not in name:
+            nodes[name] = value
+    if abs(nodes.get("vdd", 0.0) - vdd) > 1e-6 or "xdut.o2_p" not in nodes:
+        raise BenchError("the operating point holds no supply at vdd or no integrator2 output")
+    return nodes
+
+
+def settled_start(corner, code):
+    """The .ic file of the power-down operating point for a transient of
+    converter.sp, and the shunt that it took."""
+    folder = corner.folder / "powerdown"
+    folder.mkdir(parents=True, exist_ok=True)
+    failures = []
+    for shunt_ohm in POWERDOWN_SHUNTS_OHM:
+        deck = folder / f"powerdown_{shunt_ohm:.0e}.sp"
+        deck.write_text(powerdown_deck(corner, code, shunt_ohm))
+        (folder / "powerdown.txt").unlink(missing_ok=True)
+        try:
+            spice.run(deck, RUN_MINUTES)
+        except spice.SimulationError as error:
+            failures.append(str(error))
+            continue
+        try:
+            text = (folder / "powerdown.txt").read_text()
+        except OSError as error:
+            raise BenchError(f"the power-down operating point was not written: {error}") from None
+        nodes = parse_node_voltages(text, corner.vdd)
+        start = folder / "powerdown.ic"
+        start.write_text(f"* node voltages of {deck.name}'s operating point, generated\n"
+                         + "".join(f".ic v({name})={value:.9g}\n" for name, value in nodes.items()))
+        return start, shunt_ohm
+    raise BenchError("the power-down operating point did not converge: " + "; ".join(failures))
 
 
 def left_out(device):
@@ -275,26 +356,38 @@ def island_error(waves, start_s, stop_s):
     return tuple(worst)
 
 
-def conversion(corner, tbridge, code, devices):
+def conversion(corner, tbridge, code, devices, start=None, targets=None):
+    """32 periods after the release. From a start file (.ic) the run starts from
+    the settled power-down and also gives the settling time of each common mode
+    against the targets."""
+    settled = start is not None
+    if settled and targets is None:
+        raise BenchError("a run from the settled power-down needs its wake-up targets")
     folder = corner.folder / f"bridge_{tbridge:+d}"
     folder.mkdir(parents=True, exist_ok=True)
     stop_s = RELEASE_S + ENABLE_S + 4 * CLOCK_S + (PERIODS + 0.5) * measure.PERIOD_S
-    saves = (["v(bit)", "v(p_rst)", "i(vsup)"] + ISLAND_SAVES
-             + [f"{path}[{name}]" for path, *_ in devices for name in ("vds", "vdss")])
-    after = "\n".join(["let supply = 0 - i(vsup)", f"wrdata waves.txt v(bit) v(p_rst) supply {ISLAND_WAVES}",
-                       margin_script(corner, devices)])
+    saves = list(dict.fromkeys(["v(bit)", "v(p_rst)", "i(vsup)"] + ISLAND_SAVES + (WAKE_SAVES if settled else [])
+                               + [f"{path}[{name}]" for path, *_ in devices for name in ("vds", "vdss")]))
+    waves_line = f"wrdata waves.txt v(bit) v(p_rst) supply {ISLAND_WAVES}" + (f" {WAKE_WAVES}" if settled else "")
+    after = "\n".join(["let supply = 0 - i(vsup)", waves_line, margin_script(corner, devices) if devices else ""])
     deck = folder / "convert.sp"
-    deck.write_text(converter_deck(corner, f"papwin conversion, bridge at {tbridge} C", tbridge, code, stop_s, saves, after))
+    origin = "from the settled power-down" if settled else "from the supply ramp"
+    deck.write_text(converter_deck(corner, f"papwin conversion {origin}, bridge at {tbridge} C", tbridge, code, stop_s,
+                                   saves, after, start=start))
     text = spice.run(deck, RUN_MINUTES)
-    margins = parse_margins(text, devices)
-    waves = read_table(folder / "waves.txt", CONVERT_COLUMNS)
+    margins = parse_margins(text, devices) if devices else {}
+    waves = read_table(folder / "waves.txt", CONVERT_COLUMNS + (WAKE_COLUMNS if settled else ()))
     release = measure.falling_edge(waves["time"], waves["p_rst"], corner.vdd / 2)
     bits = measure.bitstream(waves["time"], waves["bit"], release, PERIODS, corner.vdd)
     stop = release + PERIODS * measure.PERIOD_S
     supply = measure.window_average(waves["time"], waves["supply"], release, stop)
     island, island_cm = island_error(waves, release, stop)
-    return {"bits": bits, "mean": measure.sinc2_mean(bits), "idd_ua": supply * 1e6, "margins": margins,
-            "release_us": release * 1e6, "island_mv": island * 1e3, "island_cm_mv": island_cm * 1e3}
+    run = {"bits": bits, "mean": measure.sinc2_mean(bits), "idd_ua": supply * 1e6, "margins": margins,
+           "release_us": release * 1e6, "island_mv": island * 1e3, "island_cm_mv": island_cm * 1e3}
+    if settled:
+        run["start_v"] = check_settled(waves, ENABLE_S, corner.vdd)
+        run["wake_s"] = wake_times(waves, targets, ENABLE_S)
+    return run
 
 
 def trim(corner, header=None):
@@ -331,19 +424,23 @@ def convert(corner):
     return summary(means_by_t, runs[27]["idd_ua"], code, margins) | {"island_mv": island}
 
 
-def summary(means, idd_ua, code, margins_v):
-    """Figures of a conversion: means in rising bridge temperature, margins in volts."""
-    if len(means) != len(BRIDGE_TEMPERATURES) or not margins_v:
-        raise BenchError("a summary needs a mean at each bridge temperature and a margin")
+def mean_figures(means):
+    """The means in rising bridge temperature, their extremes and the smallest rise."""
+    if len(means) != len(BRIDGE_TEMPERATURES):
+        raise BenchError("a summary needs a mean at each bridge temperature")
     figures = {f"mean_{'m' if t < 0 else ''}{abs(t)}c": mean for t, mean in zip(BRIDGE_TEMPERATURES, means)}
     return figures | {
         "mean_min": min(means),
         "mean_max": max(means),
         "rise_min": min(later - earlier for earlier, later in zip(means, means[1:])),
-        "idd_ua": idd_ua,
-        "trim_code": code,
-        "margin_mv": min(margins_v) * 1e3,
     }
+
+
+def summary(means, idd_ua, code, margins_v):
+    """Figures of a conversion: means in rising bridge temperature, margins in volts."""
+    if not margins_v:
+        raise BenchError("a summary needs a margin")
+    return mean_figures(means) | {"idd_ua": idd_ua, "trim_code": code, "margin_mv": min(margins_v) * 1e3}
 
 
 # ------------------------------------------------------------------------------
@@ -469,10 +566,65 @@ def rewake(corner):
 
 
 # ------------------------------------------------------------------------------
+# resume
+# ------------------------------------------------------------------------------
+
+# Before enable every node of the settled power-down stays put.
+SETTLED_TOLERANCE_V = 1e-3
+
+
+def check_settled(waves, enable_s, vdd):
+    """The common modes hold still and rst is held in the second half of the time
+    before enable, as in a settled power-down. Returns each common mode at enable,
+    in volts. The co-simulated logic drives its outputs only from the first time
+    step, so rst rises a few ns into the run, and the comparator's SR latch leaves
+    its metastable operating point then too. The first half is not judged."""
+    time = np.asarray(waves["time"], dtype=float)
+    before = (time >= enable_s / 2) & (time < enable_s)
+    if np.count_nonzero(before) < 10:
+        raise BenchError(f"fewer than 10 points in the second half of the time before enable at {enable_s * 1e6:g} us")
+    held = np.asarray(waves["p_rst"], dtype=float)[before]
+    if held.min() < 0.8 * vdd:
+        raise BenchError(f"rst falls to {held.min():.3f} V while en is low")
+    start = []
+    for name in WAKE_COLUMNS:
+        values = np.asarray(waves[name], dtype=float)[before]
+        if not np.all(np.isfinite(values)):
+            raise BenchError(f"{name} holds a value that is not finite")
+        if values.max() - values.min() > SETTLED_TOLERANCE_V:
+            raise BenchError(f"{name} moves by {(values.max() - values.min()) * 1e3:.2f} mV before enable, "
+                             "so the run did not start from a settled power-down")
+        start.append(float(values[-1]))
+    return start
+
+
+def resume(corner):
+    code, _phases, _means = trim(corner)
+    targets = wake_targets(corner, corner.folder)
+    start, shunt_ohm = settled_start(corner, code)
+    with ThreadPoolExecutor(len(BRIDGE_TEMPERATURES)) as pool:
+        runs = dict(zip(BRIDGE_TEMPERATURES,
+                        pool.map(lambda t: conversion(corner, t, code, (), start, targets), BRIDGE_TEMPERATURES)))
+    with (corner.folder / "resume_report.txt").open("w") as out:
+        out.write(f"corner {corner.name}\ntrim code {code}\npower-down shunt {shunt_ohm:.0e} ohm\n")
+        for t in BRIDGE_TEMPERATURES:
+            run = runs[t]
+            out.write(f"bridge {t:+d} C mean {run['mean']:.4f} release {run['release_us']:.3f} us "
+                      f"bits {''.join(map(str, run['bits']))}\n")
+            for name, target, level, settled in zip(WAKE_COLUMNS, targets, run["start_v"], run["wake_s"]):
+                after = "never" if settled is None else f"{settled * 1e6:.2f} us"
+                out.write(f"  {name} at enable {level:.4f} V target {target:.4f} V settled {after}\n")
+    figures = mean_figures([runs[t]["mean"] for t in BRIDGE_TEMPERATURES])
+    times = [settled for t in BRIDGE_TEMPERATURES for settled in runs[t]["wake_s"]]
+    out2_start = min(runs[t]["start_v"][WAKE_COLUMNS.index("out2_cm")] for t in BRIDGE_TEMPERATURES)
+    return figures | {"trim_code": code, "out2_start_v": out2_start} | wake_figure(times)
+
+
+# ------------------------------------------------------------------------------
 # Entry
 # ------------------------------------------------------------------------------
 
-BENCHES = {"convert": convert, "wakeup": wakeup, "rewake": rewake}
+BENCHES = {"convert": convert, "wakeup": wakeup, "rewake": rewake, "resume": resume}
 
 
 def main(argv=None):

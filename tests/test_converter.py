@@ -100,6 +100,54 @@ def test_off_cycle_is_checked():
 
 
 # ------------------------------------------------------------------------------
+# Start from the settled power-down
+# ------------------------------------------------------------------------------
+
+ENABLE_S = converter.ENABLE_S
+STARTS = [0.001, 0.016, 1.199]
+
+
+def from_power_down(starts=STARTS, taus=(1e-6, 2e-6, 4e-6)):
+    """Common modes still at their power-down values until enable, then first-order
+    steps to the targets; rst rises 5 ns into the run, as the logic drives it."""
+    time = np.linspace(0, 60e-6, 60001)
+    waves = {"time": time, "p_rst": np.where((time > 5e-9) & (time < ENABLE_S + 12e-6), 1.2, 0.0)}
+    for name, start, target, tau in zip(converter.WAKE_COLUMNS, starts, TARGETS, taus):
+        after = (time - ENABLE_S).clip(0)
+        waves[name] = target + (start - target) * np.exp(-after / tau)
+    return waves
+
+
+def test_settled_start_gives_the_values_at_enable_and_the_wake_time():
+    waves = from_power_down()
+    assert converter.check_settled(waves, ENABLE_S, 1.2) == pytest.approx(STARTS, abs=1e-6)
+    times = converter.wake_times(waves, TARGETS, ENABLE_S)
+    assert times[2] * 1e6 == pytest.approx(4 * math.log((1.199 - 0.80) / converter.WAKE_TOLERANCE_V), abs=0.002)
+
+
+def test_a_start_that_still_moves_or_has_no_reset_is_refused():
+    waves = from_power_down()
+    drifting = dict(waves, out2_cm=waves["out2_cm"] - 4e-3 * waves["time"] / ENABLE_S)
+    with pytest.raises(BenchError):
+        converter.check_settled(drifting, ENABLE_S, 1.2)
+
+    rst_low = dict(waves, p_rst=np.where(waves["time"] < 1.5e-6, 0.0, 1.2))
+    with pytest.raises(BenchError):
+        converter.check_settled(rst_low, ENABLE_S, 1.2)
+
+    half_reset = dict(waves, p_rst=np.full_like(waves["time"], 0.6))
+    with pytest.raises(BenchError):
+        converter.check_settled(half_reset, ENABLE_S, 1.2)
+
+    garbled = dict(waves, in_cm=np.where(waves["time"] > 1.5e-6, np.nan, 0.001))
+    with pytest.raises(BenchError):
+        converter.check_settled(garbled, ENABLE_S, 1.2)
+
+    with pytest.raises(BenchError):
+        converter.check_settled({name: values[waves["time"] > 1.2e-6] for name, values in waves.items()}, 1.2e-6, 1.2)
+
+
+# ------------------------------------------------------------------------------
 # en waveform of the testbench
 # ------------------------------------------------------------------------------
 
@@ -120,6 +168,52 @@ def test_en_stays_high_unless_a_deck_drops_it():
     for disable_s, off_s in ((1e-6, 1e-6), (DISABLE_S, 0.0), (DISABLE_S, -1e-6)):
         with pytest.raises(BenchError):
             converter.converter_deck(corner, "t", 27, 0, 70e-6, ["v(bit)"], "", disable_s, off_s)
+
+
+def test_a_settled_start_begins_at_full_supply_from_its_node_voltages():
+    corner = SimpleNamespace(header=CASES / "ideal_header.sp", netlist=CASES / "ideal_bridge.sp", vdd=1.08)
+
+    def start(text):
+        supply = [line for line in text.splitlines() if line.startswith(".param vstart=")]
+        tran = [line for line in text.splitlines() if line.startswith("tran ")]
+        initial = [line for line in text.splitlines() if line.startswith(".include") and line.endswith('.ic"')]
+        assert len(supply) == 1 and len(tran) == 1 and tran[0].endswith(" uic")
+        return float(supply[0].split()[1].split("=")[1]), len(initial)
+
+    assert start(converter.converter_deck(corner, "t", 27, 0, 50e-6, ["v(bit)"])) == (0.0, 0)
+    settled = converter.converter_deck(corner, "t", 27, 0, 50e-6, ["v(bit)"], start=Path("/run/powerdown.ic"))
+    assert start(settled) == (1.08, 1)
+
+
+# ------------------------------------------------------------------------------
+# Power-down operating point
+# ------------------------------------------------------------------------------
+
+POWERDOWN = """bit = 5.9174225731e-01
+vdd = 1.0800000000e+00
+xdut.o2_p = 1.0799998215e+00
+xdut.xint2.xcr1.1 = 7.1999970326e-01
+vsup#branch = -3.434717386e-06
+n.xdut.xbias.xm1.nsg13_lv_nmos#gp = 6.7641313583e-07
+"""
+
+
+def test_node_voltages_leave_out_branches_and_inner_model_nodes():
+    nodes = converter.parse_node_voltages(POWERDOWN, 1.08)
+    assert nodes == pytest.approx({"bit": 0.59174225731, "vdd": 1.08, "xdut.o2_p": 1.0799998215,
+                                   "xdut.xint2.xcr1.1": 0.71999970326})
+
+
+def test_node_voltages_refused_when_garbled_or_incomplete():
+    for text in (POWERDOWN + "Note: Simulation executed from .control section\n",
+                 POWERDOWN.replace("1.0799998215e+00", "nan"),
+                 POWERDOWN.replace("1.0799998215e+00", "1.07x"),
+                 POWERDOWN.replace("xdut.o2_p", "xdut.o2_q"),
+                 POWERDOWN.replace("vdd = 1.08", "vdd = 1.2")):
+        with pytest.raises(BenchError):
+            converter.parse_node_voltages(text, 1.08)
+    with pytest.raises(BenchError):
+        converter.parse_node_voltages(POWERDOWN, 1.2)
 
 
 # ------------------------------------------------------------------------------

@@ -30,6 +30,10 @@
 | vcmi buffer, second-order equivalent phase margin from the ringing after load steps both ways (transistors) | at least 55 | 63.7 | deg | tt | 57.7 | 63.7 | met |
 | Supply current with en low, settled (transistors) | at most 1 | 0.71 | uA | ff_hot | 0.0011 | 0.71 | met |
 | Wake-up after the shortest off time, common modes within 20 mV (extracted core) | at most 20 | 4.07 | us | ss_cold | 1.08 | 4.07 | met |
+| Wake-up from the settled power-down, common modes within 20 mV (extracted core) | at most 20 | 9.46 | us | ss_cold | 1.53 | 9.46 | met |
+| Lowest sinc2 mean over 32 periods after a wake-up from the settled power-down (extracted core) | at least 0.1 | 0.271 |  | ff_cold | 0.271 | 0.425 | met |
+| Highest sinc2 mean over 32 periods after a wake-up from the settled power-down (extracted core) | at most 0.9 | 0.801 |  | ss_hot | 0.644 | 0.801 | met |
+| Smallest rise of the mean after a wake-up from the settled power-down (extracted core) | at least 0.01 | 0.148 |  | tt | 0.148 | 0.231 | met |
 | Open-loop DC gain of integrator2 (transistors) | at least 54 | 61.8 | dB | tt | 58.4 | 61.8 | met |
 | Lowest sinc2 mean over 32 periods, mismatch samples (extracted core) | at least 0.1 | 0.312 |  | tt sample 1 | 0.309 | 0.312 | met |
 | Highest sinc2 mean over 32 periods, mismatch samples (extracted core) | at most 0.9 | 0.695 |  | tt sample 1 | 0.691 | 0.695 | met |
