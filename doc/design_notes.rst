@@ -757,6 +757,74 @@ element adds nothing to the noise. The same change in the model's input
 impedance run moved zin at ff_hot by more than the 0.1% that the committed
 chip-temperature file allows, and that run keeps its 100 Mohm.
 
+1.65 Wake-up from a settled power-down
+--------------------------------------
+
+``wakeup`` and ``convert`` enable 1 us after the supply ramp, when the ramp
+has coupled integrator2's outputs up to about 1.1 V through C2, and
+``rewake`` holds en low for only 1 us. In a longer power-down the outputs
+leaked to vss through the off sinks XM6p and XM6n, in 0.3 ms at ff_hot and in
+more than 50 ms at ss_cold, while XMoffp and XMoffn held the Miller nodes at
+vdd, so C2 charged to about vdd. After the next enable the CMFB sense devices
+sat off with their gates at 0 V, cmfb stayed at vdd, and only the gm stage's
+net 0.25 uA a side slewed the 16.2 pF of C2, at 15 to 20 mV/us. The
+``resume`` bench starts the converter from the power-down operating point
+and runs 32 periods after the release at each bridge temperature. On the
+design before the fix, at ss_hot, integrator2's output common mode was still
+outside its 20 mV band at the end of the run with the bridge at -40 and 27 C
+and entered it 77 us after enable at 85 C, so the bench printed no wake-up.
+The means were 0.493, 0.801 and 0.945, and at 85 C the bits were five zeros
+followed by 27 ones.
+
+A slew boost during reset was weighed first: about 4 uA more tail a side in
+the gm stage, with a CMFB load share 16 times larger switched in beside it so
+that the reset operating point stays that of the run. It was not built,
+because the CMFB loop gain rises with that share during reset and the
+switched share steps cmfb at the release. PMOS clamps XMoffop and XMoffon
+now hold the outputs at vdd while en is low. Both plates of C2 then sit near
+vdd, as both sit near 0.75 V in operation, so C2 keeps close to its
+operating charge however long en stays low. With vdd across the off sinks
+the powered-down current at ff_hot rose from 0.710 to 0.937 uA (``off``),
+104 nA through each sink. NMOS switches XMoffsp and XMoffsn below the sinks,
+open while en is low, stack them. At 1/0.13 um they gave 0.730 uA but cut
+the sink current by 4.4% at ss_cold; at 4/0.13 um they give 0.735 uA, drop
+0.3 mV and cut it by 1.0%. ``off`` reads 0.053 uA at tt and 0.735 uA at
+ff_hot, and 0.565, 0.226 and 0.186 uA at the crossings ff_hot_lowvdd, fs_hot
+and sf_hot. ``resume`` with the 1/0.13 um switches read a wake-up of 5.32 us
+at tt, 7.61 us at ss_cold and 7.16 us at ss_hot. At ss_cold its means
+equal those of ``convert`` but for one decision at -40 C.
+
+The least saturation margin at ss_cold fell from 110.3 to 92.6 mV, in the
+CMFB tails XMkt1 and XMkt2 within 1 ns of the release, where the boost tails
+switch off and kp steps down. It is not the sink switches: the clamps alone
+give 93.5 mV and the 4 um switches 93.2 mV (``convert`` deck at ss_cold with
+the bridge at 27 C). Before the fix the output common mode was still 31 mV
+above its target at the release, which lifted kp; with the clamps it has
+settled there.
+
+ngspice's co-simulated logic gives no outputs at an operating point, so rst
+read low there and the island floated. ``benches/powerdown.sp`` therefore
+holds the logic's outputs at their levels while en is low, and the
+conversion starts from the node voltages of its operating point (``.ic``
+with uic). At ss_cold the operating point with en low failed to converge,
+in that deck and in the converter testbench, on the designs before and after
+the fix, through ngspice's gmin and source stepping, and with KLU in the
+testbench. The off devices leak a few fA there, which leaves several nodes
+(integrator1's tail, CMFB and output nodes, the stack nodes) held by almost
+nothing. A shunt from every
+node to vss in that operating point alone converges with 1e13 ohm at every
+corner and bridge temperature of the fixed design, but 1e14 and 1e11 ohm
+failed at ss_cold and 1e13 ohm once on the design before the fix (ff_cold),
+so the bench takes the first of 1e13 and 1e12 ohm that converges and names
+it in its report. Between those two shunts at ss_cold, 13 of the 224 nodes
+moved by more than 1 mV: the stack nodes, the bias start-up's kickgnd, the
+comparator's tail and integrator1's tail and CMFB nodes by up to 0.14 V, and
+integrator1's outputs by 3.7 mV. integrator2's outputs, Miller nodes, cmfb
+and vref, and ib1, ib2 and vcmi moved by less than 0.2 mV. The bench judges
+the power-down settled over the second microsecond before enable, because
+rst rises and the comparator's SR latch leaves its metastable operating
+point in the first few ns of the run.
+
 2 Simulation cost
 =================
 

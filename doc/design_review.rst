@@ -395,3 +395,26 @@ The table gives each fault with the test or run that covers it.
      - ``flow`` with the row ``logic_power`` (at most 18 uW), and the
        decimator bench, which checks every length's first word after the
        release exactly.
+
+5 Wake-up from a long power-down
+================================
+
+Runs of the converter from the power-down operating point, in place of 1 us
+after the supply ramp, showed one more fault. The table gives it with the run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR32
+     - After a long power-down integrator2's outputs leak to vss, C2
+       charges to vdd and wake-up takes 36 to 108 us.
+     - blocks wake-up and means
+     - Outputs held at vdd with the Miller nodes, sinks switched off.
+     - ``resume`` at every corner.

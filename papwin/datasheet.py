@@ -770,8 +770,12 @@ def write_rst(path, sheet):
                      f"drive starts ({2 * CONVERSION_PERIODS + 11} us for {CONVERSION_PERIODS} periods), then every N periods.",
                      f"en must be low for at least {OFF_TIME_US:g} us before each enable, because the bias",
                      "start-up circuit is charged and every power-down clamp is set while en is low.",
+                     "The off time has no upper bound.",
                      f"The ``rewake`` bench holds en low for exactly {OFF_TIME_US:g} us after a conversion and",
-                     "times the wake-up from the next enable at every corner.")
+                     "times the wake-up from the next enable at every corner. The ``resume`` bench starts from",
+                     "the settled power-down, the operating point with en low, and times the wake-up and",
+                     f"judges the means of the {FUNCTION_PERIODS} periods after it at every corner and bridge",
+                     "temperature.")
 
     # Characteristics
     out += title("4 Characteristics", "=")
@@ -808,7 +812,10 @@ def write_rst(path, sheet):
                      "The specification's limit of 200 uA applies to the transistors.")
     out += list_table(["Part", "Current", "Source"], supply, [45, 15, 40])
     out += paragraph("With en low every bias current is off and every mirror gate sits at its rail, so only",
-                     "leakage remains. The table gives the supply current once it has settled, the transistors'",
+                     "leakage remains. integrator2's outputs are held at vdd with its Miller nodes, so C2 keeps",
+                     "close to its operating charge however long en stays low, and its output sinks are",
+                     "switched off below them.",
+                     "The table gives the supply current once it has settled, the transistors'",
                      "at 1.2 V and 27 C (typical) and at the corner with the most (worst), and the routed",
                      "logic's leakage from its power report. The three diodes that set integrator2's output",
                      "common mode stay on, because vref would need about 20 us to recover from their",

@@ -48,8 +48,8 @@ Cwxn   xn    vss   10f
 * ------------------------------------------------------------------------------
 XM5p   outp  xn    vdd   vdd   sg13_lv_pmos w=8u    l=1u   ng=4   $ weak inversion, gm sets the lag of the proportional path
 XM5n   outn  xp    vdd   vdd   sg13_lv_pmos w=8u    l=1u   ng=4
-XM6p   outp  nb    vss   vss   sg13_lv_nmos w=17.5u l=4u   ng=7   $ 2.2 uA sink, tail fingers
-XM6n   outn  nb    vss   vss   sg13_lv_nmos w=17.5u l=4u   ng=7
+XM6p   outp  nb    s6p   vss   sg13_lv_nmos w=17.5u l=4u   ng=7   $ 2.2 uA sink, tail fingers
+XM6n   outn  nb    s6n   vss   sg13_lv_nmos w=17.5u l=4u   ng=7
 
 * ------------------------------------------------------------------------------
 * Rff and C2
@@ -126,5 +126,15 @@ XMoffk km    en    vdd   vdd   sg13_lv_pmos w=0.3u  l=1u   ng=1   $ CMFB mirror
 XMoffc cmfb  en    vdd   vdd   sg13_lv_pmos w=0.3u  l=1u   ng=1   $ CMFB output, XCk back at vdd as after power-up
 XMoffp xp    en    vdd   vdd   sg13_lv_pmos w=0.3u  l=1u   ng=1   $ output stage gates
 XMoffn xn    en    vdd   vdd   sg13_lv_pmos w=0.3u  l=1u   ng=1
+
+* The outputs are held at vdd with the Miller nodes, so C2 keeps close to its
+* operating charge through any off time. Outputs left to leak to vss charge
+* C2 to vdd, and the gm stage's net 0.25 uA a side then needs tens of us to
+* slew it back after enable. The sink switches stack the off sinks, which would
+* each leak 0.1 uA at ff_hot with vdd across them.
+XMoffop outp en   vdd   vdd   sg13_lv_pmos w=0.3u  l=1u   ng=1   $ outputs, and C2 through Rff
+XMoffon outn en   vdd   vdd   sg13_lv_pmos w=0.3u  l=1u   ng=1
+XMoffsp s6p  en   vss   vss   sg13_lv_nmos w=4u    l=0.13u ng=1  $ drops 0.3 mV, 1% of the sink current
+XMoffsn s6n  en   vss   vss   sg13_lv_nmos w=4u    l=0.13u ng=1
 
 .ends integrator2

@@ -38,8 +38,10 @@ co-simulated in ngspice through d_cosim and Verilator.
 
 The logic drives every analog input through a kit standard-cell buffer
 (`sg13g2_buf_1`, `sg13g2_buf_2`) placed in the top level `spice/papwin.sp`.
-While en is low every bias current is off and every mirror gate is held at
-its rail, and en must be low for at least 1 us before the next enable.
+While en is low every bias current is off, every mirror gate is held at its
+rail and integrator2's outputs are held at vdd, so C2 keeps its charge through
+any off time. en must be low for at least 1 us before the next enable, and the
+off time has no upper bound.
 
 ## 2 Results
 
@@ -146,10 +148,10 @@ cd /tmp/papwin_run/spec/zin/ss_hot
 SPICE_USERINIT_DIR=/tmp/papwin_run/spice ngspice -b run.sp
 ```
 
-The decks that `convert`, `wakeup`, `rewake`, `model` and `agreement` write
+The decks that `convert`, `wakeup`, `rewake`, `resume`, `model` and `agreement` write
 (in subfolders of their run folders) include the header and the cells by
 absolute path from the original run folder, so point those two lines at the
-copy.
+copy, and for `resume` the line that includes `powerdown/powerdown.ic` too.
 
 `.ci/run` runs `make check`, prints the model's report at tt from that
 sign-off run, then runs `make datasheet`. On a clean clone with an empty HOME
