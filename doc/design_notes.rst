@@ -792,13 +792,17 @@ the sink current by 4.4% at ss_cold; at 4/0.13 um they give 0.735 uA, drop
 ff_hot, and 0.565, 0.226 and 0.186 uA at the crossings ff_hot_lowvdd, fs_hot
 and sf_hot. ``resume`` with the 1/0.13 um switches read a wake-up of 5.32 us
 at tt, 7.61 us at ss_cold and 7.16 us at ss_hot. At ss_cold its means
-equal those of ``convert`` but for one decision at -40 C.
+equal those of ``convert`` but for one decision at -40 C. In the clean-clone
+run of 7f0248e, with the 4/0.13 um switches, ``resume`` woke in 4.53 to
+7.61 us over the five corners, with means from 0.268 (ff_cold) to 0.798
+(ss_hot) and a least rise of 0.147, and ``wakeup`` and ``rewake`` took at most
+11.55 and 4.22 us (both at ss_cold), against 15.65 and 4.45 us before.
 
-The least saturation margin at ss_cold fell from 110.3 to 92.6 mV, in the
+The least saturation margin at ss_cold fell from 110.3 to 93.2 mV, in the
 CMFB tails XMkt1 and XMkt2 within 1 ns of the release, where the boost tails
-switch off and kp steps down. It is not the sink switches: the clamps alone
-give 93.5 mV and the 4 um switches 93.2 mV (``convert`` deck at ss_cold with
-the bridge at 27 C). Before the fix the output common mode was still 31 mV
+switch off and kp steps down. It is not the sink switches: with the bridge at
+27 C the ``convert`` deck at ss_cold gives 93.5 mV with the clamps alone,
+92.6 mV with the 1 um switches and 93.2 mV with the 4 um ones. Before the fix the output common mode was still 31 mV
 above its target at the release, which lifted kp; with the clamps it has
 settled there.
 

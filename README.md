@@ -52,8 +52,8 @@ converter bench simulates its extracted netlist (capacitance only) with the
 other blocks on their schematics, which `signoff` reports as "on the
 schematic". Every block bench of integrator1 takes its bias current and vcmi
 from the bias block. The figures come from a `.ci/run` on a clean clone of
-commit 2c0210b. The drawn core's sign-off ended SIGNOFF PASS, and the
-converter's ended SIGNOFF OPEN: 37 of its 38 rows are met, all three planted
+commit 7f0248e. The drawn core's sign-off ended SIGNOFF PASS, and the
+converter's ended SIGNOFF OPEN: 41 of its 42 rows are met, all three planted
 faults are caught, and the project's single-point trim row is missed at ss_cold
 and ff_hot, where it stands in `signoff/pending`. The model's figures are
 estimates built on block runs at each corner and mismatch sample, with the
@@ -65,15 +65,15 @@ that are not met stand in `signoff/pending`.
 |---|---|---|---|---|
 | Sinc2 mean over 32 periods, lowest | at least 0.1 | 0.268 | ff_cold | extracted core, `convert` |
 | Sinc2 mean over 32 periods, highest | at most 0.9 | 0.798 | ss_hot | extracted core, `convert` |
-| Smallest rise of the mean | at least 0.01 | 0.151 | tt | extracted core, `convert` |
-| Supply current while converting | at most 200 uA | 79.2 uA | tt | extracted core, `convert` |
+| Smallest rise of the mean | at least 0.01 | 0.147 | tt | extracted core, `convert` |
+| Supply current while converting | at most 200 uA | 79.1 uA | tt | extracted core, `convert` |
 | First-integrator input impedance at 500 kHz | at most 5 kohm | 4.25 kohm | ss_hot | extracted core, `zin` |
 | Opamp phase margin in the integrator loop | at least 55 deg | 107.0 deg | ss_hot | extracted core, `loop` |
 | integrator1 common-mode loop phase margin | at least 55 deg | 92.7 deg | ff_hot | extracted core, `loop` |
 | integrator2 common-mode loop phase margin | at least 55 deg | 70.9 deg | ff_cold | transistors, `loop` |
 | Bias start-up, within 5% of final | at most 10 us | 0.17 us | ss_hot | transistors, `startup` |
-| Wake-up, common modes within 20 mV | at most 20 us | 15.6 us | ss_cold | extracted core, `wakeup` |
-| Saturation margin over the conversion | at least 50 mV | 110.3 mV | ss_cold | extracted core, `convert` |
+| Wake-up, common modes within 20 mV | at most 20 us | 11.6 us | ss_cold | extracted core, `wakeup` |
+| Saturation margin over the conversion | at least 50 mV | 93.2 mV | ss_cold | extracted core, `convert` |
 | Resolution in 5 ms at 27 C | at most 1.5 mK | 0.817 mK | tt | model, estimate from .noise |
 | Resolution, stretch (reported only) | at most 0.8 mK | 0.817 mK, missed | tt | model, estimate from .noise |
 | Inaccuracy after a two-point trim, 8 samples | within ±0.2 C | 0.023 C | ff_hot sample 5 | model |
@@ -84,15 +84,17 @@ that are not met stand in `signoff/pending`.
 | Routed logic: setup and hold slack, slow and fast, 5% derate | at least 0 ns | 97.42 ns, 0.128 ns | slow, fast | routed logic, `flow` |
 | Routed logic: violations | none | 0 | | routed logic, `flow` |
 | Routed logic power at typ, 8 MHz (project) | at most 18 uW | 17.30 uW | typ | routed logic, `flow` |
-| Supply current with en low, settled (project) | at most 1 uA | 0.710 uA | ff_hot | extracted core, `off` |
-| Wake-up after 1 us with en low (project) | at most 20 us | 4.45 us | ss_cold | extracted core, `rewake` |
+| Supply current with en low, settled (project) | at most 1 uA | 0.735 uA | ff_hot | extracted core, `off` |
+| Wake-up after 1 us with en low (project) | at most 20 us | 4.22 us | ss_cold | extracted core, `rewake` |
+| Wake-up from the settled power-down (project) | at most 20 us | 7.61 us | ss_cold | extracted core, `resume` |
+| Means after a wake-up from the settled power-down (project) | 0.1 to 0.9, rise at least 0.01 | 0.268, 0.798, rise 0.147 | ff_cold, ss_hot, tt | extracted core, `resume` |
 | Inaccuracy after the single-point trim at 27 C, 8 samples (project) | within ±0.2 C | 0.388 C, missed | ff_hot sample 6 | model |
 | Nominal block figures against the committed chip-temperature file (project) | at most 0.1% | 0 | tt, ss_cold, ff_hot | model |
 | Input island drift in 5 ms (project) | at most 10 mV | 6.0 mV | ff_hot | extracted core, `drift` |
 | integrator1 leak time constant (project) | at least 500 us | 616 us | ff_hot | extracted core, `leak` |
-| integrator2 open-loop DC gain (project) | at least 54 dB | 59.3 dB | ss_hot | transistors, `loop` |
+| integrator2 open-loop DC gain (project) | at least 54 dB | 59.4 dB | ss_hot | transistors, `loop` |
 | vcmi buffer equivalent phase margin (project) | at least 55 deg | 57.8 deg | ss_cold | transistors, `vcmi` |
-| Means with 3 mismatch samples at tt (project) | 0.1 to 0.9, rise at least 0.01 | 0.309, 0.691, rise 0.151 | tt | extracted core, `convert` |
+| Means with 3 mismatch samples at tt (project) | 0.1 to 0.9, rise at least 0.01 | 0.313, 0.695, rise 0.151 | tt | extracted core, `convert` |
 | zin with 8 mismatch samples (project) | at most 5 kohm | 3.65 kohm | ss_cold | extracted core, `zin` |
 | Loop phase margins with 8 samples (project) | at least 55 deg | 110.5, 92.6, 75.6 deg | ss_cold, ff_hot, ff_hot | extracted core, `loop` |
 | Bridge phase spread at 500 kHz, 30 samples (project) | reported | sigma 0.0066 deg | tt | transistors, `bridge_phase` |
@@ -110,7 +112,7 @@ bench writes to `flow_power.txt` in its run folder: 17.30 uW at 8 MHz, 14.4 uA
 at 1.2 V, so transistors and logic take about 94 uA. The decimator runs from
 `bit_clk`, a 500 kHz clock that the control logic starts at the release, and
 only the phase counter and the phase registers run at 8 MHz. With en low the
-transistors draw at most 0.710 uA (ff_hot) and the routed logic leaks
+transistors draw at most 0.735 uA (ff_hot) and the routed logic leaks
 0.16 uW at typ. `make corners` runs the crossed corners and the longer
 mismatch sweeps outside CI, and `doc/design_notes.rst` (section 5) gives
 their figures.
@@ -155,22 +157,24 @@ copy, and for `resume` the line that includes `powerdown/powerdown.ic` too.
 
 `.ci/run` runs `make check`, prints the model's report at tt from that
 sign-off run, then runs `make datasheet`. On a clean clone with an empty HOME
-it took 56 minutes (3332 s) on eight cores, past the 30 minutes that CI aims
+it took 66 minutes (3932 s) on eight cores, past the 30 minutes that CI aims
 at and inside 75 minutes, of which the rows of `signoff/papwin.toml` took
-50 minutes (2994 s). The table gives the CPU time of each bench in that run.
+61 minutes (3683 s). The table gives the CPU time of each bench in that run.
 The whole-converter and model benches write the CPU of their ngspice runs to
 `cpu_seconds.txt` in each run folder. The plain decks did not change since
 the clean-clone run of commit 5880c2c, and their CPU comes from rerunning
-that run's decks alone, one thread each, with `/usr/bin/time`. The flow's
+that run's decks alone, one thread each, with `/usr/bin/time`; integrator2,
+which `loop` and `off` simulate, has four devices more since. The flow's
 figure is from that run too.
 
 | Bench | Runs | CPU, minutes | Measured |
 |---|---|---|---|
-| `convert` | 8 | 209.7 | command |
-| `model` | 27 | 62.1 | command |
-| `rewake` | 5 | 34.6 | command |
-| `agreement` | 1 | 29.2 | command |
-| `wakeup` | 5 | 20.5 | command |
+| `convert` | 8 | 224.0 | command |
+| `resume` | 5 | 96.9 | command |
+| `model` | 27 | 65.7 | command |
+| `rewake` | 5 | 28.6 | command |
+| `agreement` | 1 | 25.9 | command |
+| `wakeup` | 5 | 24.8 | command |
 | `loop` | 21 | 10.1 | plain deck, rerun alone |
 | `leak` | 5 | 8.8 | plain deck, rerun alone |
 | `flow` | 1 | 3.2 | command, OpenROAD flow, earlier run |
@@ -180,19 +184,21 @@ figure is from that run too.
 | `bridge_phase` | 30 | 0.3 | plain deck, rerun alone |
 | `startup` | 5 | 0.2 | plain deck, rerun alone |
 | `drift` | 1 | 0.2 | plain deck, rerun alone |
-| all of the above | 140 | 383 | |
+| all of the above | 145 | 493 | |
 
 The Icarus bench `logic` and the three planted faults, which rerun their rows
-after the benches, are not in the table. Most of it is the 27 transients
-of `convert`, `rewake` and `agreement` (five
-corners and three mismatch samples of `convert`, each at three bridge
-temperatures, `rewake` at five corners and the agreement at tt) and the 27
-model runs (tt, ss_cold and ff_hot, nominal and 8 samples), whose corners and
-samples are rows of the specification and of the project. A nominal model run
-takes about 8 minutes of CPU with its blocks at five chip temperatures, and a
-sample about 1.7 minutes at 27 C. The mismatch samples of `convert` and the
-`rewake` runs come first among the project's rows, because signoff starts the
-runs in the order of the rows. Under the load of a CI run, with more ngspice
+after the benches, are not in the table. Most of it is the 47 transients of
+`convert`, `resume`, `rewake` and `agreement` (five corners and three mismatch
+samples of `convert`, five corners of `resume` and the agreement at tt, each
+at three bridge temperatures, and `rewake` at five corners) and the 27 model
+runs (tt, ss_cold and ff_hot, nominal and 8 samples), whose corners and
+samples are rows of the specification and of the project. `resume` also takes
+one operating point of the powered-down converter at each corner. A nominal
+model run takes about 8 minutes of CPU with its blocks at five chip
+temperatures, and a sample about 1.7 minutes at 27 C. The mismatch samples of
+`convert` and the `rewake` and `resume` runs come first among the project's
+rows, because signoff starts the runs in the order of the rows. Under the load
+of a CI run, with more ngspice
 processes than cores, a transient takes up to twice its idle CPU time. Other targets:
 
 | Target | What it does |
@@ -241,7 +247,7 @@ and every part of the specification not built yet, each with its reason.
 | `spice/` | one subcircuit a block, and the top level `papwin.sp` |
 | `rtl/` | control logic, sinc2 decimator, their top `papwin_logic` and the d_cosim wrapper |
 | `flow/` | OpenROAD flow settings, constraints and the script that runs the flow |
-| `benches/` | ngspice decks of the block rows, the converter testbench and the crossed corners |
+| `benches/` | ngspice decks of the block rows, the converter testbench with its power-down deck, and the crossed corners |
 | `layout/` | the script that draws integrator1 from the kit's PCells, and its picture |
 | `papwin/` | gm/ID sweeps, the whole-converter benches, the measurement code, the model, its block runs and the datasheet generator |
 | `tests/` | pytest cases, the Icarus bench, planted faults, and test inputs in `tests/cases/` |
